@@ -1,0 +1,68 @@
+* kolstep linearity, 128 codes into 2.2 kOhm
+.param trim=14
+.param ref_scale=1
+
+.include $ROOT/spice/kolstep_core.spice
+.include $ROOT/benches/tb_buffers.spice
+
+vvdd vdd 0 {vdd}
+vvddio vddio 0 {vddio}
+vtb vdd_tb 0 {vdd}
+
+* reference with a 1 GOhm source impedance
+iiref 0 iref {10u*ref_scale}
+rsource iref 0 1g
+
+vb6 b6s 0 dc 0
+vb5 b5s 0 dc 0
+vb4 b4s 0 dc 0
+vb3 b3s 0 dc 0
+vb2 b2s 0 dc 0
+vb1 b1s 0 dc 0
+vb0 b0s 0 dc 0
+xcode vdd_tb b6s b5s b4s b3s b2s b1s b0s b6 b5 b4 b3 b2 b1 b0 tb_code_buffers
+
+vt4 t4s 0 dc {vdd*(floor(trim/16) - 2*floor(trim/32))}
+vt3 t3s 0 dc {vdd*(floor(trim/8) - 2*floor(trim/16))}
+vt2 t2s 0 dc {vdd*(floor(trim/4) - 2*floor(trim/8))}
+vt1 t1s 0 dc {vdd*(floor(trim/2) - 2*floor(trim/4))}
+vt0 t0s 0 dc {vdd*(trim - 2*floor(trim/2))}
+vhalf halfs 0 dc 0
+xtrimcode vdd_tb t4s t3s t2s t1s t0s halfs t4 t3 t2 t1 t0 half tb_trim_buffers
+
+vtrim vtrim 0 1.2
+
+xdut vdd vddio 0 iref iout vtrim b6 b5 b4 b3 b2 b1 b0 t4 t3 t2 t1 t0 half cmp kolstep_core
+ccmp cmp 0 5f
+
+vsense iout out 0
+rload out 0 2.2k
+
+.control
+set num_threads=1
+let level = @vtb[dc]
+let codes = vector(128)
+let iout = vector(128)
+let code = 0
+while code < 128
+  alter vb6 dc = const.level*(floor(const.code/64) - 2*floor(const.code/128))
+  alter vb5 dc = const.level*(floor(const.code/32) - 2*floor(const.code/64))
+  alter vb4 dc = const.level*(floor(const.code/16) - 2*floor(const.code/32))
+  alter vb3 dc = const.level*(floor(const.code/8) - 2*floor(const.code/16))
+  alter vb2 dc = const.level*(floor(const.code/4) - 2*floor(const.code/8))
+  alter vb1 dc = const.level*(floor(const.code/2) - 2*floor(const.code/4))
+  alter vb0 dc = const.level*(const.code - 2*floor(const.code/2))
+  op
+  let const.iout[const.code] = i(vsense)
+  let const.codes[const.code] = const.code
+  destroy
+  let const.code = const.code + 1
+end
+setplot const
+set width=400
+set numdgt=12
+print codes iout > linearity.txt
+let fs = iout[127]*1e6
+echo "fs_ua = $&fs"
+.endc
+.end

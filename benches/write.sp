@@ -1,0 +1,79 @@
+* kolstep write sequence, RESET pulse then staircase-down SET into a phase-change cell
+.include $ROOT/spice/kolstep_core.spice
+.include $ROOT/benches/tb_buffers.spice
+.include $ROOT/benches/pcm_cell.spice
+
+vvdd vdd 0 {vdd}
+vvddio vddio 0 {vddio}
+vtb vdd_tb 0 {vdd}
+
+iiref 0 iref 10u
+rsource iref 0 1g
+
+vb6 b6s 0 dc 0 pwl(0 0 1.0u 0 1.0001u {vdd} 1.5u {vdd} 1.5001u 0 2.0u 0 2.0001u {vdd} 3.5u {vdd} 3.5001u 0)
+vb5 b5s 0 dc 0 pwl(0 0 1.0u 0 1.0001u {vdd} 1.5u {vdd} 1.5001u 0 2.0u 0 2.0001u {vdd} 2.5u {vdd} 2.5001u 0 3.5u 0 3.5001u {vdd} 5.0u {vdd} 5.0001u 0)
+vb4 b4s 0 dc 0 pwl(0 0 1.0u 0 1.0001u {vdd} 1.5u {vdd} 1.5001u 0 2.5u 0 2.5001u {vdd} 3.0u {vdd} 3.0001u 0 3.5u 0 3.5001u {vdd} 4.5u {vdd} 4.5001u 0 5.0u 0 5.0001u {vdd} 5.5u {vdd} 5.5001u 0)
+vb3 b3s 0 dc 0 pwl(0 0 1.0u 0 1.0001u {vdd} 1.5u {vdd} 1.5001u 0 3.0u 0 3.0001u {vdd} 4.0u {vdd} 4.0001u 0 5.0u 0 5.0001u {vdd} 6.0u {vdd} 6.0001u 0)
+vb2 b2s 0 dc 0 pwl(0 0 1.0u 0 1.0001u {vdd} 1.5u {vdd} 1.5001u 0 2.5u 0 2.5001u {vdd} 3.0u {vdd} 3.0001u 0 3.5u 0 3.5001u {vdd} 4.0u {vdd} 4.0001u 0 4.5u 0 4.5001u {vdd} 5.0u {vdd} 5.0001u 0 5.5u 0 5.5001u {vdd} 6.0u {vdd} 6.0001u 0)
+vb1 b1s 0 dc 0 pwl(0 0 1.0u 0 1.0001u {vdd} 1.5u {vdd} 1.5001u 0)
+vb0 b0s 0 dc 0 pwl(0 0 1.0u 0 1.0001u {vdd} 1.5u {vdd} 1.5001u 0)
+xcode vdd_tb b6s b5s b4s b3s b2s b1s b0s b6 b5 b4 b3 b2 b1 b0 tb_code_buffers
+vtrimcode tlow 0 0
+vtrimhigh thigh 0 {vdd}
+* reset trim code 14 (01110)
+xtrimcode vdd_tb tlow thigh thigh thigh tlow tlow t4 t3 t2 t1 t0 half tb_trim_buffers
+
+vtrim vtrim 0 1.2
+
+xdut vdd vddio 0 iref iout vtrim b6 b5 b4 b3 b2 b1 b0 t4 t3 t2 t1 t0 half cmp kolstep_core
+ccmp cmp 0 5f
+
+vsense iout out 0
+xcell out 0 pcm_cell reset=0
+
+.save i(vsense) v(b6) v(b3)
+
+.control
+set num_threads=1
+
+* DC currents of the judged codes
+let level = @vtb[dc]
+let codes_dc = vector(10)
+let idc = vector(10)
+compose wanted values 0 127 96 84 72 60 48 36 24 12
+let index = 0
+while index < 10
+  let code = const.wanted[const.index]
+  alter vb6 dc = const.level*(floor(const.code/64) - 2*floor(const.code/128))
+  alter vb5 dc = const.level*(floor(const.code/32) - 2*floor(const.code/64))
+  alter vb4 dc = const.level*(floor(const.code/16) - 2*floor(const.code/32))
+  alter vb3 dc = const.level*(floor(const.code/8) - 2*floor(const.code/16))
+  alter vb2 dc = const.level*(floor(const.code/4) - 2*floor(const.code/8))
+  alter vb1 dc = const.level*(floor(const.code/2) - 2*floor(const.code/4))
+  alter vb0 dc = const.level*(const.code - 2*floor(const.code/2))
+  op
+  let const.idc[const.index] = i(vsense)
+  let const.codes_dc[const.index] = const.code
+  destroy
+  let const.index = const.index + 1
+end
+setplot const
+set width=400
+set numdgt=12
+print codes_dc idc > write_dc.txt
+
+* the transient starts from the waveforms' own values at time 0
+alter vb6 dc = 0
+alter vb5 dc = 0
+alter vb4 dc = 0
+alter vb3 dc = 0
+alter vb2 dc = 0
+alter vb1 dc = 0
+alter vb0 dc = 0
+
+tran 0.5n 6.3u
+set wr_singlescale
+set wr_vecnames
+wrdata write.txt i(vsense) v(b6) v(b3)
+.endc
+.end

@@ -1,0 +1,145 @@
+"""Linearity, settling and write-level measurements of the kolstep output current."""
+
+import math
+
+import numpy as np
+
+CODES = 128
+
+
+class MeasureError(Exception):
+    pass
+
+
+def _finite(name, values):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0:
+        raise MeasureError(f"{name}: expected a non-empty 1-D array, got shape {values.shape}")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{name}: non-finite values")
+    return values
+
+
+def lsb_of(i_zero, i_full):
+    lsb = (i_full - i_zero) / (CODES - 1)
+    if not lsb > 0:
+        raise MeasureError(f"full scale {i_full:g} is not above zero scale {i_zero:g}")
+    return lsb
+
+
+def linearity(codes, currents):
+    """DNL and endpoint INL in LSB from one current per code, codes 0 to 127 in order."""
+    codes = _finite("codes", codes)
+    currents = _finite("currents", currents)
+    if codes.size != currents.size:
+        raise MeasureError(f"{codes.size} codes but {currents.size} currents")
+    if codes.size != CODES:
+        raise MeasureError(f"sweep has {codes.size} codes, {CODES} needed")
+    if not np.array_equal(codes, np.arange(CODES)):
+        raise MeasureError("codes are not 0 to 127 in ascending order")
+    lsb = lsb_of(currents[0], currents[-1])
+    steps = np.diff(currents) / lsb
+    dnl = steps - 1.0
+    inl = (currents - currents[0]) / lsb - np.arange(CODES)
+    return {
+        "lsb": lsb,
+        "dnl": dnl,
+        "inl": inl,
+        "dnl_min_lsb": float(dnl.min()),
+        "dnl_max_lsb": float(dnl.max()),
+        "inl_max_lsb": float(np.abs(inl).max()),
+        "codes_checked": int(codes.size),
+    }
+
+
+def settle_time(time, current, t_edge, final, lsb, min_after=500e-9, tail=100e-9):
+    """Time from the code edge to the last instant the current lies over 1 LSB from its final value.
+
+    It is 0 when the current never leaves the band after the edge. The run must last
+    min_after beyond the edge, and its last tail seconds must lie within 0.5 LSB.
+    """
+    time = _finite("time", time)
+    current = _finite("current", current)
+    if time.size != current.size:
+        raise MeasureError(f"{time.size} times but {current.size} currents")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time is not strictly increasing")
+    if not lsb > 0:
+        raise MeasureError(f"LSB {lsb:g} is not positive")
+    if time[0] > t_edge:
+        raise MeasureError("waveform starts after the code edge")
+    if time[-1] - t_edge < min_after:
+        raise MeasureError(f"waveform ends {1e9 * (time[-1] - t_edge):.1f} ns after the edge, {1e9 * min_after:.0f} ns needed")
+    error = np.abs(current - final) / lsb
+    last = time >= time[-1] - tail
+    if np.count_nonzero(last) < 2:
+        raise MeasureError("too few samples in the final window")
+    if error[last].max() > 0.5:
+        raise MeasureError(f"current still {error[last].max():.2f} LSB from its final value at the end of the run")
+    after = time >= t_edge
+    outside = np.nonzero(after & (error > 1.0))[0]
+    if outside.size == 0:
+        return 0.0
+    k = outside[-1]
+    if k + 1 >= time.size:
+        raise MeasureError("current is outside the band at the last sample")
+    # interpolate the crossing back into the band
+    e0, e1 = error[k] - 1.0, error[k + 1] - 1.0
+    t_cross = time[k] + (time[k + 1] - time[k]) * e0 / (e0 - e1)
+    return float(t_cross - t_edge)
+
+
+def sample_at(time, values, instants):
+    time = _finite("time", time)
+    values = _finite("values", values)
+    if time.size != values.size:
+        raise MeasureError(f"{time.size} times but {values.size} values")
+    instants = np.asarray(instants, dtype=float)
+    if instants.min() < time[0] or instants.max() > time[-1]:
+        raise MeasureError(f"sample instants {instants.min():g}..{instants.max():g} lie outside the run {time[0]:g}..{time[-1]:g}")
+    return np.interp(instants, time, values)
+
+
+def write_levels(time, current, levels, dc, lsb):
+    """Judge each written level at the end of its step against the DC current of its code.
+
+    levels is a list of (code, step_end_time); dc maps a code to its DC current.
+    Returns the missed levels with their errors in LSB.
+    """
+    if not levels:
+        raise MeasureError("no levels to judge")
+    if not lsb > 0:
+        raise MeasureError(f"LSB {lsb:g} is not positive")
+    ends = [t for _, t in levels]
+    values = sample_at(time, current, ends)
+    results = []
+    for (code, t_end), value in zip(levels, values):
+        if code not in dc or not math.isfinite(dc[code]):
+            raise MeasureError(f"no DC current for code {code}")
+        error = (value - dc[code]) / lsb
+        results.append({"code": code, "time": t_end, "current": float(value), "error_lsb": float(error), "missed": abs(error) > 1.0})
+    return results
+
+
+def fall_time(time, current, t_start, high, low, fraction_high=0.9, fraction_low=0.1):
+    """90% to 10% fall time of a step from high to low, searched from t_start."""
+    time = _finite("time", time)
+    current = _finite("current", current)
+    if not high > low:
+        raise MeasureError("fall step is not downwards")
+    span = high - low
+    after = time >= t_start
+    t, i = time[after], current[after]
+    if t.size < 3:
+        raise MeasureError("no samples after the falling edge")
+
+    def crossing(level):
+        below = np.nonzero(i <= level)[0]
+        if below.size == 0:
+            raise MeasureError(f"current never falls to {level:g}")
+        k = below[0]
+        if k == 0:
+            return t[0]
+        return t[k - 1] + (t[k] - t[k - 1]) * (i[k - 1] - level) / (i[k - 1] - i[k])
+
+    return float(crossing(low + fraction_low * span) - crossing(low + fraction_high * span))
