@@ -13,13 +13,15 @@ vtb vdd_tb 0 {vdd}
 iiref 0 iref {10u*ref_scale}
 rsource iref 0 1g
 
-vb6 b6s 0 dc 0
-vb5 b5s 0 dc 0
-vb4 b4s 0 dc 0
-vb3 b3s 0 dc 0
-vb2 b2s 0 dc 0
-vb1 b1s 0 dc 0
-vb0 b0s 0 dc 0
+* code generator, swept by the DC analysis
+vcodesweep codesweep 0 0
+bb6 b6s 0 v = {vdd}*(floor(v(codesweep)/64 + 1e-6) - 2*floor(v(codesweep)/128 + 1e-6))
+bb5 b5s 0 v = {vdd}*(floor(v(codesweep)/32 + 1e-6) - 2*floor(v(codesweep)/64 + 1e-6))
+bb4 b4s 0 v = {vdd}*(floor(v(codesweep)/16 + 1e-6) - 2*floor(v(codesweep)/32 + 1e-6))
+bb3 b3s 0 v = {vdd}*(floor(v(codesweep)/8 + 1e-6) - 2*floor(v(codesweep)/16 + 1e-6))
+bb2 b2s 0 v = {vdd}*(floor(v(codesweep)/4 + 1e-6) - 2*floor(v(codesweep)/8 + 1e-6))
+bb1 b1s 0 v = {vdd}*(floor(v(codesweep)/2 + 1e-6) - 2*floor(v(codesweep)/4 + 1e-6))
+bb0 b0s 0 v = {vdd}*(floor(v(codesweep)/1 + 1e-6) - 2*floor(v(codesweep)/2 + 1e-6))
 xcode vdd_tb b6s b5s b4s b3s b2s b1s b0s b6 b5 b4 b3 b2 b1 b0 tb_code_buffers
 
 vt4 t4s 0 dc {vdd*(floor(trim/16) - 2*floor(trim/32))}
@@ -40,29 +42,13 @@ rload out 0 2.2k
 
 .control
 set num_threads=1
-let level = @vtb[dc]
-let codes = vector(128)
-let iout = vector(128)
-let code = 0
-while code < 128
-  alter vb6 dc = const.level*(floor(const.code/64) - 2*floor(const.code/128))
-  alter vb5 dc = const.level*(floor(const.code/32) - 2*floor(const.code/64))
-  alter vb4 dc = const.level*(floor(const.code/16) - 2*floor(const.code/32))
-  alter vb3 dc = const.level*(floor(const.code/8) - 2*floor(const.code/16))
-  alter vb2 dc = const.level*(floor(const.code/4) - 2*floor(const.code/8))
-  alter vb1 dc = const.level*(floor(const.code/2) - 2*floor(const.code/4))
-  alter vb0 dc = const.level*(const.code - 2*floor(const.code/2))
-  op
-  let const.iout[const.code] = i(vsense)
-  let const.codes[const.code] = const.code
-  destroy
-  let const.code = const.code + 1
-end
-setplot const
+dc vcodesweep 0 127 1
+let codes = v(codesweep)
+let iout = i(vsense)
 set width=400
 set numdgt=12
 print codes iout > linearity.txt
-let fs = iout[127]*1e6
+let fs = 1e6*iout[127]
 echo "fs_ua = $&fs"
 .endc
 .end

@@ -1,0 +1,22 @@
+* kolstep op and om cascodes with their local gate bias
+* cascodes w=16 l=1: gm/ID 15, L 1, tt: 0.64 uA/um at 10 uA, vdsat 0.10 V
+* level diode w=20 l=0.5: gm/ID 21, L 0.5, tt: 0.50 uA/um, vgs 0.61 V
+
+.subckt kolstep_cascode vdd vss icas op om iop ir dtop
+
+* gate bias from the 10 uA at icas
+* the bias diode matches the cascodes, so op and om sit at the level diode's vgs at 10 uA
+xbias icas icas level vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xlevel level level vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* output cascodes
+xcasp iop icas op vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcasm vdd icas om vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* input diode cascode
+xcasi ir icas dtop vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* estimated wire load
+cw_icas icas vss 20f
+
+.ends kolstep_cascode
