@@ -32,3 +32,26 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# block reports
+.PHONY: tables-drivers trim-headroom cascode-op comparator-op
+
+tables-drivers:
+	$(PYTHON) scripts/driver_delay.py
+
+trim-headroom:
+	mkdir -p $(REPORTS)
+	signoff sim $(CONFIG) trim_dac --corner ss_cold --at ref_scale=0.85 -j 1 --out build/signoff/trim_headroom > $(REPORTS)/trim_headroom.txt 2>&1
+
+# a missed row makes signoff sim exit 1, so the report is judged by its line count
+cascode-op:
+	mkdir -p $(REPORTS)
+	signoff sim $(CONFIG) array_dc --corner ss_cold > $(REPORTS)/cascode_op.log || true
+	grep -oE '(ir_v|vcas_v|op_v_min|op_v_max|om_v_min|om_v_max|sat_margin_min_mv)=[-0-9.e]+' $(REPORTS)/cascode_op.log | tr '=' ' ' > $(REPORTS)/cascode_op.txt
+	test "$$(wc -l < $(REPORTS)/cascode_op.txt)" -eq 7
+
+comparator-op:
+	mkdir -p $(REPORTS)
+	signoff sim $(CONFIG) comparator --corner ss_cold --samples 0
+	grep -E '^tail_' build/signoff/kolstep.sim.comparator/spec/comparator/ss_cold/run.log > $(REPORTS)/comparator_op.txt
+	test -s $(REPORTS)/comparator_op.txt

@@ -1,0 +1,129 @@
+kolstep mirror, gain, output resistance, saturation margin and settling
+
+.param ifrom=3.78u ito=1.89u
+
+vvddio vddio 0 {vddio}
+
+* imir bias sink
+iimir imir 0 dc 10u
+rimir imir 0 1meg
+
+* stand-in for the array's op cascode, an ideal sink at its source
+vgcas gcas 0 1.5
+xcas iinx gcas src 0 sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+iin src 0 dc 20.2u pwl(0 {ifrom} 1u {ifrom} 1.02u {ito}) ac 1
+csrc src 0 200f
+viin iin iinx 0
+cwire iin 0 100f
+
+xdut vddio 0 iin imir iout kolstep_mirror
+
+* output: a voltage source for dc, 2.2 kOhm and 2 pF for the transients
+vsense iout load 0
+rload load set 1
+vset set 0 0.9
+cload iout 0 2p
+
+.control
+set num_threads=1
+save i(viin) i(vsense) v(iin) v(vddio) v(xdut.dout)
+
+* gain at full scale and at code 12
+dc iin 1.89u 20.2u 18.31u
+let gain_all = i(vsense)/i(viin)
+let gain = gain_all[1]
+let gain_small = gain_all[0]
+let vin_fs = v(iin)[1]
+let vin_small = v(iin)[0]
+echo "gain = $&gain"
+echo "gain_small = $&gain_small"
+echo "iin_fs_v = $&vin_fs"
+echo "iin_small_v = $&vin_small"
+
+* output at code 0, the keep-alive copy less its sinks
+alter iin dc = 0
+op
+let zero_ua = 1e6*i(vsense)
+let iin_zero_v = v(iin)
+echo "zero_ua = $&zero_ua"
+echo "iin_zero_v = $&iin_zero_v"
+
+* output swept at 20.2 uA in
+alter iin dc = 20.2u
+dc vset 0 1.8 0.01
+let iout = i(vsense)
+let n = length(iout)
+let fs_change_pct = 100*(vecmax(iout) - vecmin(iout))/iout[0]
+let rout_mohm = 0.2/(iout[80] - iout[100])/1e6
+echo "fs_change_pct = $&fs_change_pct"
+echo "rout_mohm = $&rout_mohm"
+
+* saturation margin at 400 uA out, output at 1.8 V
+alter vset dc = 1.8
+op
+let sat_min = 10
+foreach dev xmin xcin xmout1 xmout2 xmout3 xmout4 xmout5 xmout6 xmout7 xmout8 xmout9 xmout10 xmout11 xmout12 xmout13 xmout14 xmout15 xmout16 xmout17 xmout18 xmout19 xmout20 xcout1 xcout2 xcout3 xcout4 xcout5 xcout6 xcout7 xcout8 xcout9 xcout10 xcout11 xcout12 xcout13 xcout14 xcout15 xcout16 xcout17 xcout18 xcout19 xcout20
+  let margin = abs(@m.xdut.{$dev}.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.{$dev}.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+  if margin < sat_min
+    let sat_min = margin
+  end
+end
+let sat_margin_min_mv = 1000*sat_min
+echo "sat_margin_min_mv = $&sat_margin_min_mv"
+let headroom_v = v(vddio) - v(xdut.dout) + abs(@m.xdut.xcout1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+echo "headroom_v = $&headroom_v"
+
+* gate node capacitance at 1.89 uA in, from its admittance
+alter iin dc = 1.89u
+alter vset dc = 0.9
+ac lin 1 100k 100k
+let gate_cap_pf = imag(-1/v(iin))/(2*pi*100k)*1e12
+echo "gate_cap_pf = $&gate_cap_pf"
+
+* 24 to 12: the input steps 3.78 to 1.89 uA with a 20 ns edge
+alter rload resistance = 2.2k
+alter vset dc = 0
+tran 2n 4u 0 2n
+let iout = i(vsense)
+let n = length(iout)
+let ifinal = iout[n-1]
+let tbad = time*(abs(iout - ifinal) gt 3.15u)
+let late = vecmax(abs(iout - ifinal)*(time gt 3.9u))
+if late lt 1.575u
+  let settle_24_12_ns = (vecmax(tbad) - 1.01u)*1e9
+  echo "settle_24_12_ns = $&settle_24_12_ns"
+end
+
+* from idle to codes 127 and 96
+alterparam ifrom = 0
+alterparam ito = 20.2u
+reset
+alter rload resistance = 2.2k
+alter vset dc = 0
+tran 2n 4u 0 2n
+let iout = i(vsense)
+let n = length(iout)
+let ifinal = iout[n-1]
+let tbad = time*(abs(iout - ifinal) gt 3.15u)
+let late = vecmax(abs(iout - ifinal)*(time gt 3.9u))
+if late lt 1.575u
+  let settle_idle_ns = (vecmax(tbad) - 1.01u)*1e9
+  echo "settle_idle_ns = $&settle_idle_ns"
+end
+
+alterparam ito = 15.27u
+reset
+alter rload resistance = 2.2k
+alter vset dc = 0
+tran 2n 4u 0 2n
+let iout = i(vsense)
+let n = length(iout)
+let ifinal = iout[n-1]
+let tbad = time*(abs(iout - ifinal) gt 3.15u)
+let late = vecmax(abs(iout - ifinal)*(time gt 3.9u))
+if late lt 1.575u
+  let settle_idle_96_ns = (vecmax(tbad) - 1.01u)*1e9
+  echo "settle_idle_96_ns = $&settle_idle_96_ns"
+end
+.endc
+.end

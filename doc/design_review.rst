@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, against the specification and the locked limits, by working concrete cases through it at the worst corner. Each finding is listed below with the fix taken into the architecture and the bench or run that covers it. A second reading of the plan added the cases at the end of the table. Where the covering bench is not built yet, the row says so, and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The untrimmed gain centred at 0.999 left a sample 2.3% low with the reference 15% low saturating at trim code 31 below 392 uA.
+     - blocks ``fs_trimmed``
+     - I_R = k 10.18 uA centres the gain at 1.009, with its spread budgeted at 0.7% over corners and 0.6% sigma.
+     - ``trim`` at ``ref_scale`` 0.85 at every corner and sample, and the project row ``fs_untrimmed``.
+   * - 2
+     - With the reference 15% high the search ends near code 0, where a step is 1.25%, and a truncating search with a -10 mV offset lands at 391.3 uA.
+     - blocks ``fs_trimmed``
+     - A sixth trial with a half-step leg rounds the result to the nearest code, and the offset budget includes the systematic offset.
+     - ``trim`` at ``ref_scale`` 1.15, the project row ``comparator_offset`` under mismatch. The logic bench case with the threshold just above a code is not built yet.
+   * - 3
+     - One clock period per trial leaves the comparator under 400 ns at small overdrive once the ladder and mirror gates have settled.
+     - costs margin
+     - Two clock periods per trial, and the ladder gate node at 5 pF or less.
+     - ``trim`` at ``ss_cold`` and the project row ``comparator_resolve``.
+   * - 4
+     - A pfet_01v8 reference diode needs about 1.37 V at ss_cold and leaves no room to cascode the trim legs.
+     - blocks ``fs_trimmed``
+     - The trim DAC uses cascoded pfet_01v8_lvt units on vdd, and every copy of the reference is cascoded.
+     - ``trim_dac`` at ss_cold, code 31, reference 15% low (project row ``trim_headroom``). The crossing corners are not run yet.
+   * - 5
+     - The 63 to 64 step is 1 LSB plus the DNL, so a 1 LSB band is entered at once and ``settle_ns`` measures nothing.
+     - rows measure nothing
+     - ``settle_ns`` reads 0 when the output never leaves the band, the measurement fails on a short run, and the large steps get rows of their own.
+     - ``tests/test_measure.py`` (a 0.5 LSB step reads 0, a 3 LSB step with tau 50 ns reads 54.9 ns, a cut waveform fails) and the project rows ``settle_0_127``, ``settle_127_0`` and ``settle_24_12``.
+   * - 6
+     - A mirror sized by area alone carries 5 to 9 pF on its gate, so the last SET levels miss by up to 2.6 LSB and the gate recovers slowly from code 0.
+     - blocks ``write``
+     - Mirror sigma 0.5% at a gate node of 5 pF or less, the code-0 gaps are not judged, and settling from idle is shown.
+     - ``write`` at every corner with ``levels_checked`` 9, ``reset_fall_ns``, and the mirror rows ``mirror_settle_24_12`` and ``mirror_settle_idle``.
+   * - 7
+     - A bench that stops early, or a search that never starts, prints no missed level or a full scale at the reset code, and passes.
+     - false passes
+     - Every post counts what it checked and fails on a short run, and ``fs_ua`` is printed only after ``trim_done`` has risen twelve clock periods after the start.
+     - ``tests/test_measure.py`` (cut and garbled inputs), and the project rows ``linearity_codes``, ``settling_edges``, ``write_levels_checked`` and ``compliance_points``.
+   * - 8
+     - A comparator on vddio with 1.8 V devices at its output puts up to 3.6 V on thin oxide, also while vddio is up before vdd.
+     - oxide life
+     - A down-shifter in which thin devices see only vdd nodes, and ``cmp`` low while vdd is absent.
+     - The project rows ``comparator_thin_oxide`` and ``bias_thin_oxide``. The row on the write and trim benches at ff_hot with a rail ramp is not built yet.
+   * - 9
+     - Three sigma of a unit's current at 0.47% gives exactly 0.9 LSB of DNL at 63 to 64, so a 20-sample run fails with a chance of 6 to 62%.
+     - blocks ``dnl_mismatch``
+     - One unit's sigma is budgeted at 0.3%.
+     - ``linearity`` over 20 samples and the project row ``unit_sigma``.
+   * - 10
+     - The per-run caps of the plan gave 28 minutes for the runs alone.
+     - CI time
+     - Ten trim samples, faults on short benches, and a trim run under 120 s.
+     - One trim run was timed at tt before the other benches were written (see the design notes), and CI prints its own time.
+   * - 11
+     - ``op`` and ``om`` can't be held within 10 mV by plain cascodes across a current ratio of 127.
+     - minor
+     - The budget became an INL cost of 0.2 LSB or less.
+     - ``linearity`` INL at tt and ``array_dc``.
+   * - 12
+     - The NMOS cascode gate needs about 1.49 V at ss_cold, and an NMOS comparator pair at 1.2 V leaves no tail headroom.
+     - minor
+     - Both budgets restated, and the comparator pair is PMOS.
+     - ``make cascode-op`` and ``make comparator-op`` at ss_cold.
+   * - 13
+     - A trim step up to 1.5 nominal steps wide, allowed by a DNL budget of 0.5 step, lets the half leg round to a code a full step away. With the offset and settling errors the total reaches 2.1 to 2.2%.
+     - blocks ``fs_trimmed``
+     - The trim DAC's DNL is held to +0.2 step with the half leg included, so rounding costs half a step plus that DNL.
+     - The project row ``trim_dac_dnl_high``.
+   * - 14
+     - A controller may stop ``clk`` in the field and pulse ``trim_load`` after reset, while the load is synchronous, so the register stays at 14.
+     - wrong full scale
+     - ``trim_load`` is sampled on the rising edge of ``clk``, and the controller must run ``clk`` during a load.
+     - Stated in the port table of the README. The check of this sequence belongs to the logic bench, which is not built yet.
