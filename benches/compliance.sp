@@ -26,7 +26,7 @@ vout iout 0 0
 .control
 set num_threads=1
 dc vout 0 1.8 0.05
-let iout = -i(vout)
+let iout = i(vout)
 let points = length(iout)
 let i_zero = iout[0]
 let change = 100*(vecmax(iout) - vecmin(iout))/i_zero

@@ -13,15 +13,16 @@ vtb vdd_tb 0 {vdd}
 iiref 0 iref {10u*ref_scale}
 rsource iref 0 1g
 
-* code generator, swept by the DC analysis
+* Gray-coded code generator, swept by the DC analysis
+* one switch pair moves at each step, which spares the solver gmin stepping at every code
 vcodesweep codesweep 0 0
-bb6 b6s 0 v = {vdd}*(floor(v(codesweep)/64 + 1e-6) - 2*floor(v(codesweep)/128 + 1e-6))
-bb5 b5s 0 v = {vdd}*(floor(v(codesweep)/32 + 1e-6) - 2*floor(v(codesweep)/64 + 1e-6))
-bb4 b4s 0 v = {vdd}*(floor(v(codesweep)/16 + 1e-6) - 2*floor(v(codesweep)/32 + 1e-6))
-bb3 b3s 0 v = {vdd}*(floor(v(codesweep)/8 + 1e-6) - 2*floor(v(codesweep)/16 + 1e-6))
-bb2 b2s 0 v = {vdd}*(floor(v(codesweep)/4 + 1e-6) - 2*floor(v(codesweep)/8 + 1e-6))
-bb1 b1s 0 v = {vdd}*(floor(v(codesweep)/2 + 1e-6) - 2*floor(v(codesweep)/4 + 1e-6))
-bb0 b0s 0 v = {vdd}*(floor(v(codesweep)/1 + 1e-6) - 2*floor(v(codesweep)/2 + 1e-6))
+bb6 b6s 0 v = {vdd}*abs((floor(v(codesweep)/64 + 1e-6) - 2*floor(v(codesweep)/128 + 1e-6)) - (floor(v(codesweep)/128 + 1e-6) - 2*floor(v(codesweep)/256 + 1e-6)))
+bb5 b5s 0 v = {vdd}*abs((floor(v(codesweep)/32 + 1e-6) - 2*floor(v(codesweep)/64 + 1e-6)) - (floor(v(codesweep)/64 + 1e-6) - 2*floor(v(codesweep)/128 + 1e-6)))
+bb4 b4s 0 v = {vdd}*abs((floor(v(codesweep)/16 + 1e-6) - 2*floor(v(codesweep)/32 + 1e-6)) - (floor(v(codesweep)/32 + 1e-6) - 2*floor(v(codesweep)/64 + 1e-6)))
+bb3 b3s 0 v = {vdd}*abs((floor(v(codesweep)/8 + 1e-6) - 2*floor(v(codesweep)/16 + 1e-6)) - (floor(v(codesweep)/16 + 1e-6) - 2*floor(v(codesweep)/32 + 1e-6)))
+bb2 b2s 0 v = {vdd}*abs((floor(v(codesweep)/4 + 1e-6) - 2*floor(v(codesweep)/8 + 1e-6)) - (floor(v(codesweep)/8 + 1e-6) - 2*floor(v(codesweep)/16 + 1e-6)))
+bb1 b1s 0 v = {vdd}*abs((floor(v(codesweep)/2 + 1e-6) - 2*floor(v(codesweep)/4 + 1e-6)) - (floor(v(codesweep)/4 + 1e-6) - 2*floor(v(codesweep)/8 + 1e-6)))
+bb0 b0s 0 v = {vdd}*abs((floor(v(codesweep)/1 + 1e-6) - 2*floor(v(codesweep)/2 + 1e-6)) - (floor(v(codesweep)/2 + 1e-6) - 2*floor(v(codesweep)/4 + 1e-6)))
 xcode vdd_tb b6s b5s b4s b3s b2s b1s b0s b6 b5 b4 b3 b2 b1 b0 tb_code_buffers
 
 vt4 t4s 0 dc {vdd*(floor(trim/16) - 2*floor(trim/32))}
@@ -43,12 +44,10 @@ rload out 0 2.2k
 .control
 set num_threads=1
 dc vcodesweep 0 127 1
-let codes = v(codesweep)
+let gray = v(codesweep)
 let iout = i(vsense)
 set width=400
 set numdgt=12
-print codes iout > linearity.txt
-let fs = 1e6*iout[127]
-echo "fs_ua = $&fs"
+print gray iout > linearity.txt
 .endc
 .end

@@ -22,9 +22,19 @@ def figure(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def gray_to_code(steps):
+    steps = np.asarray(steps, dtype=float)
+    if np.any(steps != np.round(steps)) or np.any(steps < 0):
+        raise MeasureError("sweep steps are not whole non-negative numbers")
+    steps = steps.astype(int)
+    return steps ^ (steps >> 1)
+
+
 def linearity(folder):
-    table = read_print(folder / "linearity.txt", ["codes", "iout"])
-    result = measure.linearity(table["codes"], table["iout"])
+    table = read_print(folder / "linearity.txt", ["gray", "iout"])
+    codes = gray_to_code(table["gray"])
+    order = np.argsort(codes, kind="stable")
+    result = measure.linearity(codes[order], table["iout"][order])
     figure("dnl_min_lsb", result["dnl_min_lsb"])
     figure("dnl_max_lsb", result["dnl_max_lsb"])
     figure("inl_max_lsb", result["inl_max_lsb"])

@@ -51,21 +51,29 @@ def ramp(dnl_at=None):
     return ZERO + LSB * np.concatenate([[0.0], np.cumsum(steps)])
 
 
+def gray_table(path, currents, rows=128):
+    """The linearity deck sweeps codes in Gray order: step g applies code g ^ (g >> 1)."""
+    steps = np.arange(128)
+    order = steps ^ (steps >> 1)
+    print_table(path, {"gray": steps[:rows].astype(float), "iout": np.asarray(currents)[order][:rows]})
+
+
 def linearity_cases():
     codes = np.arange(128.0)
-    print_table(case("linearity_ideal") / "linearity.txt", {"codes": codes, "iout": ramp()})
+    gray_table(case("linearity_ideal") / "linearity.txt", ramp())
     # 64 is 0.6 LSB short and 65 makes it up, so the endpoints stay put
-    print_table(case("linearity_dnl") / "linearity.txt", {"codes": codes, "iout": ramp({64: -0.6, 65: 0.6})})
+    gray_table(case("linearity_dnl") / "linearity.txt", ramp({64: -0.6, 65: 0.6}))
     bow = ZERO + LSB * (codes + 0.8 * 4 * codes * (127 - codes) / 127**2)
-    print_table(case("linearity_bow") / "linearity.txt", {"codes": codes, "iout": bow})
-    print_table(case("linearity_worst_a") / "linearity.txt", {"codes": codes, "iout": ramp({30: -0.5, 31: 0.5, 90: -0.7, 91: 0.7})})
-    print_table(case("linearity_worst_b") / "linearity.txt", {"codes": codes, "iout": ramp({30: -0.7, 31: 0.7, 90: -0.5, 91: 0.5})})
+    gray_table(case("linearity_bow") / "linearity.txt", bow)
+    gray_table(case("linearity_worst_a") / "linearity.txt", ramp({30: -0.5, 31: 0.5, 90: -0.7, 91: 0.7}))
+    gray_table(case("linearity_worst_b") / "linearity.txt", ramp({30: -0.7, 31: 0.7, 90: -0.5, 91: 0.5}))
     # the bench's map drives bit 6 from code bit 5 and bit 5 from code bit 6
     swapped = np.array([((k >> 6) & 1) * 32 + ((k >> 5) & 1) * 64 + (k & 31) for k in range(128)])
-    print_table(case("linearity_swapped") / "linearity.txt", {"codes": codes, "iout": ZERO + LSB * swapped})
-    print_table(case("linearity_truncated") / "linearity.txt", {"codes": codes[:100], "iout": ramp()[:100]})
+    gray_table(case("linearity_swapped") / "linearity.txt", ZERO + LSB * swapped)
+    # the sweep stopped after 100 of its 128 steps
+    gray_table(case("linearity_truncated") / "linearity.txt", ramp(), rows=100)
     folder = case("linearity_garbled")
-    print_table(folder / "linearity.txt", {"codes": codes, "iout": ramp()})
+    gray_table(folder / "linearity.txt", ramp())
     text = (folder / "linearity.txt").read_text().splitlines()
     text[40] = "40\t4.000000000000e+01\tnan-ish"
     (folder / "linearity.txt").write_text("\n".join(text) + "\n")
