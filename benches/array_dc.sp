@@ -39,6 +39,9 @@ iir vddio irsrc {ir_ua*1u}
 rir irsrc 0 100meg
 vir irsrc ir 0
 
+* small-signal probe of the ladder gate node, idle during the sweep
+iac 0 ir dc 0 ac 1
+
 * cascode bias sink fed from vddio
 iicas vddio icas 10u
 ricas vddio icas 1meg
@@ -53,8 +56,23 @@ xdut vdd vddio 0 ir icas bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn6 bn5 bn4 bn3 bn2 bn1 bn0
 .save @m.xdut.xcascode.xcasm.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xcascode.xcasm.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 .save @m.xdut.xcascode.xcasi.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xcascode.xcasi.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 
+.save @m.xdut.xladder.xleg6.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xladder.xleg6.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xladder.xleg5.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xladder.xleg5.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xladder.xleg4.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xladder.xleg4.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xladder.xleg3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xladder.xleg3.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xladder.xleg2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xladder.xleg2.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xladder.xleg1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xladder.xleg1.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xladder.xleg0.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xladder.xleg0.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xladder.xlegt.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xladder.xlegt.msky130_fd_pr__nfet_01v8[vdsat]
+
 .control
 set num_threads=1
+
+* gate node capacitance at code 0
+ac lin 1 1k 1k
+let gate_cap_pf = 1e12*imag(1/v(ir))/(2*pi*1e3)
+echo "gate_cap_pf = $&gate_cap_pf"
+
 dc vcode 0 127 1
 
 let iout = -i(viop)
@@ -91,6 +109,42 @@ if vecmin(margin_i) < sat_all
 end
 let sat_margin_min_mv = 1000*sat_all
 
+* legs stay saturated through every code
+let leg_all = 1
+let leg_margin = @m.xdut.xladder.xleg6.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xladder.xleg6.msky130_fd_pr__nfet_01v8[vdsat]
+if vecmin(leg_margin) < leg_all
+  let leg_all = vecmin(leg_margin)
+end
+let leg_margin = @m.xdut.xladder.xleg5.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xladder.xleg5.msky130_fd_pr__nfet_01v8[vdsat]
+if vecmin(leg_margin) < leg_all
+  let leg_all = vecmin(leg_margin)
+end
+let leg_margin = @m.xdut.xladder.xleg4.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xladder.xleg4.msky130_fd_pr__nfet_01v8[vdsat]
+if vecmin(leg_margin) < leg_all
+  let leg_all = vecmin(leg_margin)
+end
+let leg_margin = @m.xdut.xladder.xleg3.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xladder.xleg3.msky130_fd_pr__nfet_01v8[vdsat]
+if vecmin(leg_margin) < leg_all
+  let leg_all = vecmin(leg_margin)
+end
+let leg_margin = @m.xdut.xladder.xleg2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xladder.xleg2.msky130_fd_pr__nfet_01v8[vdsat]
+if vecmin(leg_margin) < leg_all
+  let leg_all = vecmin(leg_margin)
+end
+let leg_margin = @m.xdut.xladder.xleg1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xladder.xleg1.msky130_fd_pr__nfet_01v8[vdsat]
+if vecmin(leg_margin) < leg_all
+  let leg_all = vecmin(leg_margin)
+end
+let leg_margin = @m.xdut.xladder.xleg0.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xladder.xleg0.msky130_fd_pr__nfet_01v8[vdsat]
+if vecmin(leg_margin) < leg_all
+  let leg_all = vecmin(leg_margin)
+end
+let leg_margin = @m.xdut.xladder.xlegt.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xladder.xlegt.msky130_fd_pr__nfet_01v8[vdsat]
+if vecmin(leg_margin) < leg_all
+  let leg_all = vecmin(leg_margin)
+end
+let leg_margin_min_mv = 1000*leg_all
+
 echo "codes_checked = $&codes_checked"
 echo "fs_ratio = $&fs_ratio"
 echo "dnl_min_lsb = $&dnl_min_lsb"
@@ -102,5 +156,6 @@ echo "op_v_max = $&op_v_max"
 echo "om_v_min = $&om_v_min"
 echo "om_v_max = $&om_v_max"
 echo "sat_margin_min_mv = $&sat_margin_min_mv"
+echo "leg_margin_min_mv = $&leg_margin_min_mv"
 .endc
 .end

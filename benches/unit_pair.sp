@@ -7,14 +7,14 @@ vvdd vdd 0 {vdd}
 * gate from a diode-connected unit at the ladder input current
 iir vdd gate {ir_ua*1u}
 rir vdd gate 100meg
-xdiode gate gate 0 0 sky130_fd_pr__nfet_01v8 w=4.2 l=10 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xdiode gate gate 0 0 sky130_fd_pr__nfet_01v8 w=2.7 l=10 nf=1 ad=0.783 as=0.783 pd=5.98 ps=5.98
 
 * the pair, drains at the leg drain potential
-vdrain drain 0 0.58
+vdrain drain 0 0.9
 va drain da 0
 vb drain db 0
-xunita da gate 0 0 sky130_fd_pr__nfet_01v8 w=4.2 l=10 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98
-xunitb db gate 0 0 sky130_fd_pr__nfet_01v8 w=4.2 l=10 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xunita da gate 0 0 sky130_fd_pr__nfet_01v8 w=2.7 l=10 nf=1 ad=0.783 as=0.783 pd=5.98 ps=5.98
+xunitb db gate 0 0 sky130_fd_pr__nfet_01v8 w=2.7 l=10 nf=1 ad=0.783 as=0.783 pd=5.98 ps=5.98
 
 .control
 set num_threads=1

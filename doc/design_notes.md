@@ -28,9 +28,20 @@ The cascode gate sits higher than the 1.5 V of the plan because `op` was placed 
 
 ## W-2W ladder, cascodes and drivers
 
-- The kit's nfet_01v8 model does not divide the current exactly along a W-2W ladder. With the leg drains held fixed at tt, bits 5 to 0 come out at 0.995, 0.971, 0.929, 0.881, 0.845 and 0.834 of their weights, which gives an endpoint INL of 1.48 LSB at tt (1.06 at ss_cold, 1.91 at ff_hot) and a full scale 1.2 to 2.2% below 127/64 I_R (`array_dc`). A higher overdrive reduces the error. The first cut stops at `ir` of 1.0 V at ss_cold, and the row stays open.
+- The kit's nfet_01v8 model does not divide the current exactly along a W-2W ladder. Two units in series carry 3 to 8% less than one unit of twice the length, so every series element is weaker than the W-2W equivalence assumes, and the loss grows down the ladder as the nodes rise and the units move towards weak inversion. Tying each body to its own source swings the error the other way, so it comes from the model's body effect, and the legs' DIBL adds a few percent. With the leg drains held fixed at tt, the first cut (unit W 4.2, L 10) put bits 5 to 0 at 0.995 to 0.834 of their weights, an endpoint INL of 1.51 LSB at tt and a full scale 1.2 to 2.2% low (`array_dc`). The attempts below were run on `array_dc` (INL in LSB, for I_R of 8.65, 10.17 and 12.1 uA at tt, otherwise 10.17 uA).
+
+| Attempt | Change | INL tt | fs ratio tt | ss_cold | ff_hot | Outcome |
+|---|---|---|---|---|---|---|
+| 1 | More overdrive, unit W 2.7, L 10 | 1.02, 0.85, 0.71 | 0.989 to 0.992 | INL 0.59 | INL 2.10, legs in triode | unit kept |
+| 2 | Leg drains raised by about 0.25 V (level diode W 4.5, L 4) | 1.07, 0.91, 0.78 | 0.989 to 0.993 | INL 0.59 | INL 1.34 | kept, every leg saturated |
+| 3 | Whole units stacked across series elements 2 to 6 | 0.39, 0.32, 0.34 | 0.994 to 0.999 | DNL -0.98 at 12.1 uA | INL 0.61 | dropped, over-corrects at ss_cold |
+| 4 | Lighter stacks of units and half units (4 units and 15 half units added), sized so that no lower bit is heavy at ss_cold | 0.52, 0.37, 0.23 | 0.992 to 0.996 | INL 0.08 to 0.19 | INL 0.58 to 1.00 | kept |
+
+  Series element 1 is left uncompensated, since it would need about 28 more units, so bit 5 stays about 0.5% light. The full scale stays 0.4 to 1.4% below 127/64 I_R at tt and ff_hot, because raising the light bits further pushes the DNL at ss_cold towards -0.9 LSB. The half units carry less than half a unit's current (narrow-width effect), so the stacks were set from `array_dc` sweeps rather than from a fit.
+- With the ladder overdrive raised, `op` and `om` at 0.52 V sat at the level of the last ladder node, and the legs left saturation at ff_hot (margin -102 mV, INL 2.1). A level diode of W 4.5, L 4 raised them by about 0.25 V, and the new `leg_headroom` row holds it.
+- `ir` now sits at 1.06 to 1.23 V over corners and trim codes, above the 1.0 V first planned. The trim DAC was shown saturated up to 1.3 V at ss_cold. At ff_hot with the reference 15% high and a high trim code under trial, `ir` reaches 1.29 V and the leg margin falls to 22 mV.
 - An input diode whose drain sat at its gate (about 0.95 V) left the leg switches off at ss_cold once the legs were matched to it. The legs now sit near 0.6 V, and the diode has a replica switch and its own thick cascode.
-- A unit of 28 um2 gave a pair sigma of 0.47%. W 4.2, L 10 at the same overdrive gives 0.37% (`unit_pair`, 20 samples at tt).
+- A unit of 28 um2 (W 3.5, L 8) gave a pair sigma of 0.47%. The final unit, W 2.7, L 10, gives 0.39% for the pair at 10.17 uA (`unit_pair`, 20 samples at tt), 0.27% per unit.
 - A 10 MOhm resistor from vddio across the `ir` source in `array_dc` added 0.23 uA. It is now 100 MOhm to ground, and `fs_ratio` uses the sensed pin current.
 - The first driver skew figure measured the designed make-before-break overlap. It is now the mismatch between the true and complement paths, and the overlap is printed on its own.
 
@@ -47,3 +58,18 @@ The cascode gate sits higher than the 1.5 V of the plan because `op` was placed 
 - `wrdata` on vectors of the constants plot wrote one row. The DC tables are written with `print` instead.
 - In the linearity sweep every code step of the whole core needs dynamic gmin stepping, about 1.7 s a code at tt. Replacing the output mirror by a source removed it, and so did removing the mirror's keep-alive sinks. The sweep is kept as it is, and its time is counted in CI.
 - The step from code 127 to 0 settles to 1 LSB in 889 ns at tt (`settling`), against the 500 ns of the project row. The mirror gate is pulled up only by the keep-alive and the decaying diode current once the input falls to zero.
+- The compliance bench first printed a negative change, because it took the output current with the wrong sign from its voltage source. The current is now read as it flows into the source.
+
+## Attempts on the step from full scale to idle
+
+The step from code 127 to 0 misses the 500 ns of the project row. Its tail is the discharge of the 4.9 pF mirror gate, which rises about 0.47 V once the input current stops and is charged only by the decaying diode current. The first 400 to 500 ns are the strong-inversion part of that discharge, which the keep-alive does not touch. The attempts below were run on the mirror alone with a 20.2 uA to 0 input step into 2.2 kOhm and 2 pF at ff_hot, without mismatch, and none was taken into the design.
+
+| Attempt | 127 to 0 | 0 to 127 | 24 to 12 | Why it was dropped |
+|---|---|---|---|---|
+| First cut | 1017 ns | 473 ns | 429 ns | |
+| Keep-alive doubled | 889 ns | 467 ns | 397 ns | output at code 0 spreads twice as far under mismatch |
+| Keep-alive tripled | 807 ns | 463 ns | 371 ns | code-0 sigma about 0.8 uA, 0.1 mW more |
+| Units W 20.8, L 4 (gate about 3.1 pF) | 729 ns | 315 ns | 289 ns | gain sigma about 0.51% by Pelgrom scaling, over the 0.5% budget |
+| Smaller units with the keep-alive doubled | 623 ns | 313 ns | 267 ns | both costs, and still over 500 ns |
+
+The gate has no headroom left for a buffer, because `iin` sits at 1.402 V at ss_cold full scale against the 1.4 V that the array's cascode needs. Reaching 500 ns needs either a smaller gate with a gain-sigma budget traded elsewhere in the chain, or a gate buffer that moves the `iin` floor. The keep-alive also leaves 0 to 0.65 uA at code 0 under mismatch (5 samples at ss_cold and ff_hot), because the twenty NMOS sinks can't track the weak-inversion ratio error of the PMOS copy.
