@@ -14,7 +14,7 @@ iiref 0 iref {10u*ref_scale}
 rsource iref 0 1g
 
 * Gray-coded code generator, swept by the DC analysis
-* one switch pair moves at each step, which spares the solver gmin stepping at every code
+* one switch pair moves at each step, so each point starts near its neighbour's solution
 vcodesweep codesweep 0 0
 bb6 b6s 0 v = {vdd}*abs((floor(v(codesweep)/64 + 1e-6) - 2*floor(v(codesweep)/128 + 1e-6)) - (floor(v(codesweep)/128 + 1e-6) - 2*floor(v(codesweep)/256 + 1e-6)))
 bb5 b5s 0 v = {vdd}*abs((floor(v(codesweep)/32 + 1e-6) - 2*floor(v(codesweep)/64 + 1e-6)) - (floor(v(codesweep)/64 + 1e-6) - 2*floor(v(codesweep)/128 + 1e-6)))

@@ -2,7 +2,6 @@
 """Write delay and slew tables of the switch driver stages against load capacitance."""
 
 import argparse
-import csv
 import subprocess
 import sys
 import tempfile
@@ -98,10 +97,7 @@ def main():
                     rise, fall, slew_rise, slew_fall = measure(corner, stage, wp, wn, cload, workdir)
                     rows.append([stage, wp, wn, cload, f"{rise:.1f}", f"{fall:.1f}", f"{slew_rise:.1f}", f"{slew_fall:.1f}"])
             target = out / f"driver_delay_{corner}.csv"
-            with open(target, "w", newline="") as handle:
-                writer = csv.writer(handle)
-                writer.writerow(COLUMNS)
-                writer.writerows(rows)
+            kit.write_table(target, COLUMNS, rows)
             print(f"driver_delay: wrote {len(rows)} rows to {target}")
 
 

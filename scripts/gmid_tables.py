@@ -5,7 +5,6 @@ One CSV per device and corner under the output folder, one row per (L, VGS).
 """
 
 import argparse
-import csv
 import subprocess
 import sys
 import tempfile
@@ -106,10 +105,7 @@ def main():
             if len(table) < 50:
                 sys.exit(f"gmid_tables: only {len(table)} rows for {device} {corner}")
             target = out / f"{device}_{corner}.csv"
-            with open(target, "w", newline="") as handle:
-                writer = csv.writer(handle)
-                writer.writerow(COLUMNS)
-                writer.writerows(table)
+            kit.write_table(target, COLUMNS, table)
             print(f"{target}: {len(table)} rows")
 
 

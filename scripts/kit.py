@@ -1,5 +1,6 @@
 """Model include lists for the kit's combined SPICE models at the locked corners."""
 
+import csv
 import os
 from pathlib import Path
 
@@ -31,3 +32,10 @@ def header(corner, mismatch=False):
         f".param vdd={c['vdd']} vddio={c['vddio']}",
     ]
     return "\n".join(lines) + "\n"
+
+
+def write_table(path, columns, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(columns)
+        writer.writerows(rows)

@@ -56,7 +56,7 @@ The cascode gate sits higher than the 1.5 V of the plan because `op` was placed 
 
 - The trim SAR in d_cosim left every output at 0 when the module had separate ports. Icarus co-simulation needs one input vector and one output vector, so `rtl/kolstep_trim_sar_cosim.sv` wraps the SAR in a module with exactly those.
 - `wrdata` on vectors of the constants plot wrote one row. The DC tables are written with `print` instead.
-- In the linearity sweep every code step of the whole core needs dynamic gmin stepping, about 1.7 s a code at tt. Replacing the output mirror by a source removed it, and so did removing the mirror's keep-alive sinks. The sweep is kept as it is, and its time is counted in CI.
+- In the linearity sweep every code step of the whole core needs dynamic gmin stepping, about 1.5 s a code at tt. Replacing the output mirror by a source removed it, and so did removing the mirror's keep-alive sinks, whose cancellation collapses the node ahead of the output cascodes when the sinks take more than the copy. Sweeping the codes in Gray order, so that one switch pair moves at each step, did not remove it. The sweep is kept, and its time is counted in CI.
 - The step from code 127 to 0 settles to 1 LSB in 889 ns at tt (`settling`), against the 500 ns of the project row. The mirror gate is pulled up only by the keep-alive and the decaying diode current once the input falls to zero.
 - The compliance bench first printed a negative change, because it took the output current with the wrong sign from its voltage source. The current is now read as it flows into the source.
 
