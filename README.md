@@ -90,14 +90,14 @@ Rows that are not met, and parts of the specification that are not built yet, ar
 
 ## Use
 
-The project needs the `signoff` command installed on the machine, with ngspice 45 (with d_cosim and Icarus co-simulation), Icarus Verilog and the SKY130 PDK under `$PDK_ROOT`. Python 3 needs numpy, scipy and pytest. Only a run whose last line reads SIGNOFF PASS is signed off.
+The project needs the `signoff` command installed on the machine, with ngspice 45 (with d_cosim and Icarus co-simulation), Icarus Verilog and the SKY130 PDK under `$PDK_ROOT`. Python 3 needs numpy and pytest. Only a run whose last line reads SIGNOFF PASS is signed off.
 
 | Command | Does |
 |---|---|
 | `make write` | the main job: the RESET pulse and staircase-down SET sequence into a phase-change cell at tt |
 | `make test` | the measurement tests (pytest) |
 | `make` | the gm/ID tables under `build/tables` and the compiled SAR for co-simulation |
-| `signoff run signoff/kolstep.toml` | the whole sign-off, about 25 minutes on 8 cores |
+| `signoff run signoff/kolstep.toml` | the whole sign-off, about 20 minutes on 8 cores |
 | `bash .ci/run` | what CI runs: packages, build, tests, sign-off, and the pending list |
 
 Sizes cite points of the gm/ID tables that `scripts/gmid_tables.py` writes from the kit's models at the three corners (`scripts/gmid_lookup.py` reads a point). The driver delay tables come from `make tables-drivers`. `make trim-headroom`, `make cascode-op` and `make comparator-op` write the slow-corner operating points to `build/reports`.
