@@ -104,7 +104,7 @@ def write_levels(time, current, levels, dc, lsb):
     """Judge each written level at the end of its step against the DC current of its code.
 
     levels is a list of (code, step_end_time); dc maps a code to its DC current.
-    Returns the missed levels with their errors in LSB.
+    Returns every level with its error in LSB and whether it was missed.
     """
     if not levels:
         raise MeasureError("no levels to judge")

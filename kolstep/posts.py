@@ -50,6 +50,12 @@ def dc_currents(path):
     return {int(c): float(i) for c, i in zip(codes, table["idc"])}
 
 
+def dc_of(dc, code):
+    if code not in dc:
+        raise MeasureError(f"no DC current for code {code}")
+    return dc[code]
+
+
 def edge_time(time, bit, nominal, direction, window=50e-9):
     """50% crossing of a code bit within a window after its nominal edge."""
     level = 0.5 * bit.max()
@@ -76,13 +82,13 @@ SETTLING_EDGES = [
 
 def settling(folder):
     dc = dc_currents(folder / "settling_dc.txt")
-    lsb = measure.lsb_of(dc[0], dc[127])
+    lsb = measure.lsb_of(dc_of(dc, 0), dc_of(dc, 127))
     wave = read_wrdata(folder / "settling.txt", ["i(vsense)", "v(b6)", "v(b4)"])
     time, current = wave["_scale"], wave["i(vsense)"]
     for name, bit, direction, nominal, code, end in SETTLING_EDGES:
         t_edge = edge_time(time, wave[bit], nominal, direction)
         keep = (time >= nominal - 20e-9) & (time < end - 1e-9)
-        figure(name, 1e9 * measure.settle_time(time[keep], current[keep], t_edge, dc[code], lsb))
+        figure(name, 1e9 * measure.settle_time(time[keep], current[keep], t_edge, dc_of(dc, code), lsb))
     figure("edges_checked", len(SETTLING_EDGES))
     figure("lsb_ua", 1e6 * lsb)
 
@@ -94,7 +100,7 @@ RESET_FALL = 1.5e-6
 
 def write(folder):
     dc = dc_currents(folder / "write_dc.txt")
-    lsb = measure.lsb_of(dc[0], dc[127])
+    lsb = measure.lsb_of(dc_of(dc, 0), dc_of(dc, 127))
     wave = read_wrdata(folder / "write.txt", ["i(vsense)", "v(b6)", "v(b3)"])
     time, current = wave["_scale"], wave["i(vsense)"]
     if time[-1] < WRITE_LEVELS[-1][1]:
@@ -108,7 +114,7 @@ def write(folder):
     figure("levels_missed", sum(r["missed"] for r in results))
     figure("levels_checked", len(results))
     figure("worst_level_error_lsb", max(abs(r["error_lsb"]) for r in results))
-    figure("reset_fall_ns", 1e9 * measure.fall_time(time, current, t_fall, dc[127], dc[0]))
+    figure("reset_fall_ns", 1e9 * measure.fall_time(time, current, t_fall, dc_of(dc, 127), dc_of(dc, 0)))
 
 
 def rising_edges(time, signal, level):

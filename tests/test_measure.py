@@ -174,3 +174,14 @@ def test_write_levels_worst_in_either_order():
 
 def test_unknown_post():
     assert posts.main(["nothing"]) == 2
+
+
+def test_settling_without_a_dc_code_fails(tmp_path, capsys, monkeypatch):
+    source = CASES / "settling_three_lsb"
+    (tmp_path / "settling.txt").write_text((source / "settling.txt").read_text())
+    lines = (source / "settling_dc.txt").read_text().splitlines()
+    # rows 3 and 4 hold codes 127 and 63
+    (tmp_path / "settling_dc.txt").write_text("\n".join(l for l in lines if not l.startswith(("3\t", "4\t"))) + "\n")
+    code, fig, err = run_post("settling", tmp_path, capsys, monkeypatch)
+    assert code == 1
+    assert "no DC current for code 127" in err
