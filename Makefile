@@ -4,7 +4,7 @@ REPORTS := build/reports
 
 .PHONY: all tables rtl cases test write signoff clean
 
-all: tables rtl
+all: tables rtl layout
 
 tables: build/tables/.done
 
@@ -17,6 +17,17 @@ rtl: build/rtl/kolstep_trim_sar.vvp
 build/rtl/kolstep_trim_sar.vvp: rtl/kolstep_trim_sar.sv rtl/kolstep_trim_sar_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -s kolstep_trim_sar_cosim -o $@ $^
+
+# drawn array; the GDS stays under build, the PNG of it is committed
+.PHONY: layout array-png
+
+layout: build/gds/kolstep_array.gds
+
+build/gds/kolstep_array.gds: layout/kolstep_array.py layout/devices.tcl spice/kolstep_array.spice spice/kolstep_ladder.spice spice/kolstep_cascode.spice
+	$(PYTHON) layout/kolstep_array.py --out $@
+
+array-png: layout
+	$(PYTHON_EXE) layout/array_png.py build/gds/kolstep_array.gds doc/kolstep_array.png
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py
@@ -33,6 +44,17 @@ signoff: all
 clean:
 	rm -rf build
 
+# threshold gradient over the drawn array and mirror input room, outside CI
+.PHONY: array-gradient mirror-room
+
+array-gradient: layout
+	$(PYTHON) scripts/array_gradient.py --gds build/gds/kolstep_array.gds
+
+mirror-room:
+	mkdir -p $(REPORTS)
+	signoff sim signoff/reports/kolstep_reports.toml core_room --corner ss_cold --schematic --samples 0 -j 1 --out build/signoff/core_room > $(REPORTS)/mirror_room.txt 2>&1
+	grep -q 'casp_margin_mv=' $(REPORTS)/mirror_room.txt
+
 # block reports
 .PHONY: tables-drivers trim-headroom cascode-op comparator-op
 
@@ -46,12 +68,30 @@ trim-headroom:
 # a missed row makes signoff sim exit 1, so the report is judged by its line count
 cascode-op:
 	mkdir -p $(REPORTS)
-	signoff sim $(CONFIG) array_dc --corner ss_cold > $(REPORTS)/cascode_op.log || true
-	grep -oE '(ir_v|vcas_v|op_v_min|op_v_max|om_v_min|om_v_max|sat_margin_min_mv)=[-0-9.e]+' $(REPORTS)/cascode_op.log | tr '=' ' ' > $(REPORTS)/cascode_op.txt
-	test "$$(wc -l < $(REPORTS)/cascode_op.txt)" -eq 7
+	signoff sim $(CONFIG) array_margins --corner ss_cold > $(REPORTS)/cascode_op.log || true
+	grep -oE '(ir_v|vcas_v|op_v_min|op_v_max|om_v_min|om_v_max|sat_margin_min_mv|leg_margin_min_mv)=[-0-9.e]+' $(REPORTS)/cascode_op.log | tr '=' ' ' > $(REPORTS)/cascode_op.txt
+	test "$$(wc -l < $(REPORTS)/cascode_op.txt)" -eq 8
 
 comparator-op:
 	mkdir -p $(REPORTS)
 	signoff sim $(CONFIG) comparator --corner ss_cold --samples 0
 	grep -E '^tail_' build/signoff/kolstep.sim.comparator/spec/comparator/ss_cold/run.log > $(REPORTS)/comparator_op.txt
 	test -s $(REPORTS)/comparator_op.txt
+
+# shortest block benches at the crossing corners, outside CI
+.PHONY: crossings
+
+CROSSINGS_CONFIG := signoff/crossings/kolstep_crossings.toml
+CROSSINGS_OUT := build/signoff/crossings
+CROSSINGS_CORNERS := ss_hot ff_cold ff_hot_low ff_passive_high ss_passive_low
+CROSSINGS_BENCHES := bias_op trim_dac trim_dac_compliance array_dc array_margins unit_pair drivers mirror comparator
+CROSSINGS_SAMPLED := unit_pair
+CROSSINGS_RUNS := $(foreach b,$(CROSSINGS_BENCHES),$(foreach c,$(CROSSINGS_CORNERS),$(b):$(c):$(if $(filter $(b),$(CROSSINGS_SAMPLED)),20,0)))
+
+# each run keeps its exit code, since a missed row exits 1 and must not stop the others
+crossings: layout
+	rm -rf $(CROSSINGS_OUT)
+	mkdir -p $(CROSSINGS_OUT) $(REPORTS)
+	printf '%s\n' $(CROSSINGS_RUNS) | tr ':' ' ' | xargs -P 2 -L 1 sh -c \
+		'signoff sim $(CROSSINGS_CONFIG) $$0 --corner $$1 --samples $$2 -j 1 --out $(CROSSINGS_OUT)/$${0}_$$1 > $(CROSSINGS_OUT)/$${0}_$$1.log 2>&1; echo $$? > $(CROSSINGS_OUT)/$${0}_$$1.rc'
+	$(PYTHON) scripts/crossings.py --config $(CROSSINGS_CONFIG) --runs $(CROSSINGS_OUT) --report $(REPORTS)/crossings.md --sampled $(CROSSINGS_SAMPLED)

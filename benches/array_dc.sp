@@ -51,19 +51,9 @@ viop iop 0 2.0
 
 xdut vdd vddio 0 ir icas bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn6 bn5 bn4 bn3 bn2 bn1 bn0 iop kolstep_array
 
+* The array may be simulated as a flat extraction with renumbered devices, so it is
+* probed only at its pins and at its top-level nets op and om.
 .save v(code) v(ir) v(icas) v(xdut.op) v(xdut.om) i(viop) i(vir)
-.save @m.xdut.xcascode.xcasp.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xcascode.xcasp.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-.save @m.xdut.xcascode.xcasm.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xcascode.xcasm.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-.save @m.xdut.xcascode.xcasi.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xcascode.xcasi.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-
-.save @m.xdut.xladder.xleg6.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xladder.xleg6.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xladder.xleg5.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xladder.xleg5.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xladder.xleg4.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xladder.xleg4.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xladder.xleg3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xladder.xleg3.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xladder.xleg2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xladder.xleg2.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xladder.xleg1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xladder.xleg1.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xladder.xleg0.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xladder.xleg0.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xladder.xlegt.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xladder.xlegt.msky130_fd_pr__nfet_01v8[vdsat]
 
 .control
 set num_threads=1
@@ -97,54 +87,6 @@ let om_v = v(xdut.om)
 let om_v_min = vecmin(om_v[0,126])
 let om_v_max = vecmax(om_v[0,126])
 
-let margin_p = @m.xdut.xcascode.xcasp.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xcascode.xcasp.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-let margin_m = @m.xdut.xcascode.xcasm.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xcascode.xcasm.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-let margin_i = @m.xdut.xcascode.xcasi.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xcascode.xcasi.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-let sat_all = vecmin(margin_p)
-if vecmin(margin_m) < sat_all
-  let sat_all = vecmin(margin_m)
-end
-if vecmin(margin_i) < sat_all
-  let sat_all = vecmin(margin_i)
-end
-let sat_margin_min_mv = 1000*sat_all
-
-* legs stay saturated through every code
-let leg_all = 1
-let leg_margin = @m.xdut.xladder.xleg6.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xladder.xleg6.msky130_fd_pr__nfet_01v8[vdsat]
-if vecmin(leg_margin) < leg_all
-  let leg_all = vecmin(leg_margin)
-end
-let leg_margin = @m.xdut.xladder.xleg5.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xladder.xleg5.msky130_fd_pr__nfet_01v8[vdsat]
-if vecmin(leg_margin) < leg_all
-  let leg_all = vecmin(leg_margin)
-end
-let leg_margin = @m.xdut.xladder.xleg4.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xladder.xleg4.msky130_fd_pr__nfet_01v8[vdsat]
-if vecmin(leg_margin) < leg_all
-  let leg_all = vecmin(leg_margin)
-end
-let leg_margin = @m.xdut.xladder.xleg3.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xladder.xleg3.msky130_fd_pr__nfet_01v8[vdsat]
-if vecmin(leg_margin) < leg_all
-  let leg_all = vecmin(leg_margin)
-end
-let leg_margin = @m.xdut.xladder.xleg2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xladder.xleg2.msky130_fd_pr__nfet_01v8[vdsat]
-if vecmin(leg_margin) < leg_all
-  let leg_all = vecmin(leg_margin)
-end
-let leg_margin = @m.xdut.xladder.xleg1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xladder.xleg1.msky130_fd_pr__nfet_01v8[vdsat]
-if vecmin(leg_margin) < leg_all
-  let leg_all = vecmin(leg_margin)
-end
-let leg_margin = @m.xdut.xladder.xleg0.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xladder.xleg0.msky130_fd_pr__nfet_01v8[vdsat]
-if vecmin(leg_margin) < leg_all
-  let leg_all = vecmin(leg_margin)
-end
-let leg_margin = @m.xdut.xladder.xlegt.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xladder.xlegt.msky130_fd_pr__nfet_01v8[vdsat]
-if vecmin(leg_margin) < leg_all
-  let leg_all = vecmin(leg_margin)
-end
-let leg_margin_min_mv = 1000*leg_all
-
 echo "codes_checked = $&codes_checked"
 echo "fs_ratio = $&fs_ratio"
 echo "dnl_min_lsb = $&dnl_min_lsb"
@@ -155,7 +97,5 @@ echo "op_v_min = $&op_v_min"
 echo "op_v_max = $&op_v_max"
 echo "om_v_min = $&om_v_min"
 echo "om_v_max = $&om_v_max"
-echo "sat_margin_min_mv = $&sat_margin_min_mv"
-echo "leg_margin_min_mv = $&leg_margin_min_mv"
 .endc
 .end

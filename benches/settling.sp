@@ -2,6 +2,9 @@
 .include $ROOT/spice/kolstep_core.spice
 .include $ROOT/benches/tb_buffers.spice
 
+* the trapezoidal rule rings sample by sample on the output at ff_hot, so gear is used
+.options method=gear maxord=2
+
 vvdd vdd 0 {vdd}
 vvddio vddio 0 {vddio}
 vtb vdd_tb 0 {vdd}

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, against the specification and the locked limits, by working concrete cases through it at the worst corner. Each finding is listed below with the fix taken into the architecture and the bench or run that covers it. A second reading of the plan added the cases at the end of the table. Where the covering bench is not built yet, the row says so, and the item stands in ``signoff/pending``.
+The plan was reviewed before any circuit was drawn, against the specification and the locked limits, by working concrete cases through it at the worst corner. Each finding is listed below with the fix taken into the architecture and the bench or run that covers it. A second reading of the plan added rows 13 and 14, and a review of the first landing and of the plan for the drawn array, the model and the logic added rows 15 to 21. Where the covering bench is not built yet, the row says so, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The plan was reviewed before any circuit was drawn, against the specification an
      - A pfet_01v8 reference diode needs about 1.37 V at ss_cold and leaves no room to cascode the trim legs.
      - blocks ``fs_trimmed``
      - The trim DAC uses cascoded pfet_01v8_lvt units on vdd, and every copy of the reference is cascoded.
-     - ``trim_dac`` at ss_cold, code 31, reference 15% low (project row ``trim_headroom``). The crossing corners are not run yet.
+     - ``trim_dac`` at ss_cold, code 31, reference 15% low (project row ``trim_headroom``), and ``make crossings`` at five corners outside the locked ones, which widened the trim cascode bias and added the project row ``trim_dac_compliance_slow``.
    * - 5
      - The 63 to 64 step is 1 LSB plus the DNL, so a 1 LSB band is entered at once and ``settle_ns`` measures nothing.
      - rows measure nothing
@@ -51,7 +51,7 @@ The plan was reviewed before any circuit was drawn, against the specification an
      - A comparator on vddio with 1.8 V devices at its output puts up to 3.6 V on thin oxide, also while vddio is up before vdd.
      - oxide life
      - A down-shifter in which thin devices see only vdd nodes, and ``cmp`` low while vdd is absent.
-     - The project rows ``comparator_thin_oxide`` and ``bias_thin_oxide``. The row on the write and trim benches at ff_hot with a rail ramp is not built yet.
+     - The project rows ``comparator_thin_oxide``, ``bias_thin_oxide`` and ``thin_oxide_ramp``, and ``thin_oxide_write`` and ``thin_oxide_trim`` at ff_hot. The last two miss, because driver and comparator outputs overshoot the rails for under 1 ns at each edge.
    * - 9
      - Three sigma of a unit's current at 0.47% gives exactly 0.9 LSB of DNL at 63 to 64, so a 20-sample run fails with a chance of 6 to 62%.
      - blocks ``dnl_mismatch``
@@ -82,3 +82,38 @@ The plan was reviewed before any circuit was drawn, against the specification an
      - wrong full scale
      - ``trim_load`` is sampled on the rising edge of ``clk``, and the controller must run ``clk`` during a load.
      - Stated in the port table of the README. The check of this sequence belongs to the logic bench, which is not built yet.
+   * - 15
+     - Once the array is drawn, ``array_dc`` still probes the VDS and VDSAT of ladder legs and cascodes by device name. The extraction is flat and renumbered, so the run errors and every array row fails.
+     - blocks the array rows
+     - ``array_dc`` takes its figures from pin currents and the named nets ``op`` and ``om`` only. The VDS - VDSAT rows moved to ``array_margins``, which includes the ladder and cascode cells directly, so they stay schematic.
+     - ``array_dc`` on the extracted array at every corner, and the project rows ``leg_headroom``, ``cascode_headroom`` and ``array_margin_devices`` on ``array_margins``.
+   * - 16
+     - The planted circuit fault patched the ladder's schematic. With the array's layout in use the unpatched extraction is simulated, so the fault passes or the run crashes.
+     - no circuit fault left
+     - The fault swaps the gate drives of the bit 3 switch pair in the trim DAC, a block that stays schematic in every bench.
+     - The faults check on ``trim_dac_dnl_low``. At tt the lowest DNL is -32.6 steps with the fault and -0.02 steps without it.
+   * - 17
+     - A model fault that only lowers the output resistance moves full scale by 0.08%, which the model row at 0.5% can't catch.
+     - model fault vacuous
+     - The second circuit fault is an output mirror with 19 output units, caught by a project row on the model's own full scale at trim code 14 and the nominal reference (390.4 to 416.8 uA).
+     - Not built yet, with the model.
+   * - 18
+     - The kit's nfet_01v8 already sets ``delvto`` to its corner shift and mismatch draw. Overwriting it with a gradient term moves every unit by about 5% at ss_cold, and the gradient figure then judges the lost corner shift.
+     - gradient figure wrong
+     - Each device's ``delvto`` is read and altered to that value plus the gradient term, and the shift is taken against the same deck run without a gradient.
+     - The gradient bench (``make array-gradient``) at ss_cold and ff_hot.
+   * - 19
+     - With leg 6 at the centre about 15 elements are single devices, so mirrored pairs can't be drawn without splitting units, and a gradient limit set to catch the layout fault would be fitted to the drawing.
+     - layout rule can't be met
+     - The placement rule is a zero first moment of the legs' binary weights about the input diode, in x and in y. A row computed from the drawn GDS holds that moment in LSB um, and moving leg 6 by d adds 64 d to it.
+     - The moment row of the drawn array with the planted layout fault, and the gradient bench as a recorded ``make`` target.
+   * - 20
+     - The chain's transient benches integrated with the trapezoidal rule at a 0.5 ns step. At ff_hot the output alternated sample by sample by 1.5 uA peak to peak near 400 uA, and each write level was judged from one sample.
+     - numerical ringing in figures
+     - ``write``, ``settling`` and ``power`` integrate with gear at order 2. ``trim`` showed no such ringing at its 5 ns step and keeps the trapezoidal rule, and ``compliance`` is a DC sweep.
+     - The write levels at ff_hot before and after, in the design notes. The RESET level moved from -0.36 to -0.50 LSB and the sample-to-sample step fell from 1.5 uA to 0.02 uA.
+   * - 21
+     - The RESET pulse of the write sequence reaches full scale only after 405 to 467 ns of its 500 ns and falls from 90% to 10% in 211 to 261 ns, so a phase-change cell sees a slow quench.
+     - not held by the specification
+     - Deferred. A fast quench for RESET pulses is the first work once the specification stands.
+     - ``write.reset_fall_ns``, printed at every corner (261 ns at ff_hot).

@@ -18,7 +18,4 @@ xcasm vdd icas om vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=1 ad=4.64 as=4.64
 * input diode cascode
 xcasi ir icas dtop vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* estimated wire load
-cw_icas icas vss 20f
-
 .ends kolstep_cascode

@@ -80,9 +80,4 @@ xsm0 om bn0 d0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.
 xspt op vss dt vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsmt om vdd dt vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* estimated wire load
-cw_gate gate vss 25f
-cw_op op vss 15f
-cw_om om vss 15f
-
 .ends kolstep_ladder

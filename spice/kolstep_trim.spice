@@ -1,7 +1,8 @@
 .subckt kolstep_trim vdd vddio vss trimref trimcas tp4 tp3 tp2 tp1 tp0 tn4 tn3 tn2 tn1 tn0 hp hn ir
 
 * cascode gate, 2.5 uA sunk by the bias block
-xmcasbias trimcas trimcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ gm/ID 12, L 4, tt: about 0.16 uA/um
+* W 20 moves about 16 mV of drop from the units to the output cascodes, which keeps the cascodes saturated with ir at 1.35 V at ss, 105 C
+xmcasbias trimcas trimcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ gm/ID 11, L 4, tt: 0.125 uA/um
 
 * reference side, 46 units at 5 uA
 xmd1 dref trimref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11 l=20 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58  $ gm/ID 14, L 8, tt: 0.0248 uA/um, taken to L 20 for 0.109 uA at W 11

@@ -20,7 +20,7 @@ iref ─► bias ─► trim DAC ─► W-2W ladder ─► NMOS cascodes ─► 
 | 5-bit trim DAC with a half-step leg, cascoded pfet_01v8_lvt | `kolstep_trim` | `spice/kolstep_trim.spice` | vdd |
 | W-2W ladder with switch pairs | `kolstep_ladder` | `spice/kolstep_ladder.spice` | vdd |
 | NMOS cascodes and their bias | `kolstep_cascode` | `spice/kolstep_cascode.spice` | vddio |
-| Unit array (ladder and cascodes) | `kolstep_array` | `spice/kolstep_array.spice` | vdd, vddio |
+| Unit array (ladder and cascodes), drawn | `kolstep_array` | `spice/kolstep_array.spice`, `layout/kolstep_array.py` | vdd, vddio |
 | Switch drivers | `kolstep_drivers` | `spice/kolstep_drivers.spice` | vdd |
 | Cascoded PMOS output mirror, gain 20 | `kolstep_mirror` | `spice/kolstep_mirror.spice` | vddio |
 | Two-stage trim comparator with down-shifter | `kolstep_comparator` | `spice/kolstep_comparator.spice` | vddio, vdd |
@@ -28,7 +28,7 @@ iref ─► bias ─► trim DAC ─► W-2W ladder ─► NMOS cascodes ─► 
 | Trim SAR | `kolstep_trim_sar` | `rtl/kolstep_trim_sar.sv` | vdd |
 | Macro (core and SAR) | `kolstep` | `spice/kolstep.spice` | |
 
-The SAR runs in the macro netlist as an Icarus co-simulation of the RTL (`rtl/kolstep_trim_sar_cosim.sv` gives it the single input and output vectors that ngspice needs), with kit standard cells on its outputs.
+The unit array is the one drawn block. Every bench that includes the core simulates the Magic extraction of its layout (capacitance only), and the other blocks are simulated from their schematics. The SAR runs in the macro netlist as an Icarus co-simulation of the RTL (`rtl/kolstep_trim_sar_cosim.sv` gives it the single input and output vectors that ngspice needs), with kit standard cells on its outputs.
 
 ## Ports
 
@@ -52,55 +52,84 @@ The SAR runs in the macro netlist as an Icarus co-simulation of the RTL (`rtl/ko
 
 The tester holds `code` at 127, loads `iout` with a 3.0 kOhm precision resistor, sets `vtrim` to 1.20 V and pulses `trim_start`. The SAR tries the five trim bits from the most significant down and clears a bit when the comparator reports `iout` above `vtrim`. A sixth trial turns on the half-step leg, and the code is incremented (saturating at 31) when `iout` is still below `vtrim`, so the search rounds to the nearest code. Each trial lasts two clock periods, and `trim_done` rises twelve periods after the start. The result is read from `trim_code` and is later restored through `trim_load`.
 
+## Layout
+
+The unit array is drawn by `layout/kolstep_array.py` from one placement table, with every device from Magic's SKY130 generators as one finger of the schematic's size and the wiring in straight met1 to met4. Leg 6 sits one unit pitch beside the input diode, the other legs are balanced across it so that the first moment of the legs' binary weights about the diode is zero in x and in y, the series pairs are mirrored through the diode, dummies close every row, each switch pair sits beside its leg, and the thick-oxide cascodes sit on the centre line below the ladder.
+
+![Drawn unit array](doc/kolstep_array.png)
+
+| Figure | Value |
+|---|---|
+| Drawn area | 126.15 by 50.60 um (6383 um2) |
+| Devices | 62, and 10 dummies |
+| Fill factor over the bounding box, over the ladder rows | 0.138, 0.267 |
+| Switch factor alpha (unit W L over switch W L) | 90 |
+| Area ratio r of equation (2) of the W-2W paper, N = 7 | 44.1, or 28.1 with the 11.5 unit areas of the compensation stacks counted |
+| Ladder against a plain binary array of 127 units and 14 switches | 3.89 times smaller |
+| First moment of the legs about the input diode | 0.000 LSB um in x and in y |
+
+The figures are from `signoff run signoff/kolstep_array.toml` and from the drawing's own read-back. The thick-oxide row leaves two empty corners, so the bounding box is about twice the ladder rows' area. The row on the moment holds it within 1190 LSB um, which keeps the full-scale shift under a 10 mV/mm threshold gradient below 0.038 LSB.
+
 ## Results
 
-The figures below are from `signoff run signoff/kolstep.toml` on the schematic netlists with estimated wire loads (the sign-off of `.ci/run` on a clean clone of commit 1203784, which holds the circuits as they stand). The array is not drawn yet, so no figure comes from an extracted layout. Corners are tt (1.8 V, 3.3 V, 27 C), ss_cold (1.62 V, 3.0 V, -40 C) and ff_hot (1.98 V, 3.6 V, 105 C), and mismatch runs use fixed seeds at tt.
+The figures below are from `signoff run signoff/kolstep.toml`, with the unit array simulated from the Magic extraction of its layout and every other block from its schematic (signoff's own table labels these rows "on the schematic", since the other blocks have no layout). Corners are tt (1.8 V, 3.3 V, 27 C), ss_cold (1.62 V, 3.0 V, -40 C) and ff_hot (1.98 V, 3.6 V, 105 C), and mismatch runs use fixed seeds at tt.
 
 | Row | Limit | Worst | Where | Range | Status |
 |---|---|---|---|---|---|
 | DNL, every corner | -0.9 LSB or more | -0.102 LSB | ff_hot | -0.102 to -0.055 | met |
-| DNL, 20 mismatch samples | -0.9 LSB or more | -0.263 LSB | tt sample 19 | -0.263 to -0.042 | met |
-| INL (endpoint), trim codes 0, 14 and 31 | 1.0 LSB or less | 0.499 LSB | tt, trim 0 | 0.254 to 0.499 | met |
-| INL, 20 mismatch samples (stretch) | 0.5 LSB or less | 0.757 LSB | tt sample 19 | 0.341 to 0.757 | missed, stretch |
-| Full scale after the trim search, reference 0.85, 1.0 and 1.15 | 392 to 408 uA | 397.5 uA | tt, 1.15 | 397.5 to 401.7 | met |
-| Full scale after the trim search, 10 mismatch samples at each reference | 392 to 408 uA | 402.5 uA | tt, 0.85, sample 1 | 398.1 to 402.5 | met |
+| DNL, 20 mismatch samples | -0.9 LSB or more | -0.236 LSB | tt sample 11 | -0.236 to -0.039 | met |
+| INL (endpoint), trim codes 0, 14 and 31 | 1.0 LSB or less | 0.498 LSB | tt, trim 0 | 0.253 to 0.498 | met |
+| INL, 20 mismatch samples (stretch) | 0.5 LSB or less | 0.691 LSB | tt sample 10 | 0.249 to 0.691 | missed, stretch |
+| Full scale after the trim search, reference 0.85, 1.0 and 1.15 | 392 to 408 uA | 397.6 uA | tt, 1.15 | 397.6 to 401.8 | met |
+| Full scale after the trim search, 10 mismatch samples at each reference | 392 to 408 uA | 396.7 uA | tt, 1.0, sample 3 | 396.7 to 401.9 | met |
 | Full-scale change, output 0 to 1.8 V, vddio 3.0 V | 1% or less | 0.169% | ss_cold | | met |
-| Settling 63 to 64 into 2.2 kOhm and 2 pF | 300 ns or less (150 ns stretch) | 62.4 ns | ff_hot | 1.2 to 62.4 | met |
-| Total power at code 127 | 3 mW or less | 1.674 mW | tt | | met |
+| Settling 63 to 64 into 2.2 kOhm and 2 pF | 300 ns or less (150 ns stretch) | 52.9 ns | ff_hot | 1.4 to 52.9 | met |
+| Total power at code 127 | 3 mW or less | 1.675 mW | tt | | met |
 | Write levels missed, typical | 0 | 0 of 9 | tt | | met |
 | Write levels missed, every corner | 0 | 0 of 9 | every corner | worst level 0.60 LSB off (ff_hot) | met |
 | Model, trim logic bench, reset test, flow | | | | | not built yet |
 
 | Project row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Untrimmed full scale at trim code 14 | 390.4 to 416.8 uA | 400.5 uA | ff_hot | met (400.5 to 402.5) |
+| Untrimmed full scale at trim code 14 | 390.4 to 416.8 uA | 400.9 uA | ff_hot | met (400.9 to 402.3) |
 | Comparator offset, 3 sigma of 10 samples | 10 mV or less | 7.6 mV | tt | met |
-| Trim DAC DNL, half leg included | +0.2 to -0.5 step | +0.020, -0.023 step | ss_cold | met |
-| Trim DAC headroom, code 31, reference 15% low | 0 mV or more | 73.3 mV | ss_cold | met |
-| Settling 0 to 127 | 500 ns or less | 467 ns | ff_hot | met |
-| Settling 127 to 0 | 500 ns or less | 1024 ns | ff_hot | missed, pending |
-| Settling 24 to 12 | 500 ns or less | 405 ns | ff_hot | met |
+| Trim DAC DNL, half leg included | +0.2 to -0.5 step | +0.021, -0.025 step | ss_cold | met |
+| Trim DAC headroom, code 31, reference 15% low | 0 mV or more | 60.4 mV | ss_cold | met |
+| Trim DAC with ir held at 1.291 V, code 31 and half, reference 15% high | 0 mV or more | 63.4 mV | ff_hot | met |
+| Trim DAC with ir held at 1.35 V, code 31 and half, reference 15% high | 0 mV or more | 46.5 mV | ss_cold | met |
+| Settling 0 to 127 | 500 ns or less | 442.5 ns | ff_hot | met |
+| Settling 127 to 0 | 500 ns or less | 1012 ns | ff_hot | missed, pending |
+| Settling 24 to 12 | 500 ns or less | 406.5 ns | ff_hot | met |
 | Array full scale over 127/64 I_R | 0.997 to 1.003 | 0.989 | ff_hot | missed, pending |
+| Array DNL, array alone | -0.5 LSB or more | -0.106 LSB | ff_hot | met |
+| Ladder leg and cascode VDS - VDSAT (schematic ladder and cascodes) | 0 mV or more | 148 mV, 162 mV | ff_hot, ss_cold | met |
 | Ladder unit pair sigma, 20 samples | 0.43% or less | 0.386% | tt | met |
-| Largest thin-oxide voltage, bias and comparator, vddio first | 1.98 V or less | 1.98 V | ff_hot | met |
+| Largest thin-oxide voltage, bias, comparator and core with vddio first | 1.98 V or less | 1.98 V | ff_hot | met |
+| Largest thin-oxide voltage over the write sequence | 1.98 V or less | 2.047 V | ff_hot | missed, pending |
+| Largest thin-oxide voltage over the trim search | 1.98 V or less | 2.098 V | ff_hot | missed, pending |
 
-The trim search chose codes 30, 14 and 1 at tt for the reference 15% low, nominal and 15% high. One trim run, 19.5 us of transient with the SAR co-simulated, takes about 27 s of CPU. The whole CI run took 18.5 minutes on 8 cores.
+The thin-oxide misses are switching overshoot at logic edges, under 0.8 ns, which the kit's own buffers show as well. The trim search chose codes 30, 14 and 1 at tt for the reference 15% low, nominal and 15% high. The drawn array's own configuration, `signoff/kolstep_array.toml`, passes DRC, LVS, extraction, its DNL row (-0.057, -0.098 and -0.106 LSB at tt, ss_cold and ff_hot) and its moment rows, and its planted layout fault is caught. The crossing corners and the threshold gradient run outside CI, and their figures are in `doc/design_notes.md`.
 
-Rows that are not met, and parts of the specification that are not built yet, are listed with their best figures in `signoff/pending`, which CI prints. The verdict is therefore SIGNOFF OPEN, not a sign-off.
+Rows that are not met, and parts of the specification that are not built yet, are listed with their best figures in `signoff/pending`, which CI prints. The verdict of `signoff/kolstep.toml` is therefore SIGNOFF OPEN, not a sign-off.
 
 ## Use
 
-The project needs the `signoff` command installed on the machine, with ngspice 45 (with d_cosim and Icarus co-simulation), Icarus Verilog and the SKY130 PDK under `$PDK_ROOT`. Python 3 needs numpy and pytest. Only a run whose last line reads SIGNOFF PASS is signed off.
+The project needs the `signoff` command installed on the machine, with ngspice 45 (with d_cosim and Icarus co-simulation), Icarus Verilog, Magic and the SKY130 PDK under `$PDK_ROOT`. Python 3 needs numpy, pytest and gdstk. Only a run whose last line reads SIGNOFF PASS is signed off.
 
 | Command | Does |
 |---|---|
 | `make write` | the main job: the RESET pulse and staircase-down SET sequence into a phase-change cell at tt |
 | `make test` | the measurement tests (pytest) |
-| `make` | the gm/ID tables under `build/tables` and the compiled SAR for co-simulation |
-| `signoff run signoff/kolstep.toml` | the whole sign-off, about 20 minutes on 8 cores |
+| `make` | the gm/ID tables under `build/tables`, the compiled SAR for co-simulation and the array's GDS |
+| `make layout` | `build/gds/kolstep_array.gds` from `layout/kolstep_array.py` |
+| `signoff run signoff/kolstep_array.toml` | DRC, LVS and extraction of the drawn array, its DNL, its placement moment and the layout fault |
+| `make array-png` | `doc/kolstep_array.png` from the GDS |
+| `make crossings` | each block's shortest bench at the crossing corners of `signoff/crossings/kolstep_crossings.toml`, collected in `build/reports/crossings.md` |
+| `make array-gradient` | the array's DNL under a threshold gradient laid over the drawn positions |
+| `signoff run signoff/kolstep.toml` | the whole sign-off of the macro, about 16 minutes on 8 cores |
 | `bash .ci/run` | what CI runs: packages, build, tests, sign-off, and the pending list |
 
-Sizes cite points of the gm/ID tables that `scripts/gmid_tables.py` writes from the kit's models at the three corners (`scripts/gmid_lookup.py` reads a point). The driver delay tables come from `make tables-drivers`. `make trim-headroom`, `make cascode-op` and `make comparator-op` write the slow-corner operating points to `build/reports`.
+Sizes cite points of the gm/ID tables that `scripts/gmid_tables.py` writes from the kit's models at the three corners (`scripts/gmid_lookup.py` reads a point). The driver delay tables come from `make tables-drivers`. `make trim-headroom`, `make cascode-op`, `make comparator-op` and `make mirror-room` write the slow-corner operating points to `build/reports`.
 
 ## Benches
 
@@ -113,10 +142,10 @@ Sizes cite points of the gm/ID tables that `scripts/gmid_tables.py` writes from 
 | `power` | `benches/power.sp`, code 127 into 2.2 kOhm | `total_mw` |
 | `write` | `benches/write.sp`, RESET then SET staircase into `pcm_cell` | `levels_missed`, `levels_checked`, `reset_fall_ns` |
 
-Block benches (`trim_dac`, `bias_op`, `array_dc`, `unit_pair`, `drivers`, `mirror`, `comparator`) carry the project's own rows from the budgets. The measurements are in `kolstep/measure.py`, with the posts in `kolstep/posts.py`. `settle_ns` runs from the 50% point of the code edge to the last instant at which the current lies more than 1 LSB from the DC current of the new code, and reads 0 when the current never leaves that band. One LSB is the run's own (I(127) - I(0)) / 127. Every post fails on a short, missing or garbled record. The test inputs in `tests/cases` are written by `tests/cases/make_cases.py`.
+Block benches (`trim_dac`, `trim_dac_compliance`, `bias_op`, `array_dc`, `array_margins`, `unit_pair`, `drivers`, `mirror`, `comparator`) and `thin_ramp` carry the project's own rows from the budgets. `array_dc` reads the array only at its pins and at the named nets `op` and `om`, so it runs on the extraction, and `array_margins` includes the ladder and cascode cells directly to read their VDS - VDSAT on the schematic. The measurements are in `kolstep/measure.py`, with the posts in `kolstep/posts.py`. `settle_ns` runs from the 50% point of the code edge to the last instant at which the current lies more than 1 LSB from the DC current of the new code, and reads 0 when the current never leaves that band. One LSB is the run's own (I(127) - I(0)) / 127. Every post fails on a short, missing or garbled record. The test inputs in `tests/cases` are written by `tests/cases/make_cases.py`.
 
 The bench cell `pcm_cell` (`benches/pcm_cell.spice`) is 2.2 kOhm when SET and 1 MOhm when RESET, with 2 pF of bit line. RESET pulses are applied to a SET cell.
 
-The planted fault `tests/faults/swapped_leg.patch` swaps the switch pair of ladder leg 4 and must fail the array's DNL row.
+Two planted faults are applied to copies by signoff. `tests/faults/trim_bit_swap.patch` swaps the gate drives of the bit 3 switch pair in the trim DAC and must fail `trim_dac_dnl_low`. `tests/faults/leg6_off_centre.patch` places leg 6 three columns from the input diode and must fail the array's moment row.
 
 The design review is kept in `doc/design_review.rst`, and the failures met during the design in `doc/design_notes.md`.

@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while the first cut of the circuit was built, with its cause and the fix taken. Figures name the bench and corner that produced them. All runs are on schematic netlists with estimated wire loads.
+Each entry is a failure met while the circuit was built, with its cause and the fix taken, or a record that a sign-off row needs. Figures name the bench, corner and netlist that produced them. The sections up to the output mirror and comparator were written on schematic netlists with estimated wire loads, before the array was drawn. From the section on the drawn array on, `kolstep_array` is the Magic extraction of its layout wherever a bench includes the core.
 
 ## Timing of the trim run
 
@@ -10,7 +10,7 @@ One trim run (whole macro, SAR co-simulated in Icarus, 19.5 us of transient) was
 
 | Target | Figure | Value at ss_cold |
 |---|---|---|
-| `make trim-headroom` | lowest VDS - VDSAT over the trim and bias devices, code 31, reference 15% low | 73.3 mV |
+| `make trim-headroom` | lowest VDS - VDSAT over the trim and bias devices, code 31, reference 15% low | 73.3 mV (60.4 mV after the trim cascode bias was widened to W 20, see the crossing corners) |
 | `make cascode-op` | NMOS cascode gate | 1.886 V |
 | `make cascode-op` | `op` over codes 1 to 127 | 0.653 to 0.816 V |
 | `make cascode-op` | lowest cascode VDS - VDSAT | 221 mV |
@@ -22,7 +22,7 @@ The cascode gate sits higher than the 1.5 V of the plan because `op` was placed 
 
 - Thin-oxide mirror devices in the bias block let the cascode-source nodes rise to 5.5 to 7.9 V while iref ramped with vddio, because the channel charge of the rising gates was dumped onto nearly floating nodes. The mirror moved to nfet_g5v0d10v5, with clamp devices from each cascode source to its gate that are off in operation.
 - The first cascode-gate diode (W 1, L 4) left 0.22 V across the reference mirror against a VDSAT of 0.18 V. L 8 raised the gate to 1.36 V and the VDS to 0.35 V.
-- The trim cascode bias was first too large (0.51 V across the units) and then too small (the reference cascode at 54 mV of margin at ff_hot, where an lvt unit needs only 0.32 V of VSG). A diode of W 16 gives the units 0.19 to 0.27 V.
+- The trim cascode bias was first too large (0.51 V across the units) and then too small (the reference cascode at 54 mV of margin at ff_hot, where an lvt unit needs only 0.32 V of VSG). A diode of W 16 gave the units 0.19 to 0.27 V. It was widened to W 20 at the crossing corners (below).
 - A 1 MOhm source impedance on the iref source took 0.7 to 1 uA at the pin, varying with the corner. The benches use 100 MOhm or more.
 - I_R settles 12 to 13 us after vdd is up, because the 5 uA reference slews about 280 pF of trim mirror gate. Benches that power up just before a search must allow for it. The trim bench starts from the DC operating point.
 
@@ -39,7 +39,7 @@ The cascode gate sits higher than the 1.5 V of the plan because `op` was placed 
 
   Series element 1 is left uncompensated, since it would need about 28 more units, so bit 5 stays about 0.5% light. The full scale stays 0.4 to 1.4% below 127/64 I_R at tt and ff_hot, because raising the light bits further pushes the DNL at ss_cold towards -0.9 LSB. The half units carry less than half a unit's current (narrow-width effect), so the stacks were set from `array_dc` sweeps rather than from a fit.
 - With the ladder overdrive raised, `op` and `om` at 0.52 V sat at the level of the last ladder node, and the legs left saturation at ff_hot (margin -102 mV, INL 2.1). A level diode of W 4.5, L 4 raised them by about 0.25 V, and the new `leg_headroom` row holds it.
-- `ir` now sits at 1.06 to 1.23 V over corners and trim codes, above the 1.0 V first planned. The trim DAC was shown saturated up to 1.3 V at ss_cold. At ff_hot with the reference 15% high and a high trim code under trial, `ir` reaches 1.29 V and the leg margin falls to 22 mV.
+- `ir` now sits at 1.06 to 1.23 V over corners and trim codes, above the 1.0 V first planned. At ff_hot with the reference 15% high and trim code 31 with the half leg (13.94 uA), `ir` reaches 1.2905 V on the extracted array. The trim DAC held at that voltage keeps 63.4 mV of VDS - VDSAT (`trim_dac_compliance`, ff_hot, row `trim_dac_compliance_ff_hot`).
 - An input diode whose drain sat at its gate (about 0.95 V) left the leg switches off at ss_cold once the legs were matched to it. The legs now sit near 0.6 V, and the diode has a replica switch and its own thick cascode.
 - A unit of 28 um2 (W 3.5, L 8) gave a pair sigma of 0.47%. The final unit, W 2.7, L 10, gives 0.39% for the pair at 10.17 uA (`unit_pair`, 20 samples at tt), 0.27% per unit.
 - A 10 MOhm resistor from vddio across the `ir` source in `array_dc` added 0.23 uA. It is now 100 MOhm to ground, and `fs_ratio` uses the sensed pin current.
@@ -72,4 +72,138 @@ The step from code 127 to 0 misses the 500 ns of the project row. Its tail is th
 | Units W 20.8, L 4 (gate about 3.1 pF) | 729 ns | 315 ns | 289 ns | gain sigma about 0.51% by Pelgrom scaling, over the 0.5% budget |
 | Smaller units with the keep-alive doubled | 623 ns | 313 ns | 267 ns | both costs, and still over 500 ns |
 
-The gate has no headroom left for a buffer, because `iin` sits at 1.402 V at ss_cold full scale against the 1.4 V that the array's cascode needs. Reaching 500 ns needs either a smaller gate with a gain-sigma budget traded elsewhere in the chain, or a gate buffer that moves the `iin` floor. The keep-alive also leaves 0 to 0.65 uA at code 0 under mismatch (5 samples at ss_cold and ff_hot), because the twenty NMOS sinks can't track the weak-inversion ratio error of the PMOS copy.
+An earlier version of this note said that the gate had no headroom left for a buffer, because `iin` sits at 1.402 V at ss_cold full scale in the mirror's own bench and the array's cascode was taken to need 1.4 V. That was wrong. In the whole core at ss_cold with the reference 15% high and trim code 16, which gives 473.5 uA into 2.2 kOhm, `iop` sits at 1.366 V and the `op` cascode still has 426 mV of VDS - VDSAT (`make mirror-room`, schematic, DC operating point). So about 0.4 V is free at the mirror input for a gate buffer, and that room is weighed when the RESET edges are taken up. Reaching 500 ns needs either a smaller gate with a gain-sigma budget traded elsewhere in the chain, or such a buffer. The keep-alive also leaves 0 to 0.65 uA at code 0 under mismatch (5 samples at ss_cold and ff_hot), because the twenty NMOS sinks can't track the weak-inversion ratio error of the PMOS copy.
+
+## Integration of the chain's transient benches
+
+With the trapezoidal rule at a 0.5 ns step the output at ff_hot alternated sample by sample by 1.5 uA peak to peak near 400 uA, and each write level was judged from one sample. `write`, `settling` and `power` now integrate with gear at order 2. `trim` showed no such alternation at its 5 ns step (mean step 0.01 uA near 400 uA at ff_hot) and gave the same search result with gear in 40 s against 28 s, so it keeps the trapezoidal rule. The write levels at ff_hot on the schematic array, in LSB from the DC current of each code (`signoff sim signoff/kolstep.toml write --corner ff_hot --samples 0`):
+
+| Level | 127 | 96 | 84 | 72 | 60 | 48 | 36 | 24 | 12 |
+|---|---|---|---|---|---|---|---|---|---|
+| Trapezoidal | -0.359 | -0.440 | 0.039 | 0.044 | 0.082 | 0.082 | 0.149 | 0.264 | 0.600 |
+| Gear | -0.500 | -0.449 | 0.035 | 0.052 | 0.072 | 0.094 | 0.150 | 0.266 | 0.601 |
+
+The RESET level is still rising at the end of its step, so the trapezoidal figure was a sample on the high side of the ringing (the mean of its last 10 ns was 398.82 uA against 398.94 uA with gear). The sample-to-sample step over the last 100 ns of the RESET pulse fell from 1.51 to 0.019 uA. At tt the settling figures moved by under 6 ns, and a write run at ff_hot took 41.6 s instead of 63.0 s.
+
+## Drawn array
+
+`layout/kolstep_array.py` draws `kolstep_array` from one placement table with devices from Magic's `sky130::*_draw` procedures, each one finger as in the schematic, and wires them with straight metal (met1 gate straps and joints, met2 stubs, met3 tracks over each row, met4 trunks and pins). Each device reference carries its schematic instance path as GDS property 1. A column is one unit pitch (11.43 um) from the input diode.
+
+| Leg | Weight (LSB) | Column | Row |
+|---|---|---|---|
+| xdiode | | 0 | 0 |
+| xleg6 | 64 | +1 | 0 |
+| xleg5 | 32 | -1 | 0 |
+| xleg4 | 16 | -2 | 0 |
+| xleg3 | 8 | 0 | +1 |
+| xleg2 | 4 | +1 | -1 |
+| xleg1 | 2 | -1 | -1 |
+| xleg0 | 1 | -2 | -1 |
+| xlegt | 1 | 0 | -1 |
+
+The series pairs are mirrored through the diode, the whole stack units fill the free slots of the unit rows, the half units sit in two stack rows in series order, each switch pair sits in the switch row beside its leg, every row ends in a dummy on both sides (10 dummies), and the four thick-oxide devices sit side by side on the centre line below the ladder.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| LVS: every body untied from vss | the three vss straps were joined only through the tap mesh, reached through one dummy | met3 vss rails along both edges |
+| DRC licon.2 | guard rings of abutting cells overlap with different contact pitches | rings drawn without contacts on their top edge |
+| DRC m1.4, m1.3 | dummy ties to the ring too short, then too wide and too close | tie sized between the two |
+| DRC m1.6 | the generator's gate pads of the W 2, L 0.15 switch are 0.29 by 0.23 um | larger pads at both gate ends |
+| DRC hvntm.2, psdm.1 | overlapping rings of the thick-oxide devices | devices abut at their cell edges, psdm filled across each joint |
+| `array_dc` unknown subcircuit in the array's configuration | the drivers are no cell there | the drivers' netlist is included through `[spice]` |
+
+| Figure | Value | Run |
+|---|---|---|
+| Drawn area | 126.15 by 50.60 um, 6383 um2 | `signoff run signoff/kolstep_array.toml` |
+| Wiring capacitance | 476 fF in all, 237 fF on `ir`, 30 fF on each of `op` and `om` | same |
+| DNL of the array | -0.057 (tt), -0.098 (ss_cold), -0.106 (ff_hot) LSB | same, extracted; the schematic gives -0.057 at tt |
+| Ladder gate capacitance | 3.389 pF extracted, 3.206 pF schematic without wire loads | `array_dc` at tt |
+
+The thick-oxide row leaves two empty corners of about 50 by 21 um, so the bounding box is about twice the ladder rows' own 126.15 by 26.21 um. The ladder holds 25 units, 15 half units and 17 switches, 882.6 um2 of gate, so the fill factor is 0.138 over the bounding box and 0.267 over the ladder rows. The switch factor from the drawing is alpha = 27 / 0.3 = 90. Equation (2) of "W-2W Current Steering DAC for Programming Phase Change Memory" (section II) gives r = 44.1 at N = 7 with 3N - 1 = 20 units, or 28.1 when the 11.5 unit areas of the compensation stacks are added to that count. The equation counts N(2^N - 1) units for the conventional array. Against a plain binary array of 127 units and 14 switches, the drawn ladder (32.5 unit areas with the diode and the stacks) is 3.89 times smaller, or 6.30 times without the stacks.
+
+## Placement moment and gradient
+
+The rows `array_moment_x` and `array_moment_y` of `signoff/kolstep_array.toml` read the device positions back from the drawn GDS (`scripts/array_positions.py`) and print the legs' first moment about the input diode. The command also checks that the extracted netlist holds as many devices as the drawing places. A linear threshold gradient g moves the full scale by (gm/ID) g M in LSB, so at the units' gm/ID of 3.2 per volt and a gradient of 10 mV/mm, a moment of 1190 LSB um moves it by 0.038 LSB, a tenth of the `array_fs_ratio` window. The drawing has 0.000 LSB um in both directions. The planted fault `tests/faults/leg6_off_centre.patch` swaps leg 6 with the series unit three columns out, which gives 2194.6 LSB um in x and fails the row.
+
+`make array-gradient` alters each schematic device's `delvto` to its own value plus g times its drawn distance from the input diode, at 10 mV/mm, and takes the DNL against the same deck without a gradient (`signoff/reports/kolstep_reports.toml`, schematic array):
+
+| Corner | Gradient | Lowest DNL without, with (LSB) | Largest DNL shift (LSB) | At code | Full-scale shift (LSB) |
+|---|---|---|---|---|---|
+| tt | x | -0.0567, -0.0545 | -0.0421 | 64 | -0.0089 |
+| tt | y | -0.0567, -0.0566 | -0.0094 | 8 | 0.0000 |
+| ss_cold | x | -0.0979, -0.0934 | -0.0513 | 64 | -0.0102 |
+| ss_cold | y | -0.0979, -0.0966 | -0.0112 | 8 | 0.0000 |
+| ff_hot | x | -0.1061, -0.1043 | -0.0351 | 64 | -0.0063 |
+| ff_hot | y | -0.1061, -0.1060 | -0.0081 | 8 | 0.0000 |
+
+The shift at code 64 is the one column between leg 6 and the diode: (gm/ID) g times 128 columns of 11.43 um gives 0.047 LSB, against 0.042 simulated at tt. The full-scale shift in x comes from the series and stack units, which the leg moment does not count. With the faulty placement the same run at tt gave a full-scale shift of -0.080 LSB and a DNL shift of -0.121 LSB at code 64, in line with (gm/ID) g M = 0.070 LSB for its moment.
+
+## Thin oxide over the chain
+
+`write` and `trim` print the widest spread at any instant, ground included, of every net that a thin-oxide device touches (91 nets in the core, 99 in the macro), and `thin_ramp` does the same while vddio rises before vdd. The array is probed at its pins and at `op`, `om` and `dtop` only, since it is extracted. At ff_hot on the extracted array the ramp gives 1.980 V (1.202 V on `op` while vdd is still 0), `write` 2.047 V, and `trim` 2.089 to 2.098 V. Every excursion beyond the rails is switching overshoot at a logic edge, lasting at most 0.78 ns: the drivers' input inverters and outputs kick above vdd through their gate-drain overlap, and `cmp` dips below ground. The kit's own `buf_2` reaches 2.023 V in the same runs, and no net stays beyond the rails when settled. The rows `thin_oxide_write` and `thin_oxide_trim` are left as measured and stand in `signoff/pending`. No attempt has been made on them yet.
+
+## Crossing corners
+
+`make crossings` runs each block's shortest bench once at five corners outside the locked ones, from `signoff/crossings/kolstep_crossings.toml`, and `scripts/crossings.py` collects the figures into `build/reports/crossings.md`. The array ran extracted, every other block on its schematic. The kit's resistor and capacitor corners move no figure, because no block holds a kit resistor or capacitor: the passive corners repeat the ff_hot and ss_cold figures to every printed digit.
+
+| Corner | Process | vdd | vddio | Temperature | Resistors and capacitors |
+|---|---|---|---|---|---|
+| ss_hot | ss | 1.62 V | 3.0 V | 105 C | high |
+| ff_cold | ff | 1.98 V | 3.6 V | -40 C | low |
+| ff_hot_low | ff | 1.62 V | 3.0 V | 105 C | low |
+| ff_passive_high | ff | 1.98 V | 3.6 V | 105 C | high |
+| ss_passive_low | ss | 1.62 V | 3.0 V | -40 C | low |
+
+Each cell gives the figure and, in parentheses, its margin to the row's limit (negative when missed). `trim_dac_compliance` holds `ir` at the array's own gate voltage for 13.92 uA at that corner (1.35, 1.14, 1.30, 1.29 and 1.19 V).
+
+| Row | Case | Limit | ss_hot | ff_cold | ff_hot_low | ff_passive_high | ss_passive_low |
+|---|---|---|---|---|---|---|---|
+| bias_thin_oxide | | 1.98 V max | 1.62 (0.36) | 1.98 (0) | 1.62 (0.36) | 1.98 (0) | 1.62 (0.36) |
+| trim_dac_dnl_high | | 0.2 step max | 0.0154 (0.185) | 0.0130 (0.187) | 0.0101 (0.190) | 0.0098 (0.190) | 0.0213 (0.179) |
+| trim_dac_dnl_low | | -0.5 step min | -0.0195 (0.481) | -0.0169 (0.483) | -0.0145 (0.486) | -0.0138 (0.486) | -0.0247 (0.475) |
+| trim_headroom | ref_scale 0.85 | 0 mV min | 63.2 | 71.1 | 58.0 | 58.0 | 60.4 |
+| trim_headroom | ref_scale 1.15 | 0 mV min | 60.6 | 68.4 | 65.5 | 67.6 | 57.6 |
+| trim_dac_compliance | ref_scale 1.15 | 0 mV min | 9.49 | 63.3 | 31.8 | 63.4 | 51.3 |
+| array_fs_ratio | | 0.997 to 1.003 | 0.9915 (-0.0055) | 0.99747 (0.0005) | 0.98938 (-0.0076) | 0.98887 (-0.0081) | 0.99912 (0.0021) |
+| array_dnl | | -0.5 LSB min | -0.104 (0.397) | -0.038 (0.462) | -0.104 (0.396) | -0.106 (0.394) | -0.098 (0.402) |
+| array_inl | ir_ua 8.65 | 1 LSB max | 0.883 (0.117) | 0.292 (0.708) | 0.977 (0.023) | 0.998 (0.002) | 0.186 (0.814) |
+| array_inl | ir_ua 10.17 | 1 LSB max | 0.616 (0.384) | 0.168 (0.832) | 0.726 (0.274) | 0.754 (0.246) | 0.077 (0.923) |
+| array_inl | ir_ua 12.1 | 1 LSB max | 0.384 (0.616) | 0.121 (0.880) | 0.530 (0.470) | 0.576 (0.424) | 0.174 (0.826) |
+| array_input_voltage | ir_ua 8.65 | 1.25 V max | 1.147 (0.104) | 1.016 (0.234) | 1.099 (0.151) | 1.099 (0.152) | 1.058 (0.192) |
+| array_input_voltage | ir_ua 12.1 | 1.25 V max | 1.281 (-0.031) | 1.099 (0.151) | 1.229 (0.021) | 1.228 (0.022) | 1.145 (0.106) |
+| ladder_gate_cap | | 5 pF max | 3.31 (1.69) | 3.51 (1.49) | 3.33 (1.67) | 3.32 (1.68) | 3.50 (1.50) |
+| leg_headroom | ir_ua 10.17 | 0 mV min | 106.8 | 374.7 | 129.3 | 148.1 | 282.1 |
+| leg_headroom | ir_ua 12.1 | 0 mV min | 32.4 | 330.8 | 56.6 | 79.1 | 236.8 |
+| cascode_headroom | ir_ua 10.17 | 0 mV min | 237.3 | 144.0 | 223.5 | 210.8 | 162.1 |
+| cascode_headroom | ir_ua 12.1 | 0 mV min | 312.8 | 190.3 | 296.1 | 282.8 | 209.8 |
+| unit_sigma | 20 samples | 0.43% max | 0.315 (0.115) | 0.481 (-0.051) | 0.321 (0.109) | 0.321 (0.109) | 0.472 (-0.042) |
+| driver_crossing | | 1 V min | 1.225 (0.225) | 1.358 (0.358) | 1.139 (0.139) | 1.368 (0.368) | 1.216 (0.216) |
+| mirror_gain | | 19.96 to 20.04 | 20.011 (0.030) | 20.012 (0.028) | 20.013 (0.027) | 20.015 (0.025) | 20.008 (0.032) |
+| mirror_rout | | 0.45 MOhm min | 4.84 | 7.26 | 4.95 | 8.11 | 4.41 |
+| mirror_settle_24_12 | | 500 ns max | 419 (81) | 315 (185) | 409 (91) | 405 (95) | 327 (173) |
+| mirror_settle_idle | | 500 ns max | 463 (37) | 353 (147) | 453 (47) | 451 (49) | 361 (139) |
+| comparator_offset_systematic | | -2 to 2 mV | 0.50 (1.50) | -0.06 (1.95) | -0.07 (1.93) | -0.10 (1.90) | 0.40 (1.60) |
+| comparator_resolve | | 1000 ns max | 131.4 | 128.9 | 151.4 | 141.4 | 109.4 |
+| comparator_thin_oxide | | 1.98 V max | 1.62 (0.36) | 1.98 (0) | 1.62 (0.36) | 1.98 (0) | 1.62 (0.36) |
+
+The mismatch rows of the mirror and the comparator were not run at the crossings. Three rows of the array miss, and stand in `signoff/pending`:
+
+- `array_fs_ratio` misses at the three 105 C corners and holds at both -40 C corners. It follows temperature, not process, and has the cause of the locked ff_hot miss.
+- `array_input_voltage` at 12.1 uA misses at ss_hot (1.281 V against 1.25 V). The units run in strong inversion, where the mobility lost hot costs more gate voltage than the lower threshold gives back, and the slow threshold adds to it. The trim DAC it feeds still works there, as the compliance figure shows, and the project row `trim_dac_compliance_slow` holds the trim DAC with `ir` at 1.35 V at ss_cold (46.5 mV).
+- `unit_sigma` misses at both -40 C corners (0.481% and 0.472%) and at the locked ss_cold too, which CI does not run, since CI holds mismatch rows at tt (0.386%). The unit's gm/ID rises from 3.21 per volt at tt to 3.96 at -40 C, so the same threshold mismatch gives about 23% more current mismatch. Holding 0.43% cold needs about 1.25 times the unit area.
+- `array_inl` at 8.65 uA reaches 0.998 LSB at ff_passive_high (the locked ff_hot figure) and 0.977 LSB at ff_hot_low. INL is held at tt only, but little margin is left hot.
+
+The comparator's `thin_vmax_toggle_v`, which no row holds, reads 2.0015 V at ff_cold and 1.993 V at ff_passive_high, from the same gate-drain kick at its own edges for under 0.1 ns.
+
+### Trim DAC cascode bias
+
+With the cascode bias diode `xmcasbias` at W 16, the trim DAC with `ir` held at 1.35 V at ss_hot and the reference 15% high left the half-leg cascode at -6.6 mV of VDS - VDSAT. At vdd 1.62 V only 0.27 V is left for a unit and its cascode there, and the cascodes, in weak inversion at 105 C, had none of it. A wider diode lowers its VSG, raises `trimcas` and moves drop from the units to the cascodes. The attempts ran on a scratch copy of the crossings configuration with only `xmcasbias` changed:
+
+| xmcasbias W | Compliance at ss_hot, 1.35 V | At ff_hot_low, 1.29 V | Lowest reference-side margin, six corners | trim_headroom at ss_cold, ref_scale 0.85 | Trim gain ratio at ff_hot | Outcome |
+|---|---|---|---|---|---|---|
+| 16 | -6.6 mV | 22.0 mV | 47.3 mV | 73.3 mV | 1.0026 | first cut |
+| 20 | 9.5 mV | 40.7 mV | 67.6 mV | 60.4 mV | 1.0039 | taken |
+| 24 | 22.3 mV | 38.8 mV | 53.4 mV | 50.4 mV | 1.0055 | dropped, the units become the limit |
+| 32 | 12.0 mV | 16.2 mV | 30.5 mV | not run | not run | dropped |
+
+W 20 costs 13 to 18 mV of the larger margins at tt, ss_cold and ff_cold and raises the trim DAC's gain by 0.01 to 0.13%, which runs against the array's full-scale error, so the product of the two spreads less over the locked corners (0.62% with W 16, 0.50% with W 20). `trim_dac`, `trim_dac_compliance`, `bias_op` and `trim` were run again at the three locked corners after the change, and every row held.
