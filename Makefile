@@ -2,9 +2,9 @@ PYTHON ?= python3
 CONFIG := signoff/kolstep.toml
 REPORTS := build/reports
 
-.PHONY: all tables rtl cases test write signoff clean
+.PHONY: all tables rtl va cases test write signoff clean
 
-all: tables rtl layout
+all: tables rtl va layout
 
 tables: build/tables/.done
 
@@ -29,6 +29,12 @@ build/gds/kolstep_array.gds: layout/kolstep_array.py layout/devices.tcl spice/ko
 array-png: layout
 	$(PYTHON_EXE) layout/array_png.py build/gds/kolstep_array.gds doc/kolstep_array.png
 
+va: build/va/kolstep.osdi
+
+build/va/kolstep.osdi: va/kolstep.va
+	mkdir -p build/va
+	openvaf $< -o $@
+
 cases:
 	$(PYTHON) tests/cases/make_cases.py
 
@@ -37,6 +43,25 @@ test:
 
 write: rtl
 	signoff sim $(CONFIG) write --corner tt
+
+# trim logic: reset test, bench around the model, and the OpenROAD flow under build/flow
+.PHONY: trim-reset trim-logic flow flow-png
+
+FLOW_PICTURE := build/flow/reports/sky130hd/kolstep_trim_sar/base/final_all.webp.png
+
+trim-reset:
+	signoff sim $(CONFIG) trim_reset --corner tt --samples 0 -j 1 --out build/signoff/trim_reset
+
+trim-logic: rtl va
+	signoff sim $(CONFIG) trim_logic --corner tt --samples 0 -j 1 --out build/signoff/trim_logic
+
+flow:
+	$(PYTHON) scripts/trim_flow.py
+
+# the flow leaves its picture only when openroad has its GUI compiled in
+flow-png:
+	test -f $(FLOW_PICTURE) || $(MAKE) flow
+	convert $(FLOW_PICTURE) -resize 640x640 -strip -colors 64 PNG8:doc/kolstep_trim_sar.png
 
 signoff: all
 	signoff run $(CONFIG)
@@ -95,3 +120,22 @@ crossings: layout
 	printf '%s\n' $(CROSSINGS_RUNS) | tr ':' ' ' | xargs -P 2 -L 1 sh -c \
 		'signoff sim $(CROSSINGS_CONFIG) $$0 --corner $$1 --samples $$2 -j 1 --out $(CROSSINGS_OUT)/$${0}_$$1 > $(CROSSINGS_OUT)/$${0}_$$1.log 2>&1; echo $$? > $(CROSSINGS_OUT)/$${0}_$$1.rc'
 	$(PYTHON) scripts/crossings.py --config $(CROSSINGS_CONFIG) --runs $(CROSSINGS_OUT) --report $(REPORTS)/crossings.md --sampled $(CROSSINGS_SAMPLED)
+
+# datasheet plots from fresh runs under build/plots, outside CI; needs matplotlib
+.PHONY: plots
+
+plots: rtl layout
+	$(PYTHON) scripts/plots.py --out build/plots --doc doc
+
+# model linearity over trim codes and corners, and its SET and RESET sequences, outside CI; needs matplotlib
+.PHONY: model-plots
+
+MODEL_CORNERS := tt ss_cold ff_hot
+
+model-plots: va
+	mkdir -p $(REPORTS)
+	for c in $(MODEL_CORNERS); do \
+		signoff sim $(CONFIG) model --corner $$c --samples 0 -j 1 --out build/signoff/model_records_$$c > $(REPORTS)/model_$$c.log 2>&1; \
+		grep -q 'fs_error_pct=' $(REPORTS)/model_$$c.log || exit 1; \
+	done
+	$(PYTHON) -m kolstep.model records $(REPORTS)/model_records.md doc/kolstep_model.png $(foreach c,$(MODEL_CORNERS),build/signoff/model_records_$(c)/spec/model/$(c)/kolstep_fit.spice)

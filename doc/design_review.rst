@@ -21,7 +21,7 @@ The plan was reviewed before any circuit was drawn, against the specification an
      - With the reference 15% high the search ends near code 0, where a step is 1.25%, and a truncating search with a -10 mV offset lands at 391.3 uA.
      - blocks ``fs_trimmed``
      - A sixth trial with a half-step leg rounds the result to the nearest code, and the offset budget includes the systematic offset.
-     - ``trim`` at ``ref_scale`` 1.15, the project row ``comparator_offset`` under mismatch. The logic bench case with the threshold just above a code is not built yet.
+     - ``trim`` at ``ref_scale`` 1.15, the project row ``comparator_offset`` under mismatch. The ``trim_logic`` cases with the threshold 0.1 step above and below a code and a half code.
    * - 3
      - One clock period per trial leaves the comparator under 400 ns at small overdrive once the ladder and mirror gates have settled.
      - costs margin
@@ -81,7 +81,7 @@ The plan was reviewed before any circuit was drawn, against the specification an
      - A controller may stop ``clk`` in the field and pulse ``trim_load`` after reset, while the load is synchronous, so the register stays at 14.
      - wrong full scale
      - ``trim_load`` is sampled on the rising edge of ``clk``, and the controller must run ``clk`` during a load.
-     - Stated in the port table of the README. The check of this sequence belongs to the logic bench, which is not built yet.
+     - Stated in the port table of the README, and checked by the ``trim_logic`` case of ``trim_load`` after reset, with ``clk`` stopped and then on a rising edge.
    * - 15
      - Once the array is drawn, ``array_dc`` still probes the VDS and VDSAT of ladder legs and cascodes by device name. The extraction is flat and renumbered, so the run errors and every array row fails.
      - blocks the array rows
@@ -96,7 +96,7 @@ The plan was reviewed before any circuit was drawn, against the specification an
      - A model fault that only lowers the output resistance moves full scale by 0.08%, which the model row at 0.5% can't catch.
      - model fault vacuous
      - The second circuit fault is an output mirror with 19 output units, caught by a project row on the model's own full scale at trim code 14 and the nominal reference (390.4 to 416.8 uA).
-     - Not built yet, with the model.
+     - The faults check on the project row ``model_fs_own``. In a copy at tt the fitted gain was 18.97 and the model's full scale 380.8 uA.
    * - 18
      - The kit's nfet_01v8 already sets ``delvto`` to its corner shift and mismatch draw. Overwriting it with a gradient term moves every unit by about 5% at ss_cold, and the gradient figure then judges the lost corner shift.
      - gradient figure wrong

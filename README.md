@@ -87,11 +87,16 @@ The figures below are from `signoff run signoff/kolstep.toml` in `.ci/run` on a 
 | Total power at code 127 | 3 mW or less | 1.675 mW | tt | | met |
 | Write levels missed, typical | 0 | 0 of 9 | tt | | met |
 | Write levels missed, every corner | 0 | 0 of 9 | every corner | worst level 0.60 LSB off (ff_hot) | met |
-| Model, trim logic bench, reset test, flow | | | | | not built yet |
+| Model full scale against the transistors | 0.5% or less | 0.055% | ff_hot | 0.032 to 0.055 | met |
+| Trim logic bench around the model, 45 cases | 0 failures | 0 of 309 checks | | | met |
+| Outputs unknown after reset | 0 | 0 of 63 samples | | | met |
+| Trim logic flow: violations, setup and hold slack at slow and fast | 0, 0 ns, 0 ns | 0, 793.7 ns, 0.120 ns | | | met |
 
 | Project row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Untrimmed full scale at trim code 14 | 390.4 to 416.8 uA | 400.9 uA | ff_hot | met (400.9 to 402.3) |
+| Model's own full scale at trim code 14 | 390.4 to 416.8 uA | 400.7 uA | ff_hot | met (400.7 to 402.3) |
+| Largest write-level difference, model against transistors | 0.5 LSB or less | 0.434 LSB | ff_hot | met |
 | Comparator offset, 3 sigma of 10 samples | 10 mV or less | 7.6 mV | tt | met |
 | Trim DAC DNL, half leg included | +0.2 to -0.5 step | +0.021, -0.025 step | ss_cold | met |
 | Trim DAC headroom, code 31, reference 15% low | 0 mV or more | 60.4 mV | ss_cold | met |
@@ -114,19 +119,22 @@ Rows that are not met, and parts of the specification that are not built yet, ar
 
 ## Use
 
-The project needs the `signoff` command installed on the machine, with ngspice 45 (with d_cosim and Icarus co-simulation), Icarus Verilog, Magic and the SKY130 PDK under `$PDK_ROOT`. Python 3 needs numpy, pytest and gdstk. Only a run whose last line reads SIGNOFF PASS is signed off.
+The project needs the `signoff` command installed on the machine, with ngspice 45 (with d_cosim, Icarus co-simulation and OSDI), Icarus Verilog, Magic, OpenVAF, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, and the SKY130 PDK under `$PDK_ROOT`. Python 3 needs numpy, pytest and gdstk, and `make plots` needs matplotlib as well. Only a run whose last line reads SIGNOFF PASS is signed off.
 
 | Command | Does |
 |---|---|
 | `make write` | the main job: the RESET pulse and staircase-down SET sequence into a phase-change cell at tt |
 | `make test` | the measurement tests (pytest) |
-| `make` | the gm/ID tables under `build/tables`, the compiled SAR for co-simulation and the array's GDS |
+| `make` | the gm/ID tables under `build/tables`, the compiled SAR for co-simulation, the compiled Verilog-A model `build/va/kolstep.osdi` and the array's GDS |
 | `make layout` | `build/gds/kolstep_array.gds` from `layout/kolstep_array.py` |
 | `signoff run signoff/kolstep_array.toml` | DRC, LVS and extraction of the drawn array, its DNL, its placement moment and the layout fault |
 | `make array-png` | `doc/kolstep_array.png` from the GDS |
 | `make crossings` | each block's shortest bench at the crossing corners of `signoff/crossings/kolstep_crossings.toml`, collected in `build/reports/crossings.md` |
 | `make array-gradient` | the array's DNL under a threshold gradient laid over the drawn positions |
-| `signoff run signoff/kolstep.toml` | the whole sign-off of the macro, about 16 minutes on 8 cores |
+| `make model-plots` | the model's SET and RESET sequences (`doc/kolstep_model.png`) and its linearity at trim codes 0, 7, 14, 21 and 31 at the three corners (`build/reports/model_records.md`) |
+| `make flow`, `make trim-logic`, `make trim-reset` | the trim logic's OpenROAD flow under `build/flow`, its bench around the model and its reset test |
+| `make plots` | the datasheet's plots in `doc/` from fresh runs under `build/plots`, whose figures are listed in `build/plots/figures.md` |
+| `signoff run signoff/kolstep.toml` | the whole sign-off of the macro |
 | `bash .ci/run` | what CI runs: packages, build, tests, sign-off, and the pending list |
 
 Sizes cite points of the gm/ID tables that `scripts/gmid_tables.py` writes from the kit's models at the three corners (`scripts/gmid_lookup.py` reads a point). The driver delay tables come from `make tables-drivers`. `make trim-headroom`, `make cascode-op`, `make comparator-op` and `make mirror-room` write the slow-corner operating points to `build/reports`.
@@ -141,11 +149,15 @@ Sizes cite points of the gm/ID tables that `scripts/gmid_tables.py` writes from 
 | `settling` | `benches/settling.sp`, steps 0 to 127, 127 to 0, 63 to 64 and 24 to 12 into 2.2 kOhm and 2 pF | `settle_ns` and the large steps |
 | `power` | `benches/power.sp`, code 127 into 2.2 kOhm | `total_mw` |
 | `write` | `benches/write.sp`, RESET then SET staircase into `pcm_cell` | `levels_missed`, `levels_checked`, `reset_fall_ns` |
+| `model` | `kolstep/model.py`, block runs at the corner, the fit of `va/kolstep.va`, then the model and the chain at full scale and over the write sequence | `fs_error_pct`, `fs_model_ua`, `write_diff_lsb` |
+| `trim_logic` | `kolstep/trim_logic.py`, the SAR in d_cosim around the model, 45 cases with expected codes from the model's currents | `failures`, `checks_run` |
+| `trim_reset` | `tests/trim_reset_tb.sv` in Icarus, outputs sampled under reset with the other inputs unknown | `unknown_outputs`, `outputs_sampled` |
+| `trim_flow` | `scripts/trim_flow.py`, the kit's OpenROAD flow from `flow/config.mk` and `flow/constraint.sdc` | `drc_violations`, `setup_slack_ns`, `hold_slack_ns` |
 
 Block benches (`trim_dac`, `trim_dac_compliance`, `bias_op`, `array_dc`, `array_margins`, `unit_pair`, `drivers`, `mirror`, `comparator`) and `thin_ramp` carry the project's own rows from the budgets. `array_dc` reads the array only at its pins and at the named nets `op` and `om`, so it runs on the extraction, and `array_margins` includes the ladder and cascode cells directly to read their VDS - VDSAT on the schematic. The measurements are in `kolstep/measure.py`, with the posts in `kolstep/posts.py`. `settle_ns` runs from the 50% point of the code edge to the last instant at which the current lies more than 1 LSB from the DC current of the new code, and reads 0 when the current never leaves that band. One LSB is the run's own (I(127) - I(0)) / 127. Every post fails on a short, missing or garbled record. The test inputs in `tests/cases` are written by `tests/cases/make_cases.py`.
 
 The bench cell `pcm_cell` (`benches/pcm_cell.spice`) is 2.2 kOhm when SET and 1 MOhm when RESET, with 2 pF of bit line. RESET pulses are applied to a SET cell.
 
-Two planted faults are applied to copies by signoff. `tests/faults/trim_bit_swap.patch` swaps the gate drives of the bit 3 switch pair in the trim DAC and must fail `trim_dac_dnl_low`. `tests/faults/leg6_off_centre.patch` places leg 6 three columns from the input diode and must fail the array's moment row.
+Four planted faults are applied to copies by signoff. `tests/faults/trim_bit_swap.patch` swaps the gate drives of the bit 3 switch pair in the trim DAC and must fail `trim_dac_dnl_low`. `tests/faults/mirror_19_units.patch` leaves the output mirror with 19 output units, which the model bench's fit carries into the model, and must fail the model's own full-scale row. `tests/faults/rounding_slip.patch` inverts the rounding trial of the SAR and must fail `trim_logic`. `tests/faults/leg6_off_centre.patch` places leg 6 three columns from the input diode and must fail the array's moment row.
 
-The design review is kept in `doc/design_review.rst`, and the failures met during the design in `doc/design_notes.md`.
+The design review is kept in `doc/design_review.rst`, and the failures met during the design in `doc/design_notes.md`. The datasheet is `doc/datasheet.md`, and the tester's trim procedure is `doc/trim_procedure.md`.

@@ -207,3 +207,37 @@ With the cascode bias diode `xmcasbias` at W 16, the trim DAC with `ir` held at 
 | 32 | 12.0 mV | 16.2 mV | 30.5 mV | not run | not run | dropped |
 
 W 20 costs 13 to 18 mV of the larger margins at tt, ss_cold and ff_cold and raises the trim DAC's gain by 0.01 to 0.13%, which runs against the array's full-scale error, so the product of the two spreads less over the locked corners (0.62% with W 16, 0.50% with W 20). `trim_dac`, `trim_dac_compliance`, `bias_op` and `trim` were run again at the three locked corners after the change, and every row held.
+
+## Behavioural model
+
+`va/kolstep.va` gives the settled current as izero + gain · ir_gain · iref · k · Σ w_i b_i with k = k0 + kstep t + khalf kstep half, followed by one state node that moves with tau_rise or tau_fall, a compliance knee (a tanh that leaves the current 1% short at `vknee` below `vddio`) and an output resistance term that scales with the current. The `model` bench fits every parameter at its corner from the mirror, the array at its pins, the bias and trim DAC, and the chain's 0 to 127 and 127 to 0 steps, and only `k0` is fixed at 0.85, since only its product with `ir_gain` can be observed. Figures from `signoff sim signoff/kolstep.toml model --samples 0`, extracted array:
+
+| Corner | Transistors | Model | fs_error_pct | write_diff_lsb |
+|---|---|---|---|---|
+| tt | 401.88 uA | 401.69 uA | 0.047 | 0.291 (code 12) |
+| ss_cold | 402.44 uA | 402.31 uA | 0.032 | 0.175 (code 12) |
+| ff_hot | 400.94 uA | 400.73 uA | 0.055 | 0.434 (code 12) |
+
+- The header that signoff gives a command bench carries neither the `osdi` line nor `set num_threads=1`, and its netlist holds only the listed cells. Each model deck loads the compiled model with `pre_osdi`, sets the thread count, and takes the kit's buffer and inverter from the kit library that the header names.
+- The first records used one set of leg weights fitted at the nominal input current, so the model's INL did not move with the trim code (0.325 to 0.329 LSB at tt against 0.498 to 0.253 on the chain). The weights are now fitted at the trim DAC's current of each recorded code.
+- The largest write difference is at code 12: the chain's fall slows as the mirror's input current falls, and one fall time constant can't follow that tail. The limit of the project row `model_write` is 0.5 LSB, half the band in which a level is judged.
+- The trim DAC is a straight line in the model, so its DNL (within 0.03 step) is not modelled, and the mirror is one gain.
+
+`make model-plots` plays a RESET pulse and a SET staircase through the model (`doc/kolstep_model.png`) and writes the long linearity records at trim codes 0, 7, 14, 21 and 31 (`build/reports/model_records.md`). The model follows the chain's INL within 0.05 LSB where both were run (0.478 against 0.498 LSB at tt and trim 0). At ff_hot the model puts the INL at 0.94 LSB and the highest DNL at +1.68 LSB at trim code 0. The chain itself shows +1.25 LSB of DNL at the 63 to 64 carry at ff_hot and trim 14. No row holds a positive DNL, and the INL row holds tt only.
+
+The planted fault `tests/faults/mirror_19_units.patch` removes one output unit of the mirror. In a copy of the tree at tt the fit gave a gain of 18.969 and the model's own full scale 380.80 uA, which fails `model_fs_own`, while `model_fs` stayed met because the chain carries the same fault.
+
+## Trim logic
+
+The SAR's RTL did not change. `trim_logic` runs 45 cases around the model, with the comparator model at -10 mV of offset, and takes the expected code of each from the model's own DC currents over the 64 half steps. Its cases cover the reference from 0.85 to 1.15 in steps of 0.01, the threshold 0.1 step above and below the current of codes 2 and 29 with and without the half leg, saturation at codes 0 and 31, `trim_load` after reset (with `clk` stopped, then on a rising edge), `trim_start` held high, a second search and a reset in the middle of a search. All 309 checks passed, and the rounding-slip fault (the rounding decision inverted) fails 45 of them.
+
+- The threshold cases at code 29 first missed their placement by 0.016 step, because the output resistance term makes the current not exactly linear in the reference. The placement repeats secant steps over DC runs until it lies within 0.001 step.
+- The reset case first judged `iout` 50 ns after `rst_n` fell, while the model's current was still falling. The check moved to 350 ns after the edge.
+- Three sweep points put a decision within 0.02 step of the threshold, where numerical noise could pick the side. Each is moved by 0.001 until it is clear, and its case line says so.
+- With `trim_start` held high the SAR restarts on the edge after `trim_done`, so `trim_done` is high for one period in thirteen. The trim procedure releases `trim_start` before `trim_done` rises.
+
+`trim_flow` runs the kit's OpenROAD flow on `kolstep_trim_sar` (1 MHz, 200 ns input and output delays, slow corner ss_n40C_1v60 and fast corner ff_100C_1v95, 5% derate, `OR_SEED = 1`). The routed block has 132 cells (12 flip-flops and 41 hold buffers among them) in 2432 um2 of core, with no routing or antenna violation, 793.7 ns of setup slack and 0.120 ns of hold slack at the fast corner. The flow took about 2 minutes on 8 cores. The antenna and DRC reports are empty when nothing is found, so the counts are read from the route step's metrics, with the DRC report still required.
+
+## Datasheet plots and the tester load
+
+`make plots` reruns the linearity, write, trim, compliance and power benches at the three corners (`build/plots`) and draws the datasheet's plots from their own tables. Its figures equal the sign-off run's to every printed digit where both exist. A trim search at tt with a capacitor across the 3.0 kOhm resistor still ended at code 14 and 401.8 uA with 30, 100 and 300 pF, and at code 16 and 410.5 uA with 1 nF, so the trim procedure limits the capacitance on `iout` to 100 pF (`trim_load_cap` in `signoff/reports/kolstep_reports.toml`).

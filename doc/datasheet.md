@@ -1,0 +1,201 @@
+# kolstep write driver
+
+kolstep is a 7-bit current-steering DAC that sources 0 to 400 uA into a bit line of a phase-change memory bank, in steps of 3.15 uA. The memory controller drives `code[6:0]` to shape stepped RESET pulses and staircase-down SET pulses. It is a hard macro for SKY130 with a 1.8 V core rail and a 3.3 V output rail, and it sets its own full scale during production test through an on-chip trim search.
+
+A reference current of 10 uA at `iref` is mirrored through a 5-bit trim DAC into the input diode of a W-2W ladder of identical nfet_01v8 units. The ladder steers binary-weighted currents of I_R down to I_R/64 into a summing node or a dump, and each leg, the termination included, has its own differential switch pair. Thick-oxide NMOS cascodes lift the summed current into the 3.3 V domain, where a cascoded PMOS mirror with a gain of 20 sources it at `iout`. During trim a two-stage comparator compares `iout`, loaded by a tester resistor, with the tester voltage at `vtrim`, and a successive-approximation register sets the trim code. The procedure is given in the tester trim procedure.
+
+```
+iref ─► bias ─► trim DAC ─► W-2W ladder ─► NMOS cascodes ─► PMOS mirror x20 ─► iout ─► bit line
+          │        ▲ t[4:0], half   ▲ code[6:0]   │ om to vdd                  │
+          │        │                │                                           ▼
+          │     trim SAR ◄──── comparator ◄──── vtrim (tester)            iout (pin)
+          └──── bias for cascodes, mirror and comparator
+```
+
+## Features
+
+- 7-bit W-2W current-steering DAC, 0 to 400 uA at an LSB of 3.15 uA
+- DNL above -0.9 LSB at every code, corner and mismatch sample simulated
+- Output compliance from 0 to 1.8 V with a 3.0 V output rail
+- 5-bit trim of the full scale from 0.85 to 1.18 of nominal, with a half-step rounding trial
+- Trim search of 12 clock periods at 1 MHz against an on-chip comparator, with the code stored off the macro and loaded back through `trim_load`
+- 1.7 mW at full scale, typical
+- Unit array drawn as one block of 126.15 by 50.60 um
+
+## Pins
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| `vdd` | supply | 1.62 to 1.98 V | core rail, ladder, drivers, logic |
+| `vddio` | supply | 3.0 to 3.6 V | output mirror, cascodes, bias, comparator |
+| `vss` | ground | | |
+| `iref` | input | analog | 10 uA reference current, sourced into the macro |
+| `iout` | output | analog | bit-line current, 0 to 400 uA, output from 0 to 1.8 V |
+| `vtrim` | input | analog | tester voltage, 1.20 V during trim |
+| `code[6:0]` | input | vdd | DAC code |
+| `clk` | input | vdd | trim clock, 1 MHz |
+| `rst_n` | input | vdd | asynchronous reset, active low, sets the trim register to 14 |
+| `trim_start` | input | vdd | starts the search on the next rising edge of `clk` |
+| `trim_load` | input | vdd | loads `trim_in` into the trim register on a rising edge of `clk` |
+| `trim_in[4:0]` | input | vdd | stored trim code |
+| `trim_code[4:0]` | output | vdd | trim register |
+| `trim_done` | output | vdd | asserted when the search has finished |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| `vdd` | 1.62 | 1.80 | 1.98 | V |
+| `vddio` | 3.0 | 3.3 | 3.6 | V |
+| Temperature | -40 | 27 | 105 | C |
+| `iref` before trim | 8.5 | 10 | 11.5 | uA |
+| Voltage at `iout` | 0 | | 1.8 | V |
+| `clk` during trim | | 1 | | MHz |
+
+## Electrical characteristics
+
+Every figure below is simulated in ngspice with the SKY130 models. The corners are tt (1.8 V, 3.3 V, 27 C), ss_cold (1.62 V, 3.0 V, -40 C) and ff_hot (1.98 V, 3.6 V, 105 C). Min and max are taken over the three corners, and typical is tt, unless the condition says otherwise. Mismatch figures use fixed seeds at tt. Every bench that includes the analog core simulates the unit array from the Magic extraction of its layout (capacitance only), with every other block from its schematic, and block benches simulate their block's schematic alone. The Run column names the run that made each figure.
+
+| Run | Command | Netlist |
+|---|---|---|
+| S | `signoff run signoff/kolstep.toml`, the sign-off run of the README's results, figures under `build/signoff/kolstep/spec` | core benches and the model bench: extracted array, other blocks schematic. Block benches: the block's schematic. Logic benches: RTL and the routed standard cells |
+| A | `signoff run signoff/kolstep_array.toml` | drawn array |
+| P | `make plots`, one `signoff sim` run per corner and setting in `build/plots/NAME`, where NAME follows the P | extracted array, other blocks schematic |
+
+### Transfer characteristics
+
+`code` is swept over the 128 codes into 2.2 kOhm with the trim code at 14 and `iref` at 10 uA. One LSB is (I(127) - I(0)) / 127 of the same run, and INL is taken against the endpoint line.
+
+| Parameter | Condition | Min | Typ | Max | Unit | Run |
+|---|---|---|---|---|---|---|
+| Resolution | | | 7 | | bits | |
+| Full-scale current I(127) | | 400.9 | 401.9 | 402.4 | uA | P linearity_tt, linearity_ss_cold, linearity_ff_hot |
+| LSB | | 3.156 | 3.164 | 3.168 | uA | P linearity |
+| Zero-scale current I(0) | | 0.063 | 0.092 | 0.125 | uA | P linearity |
+| DNL, lowest | | -0.102 | -0.055 | | LSB | P linearity |
+| DNL, highest (code 64) | | | 0.654 | 1.254 | LSB | P linearity |
+| INL | | | 0.358 | 0.669 | LSB | P linearity |
+| INL | tt, trim code 0 and 31 | | 0.498, 0.253 | | LSB | P linearity_tt_trim_0, linearity_tt_trim_31 |
+| DNL, lowest | 20 mismatch samples | -0.236 | | | LSB | S linearity |
+| INL | 20 mismatch samples | | | 0.691 | LSB | S linearity |
+
+The DNL peaks at the major carries, highest at code 64 and at ff_hot, because the kit's nfet_01v8 divides current unevenly along the ladder and the series elements are only partly compensated. The DNL stays above -0.9 LSB everywhere, so the transfer is monotonic.
+
+### Output
+
+| Parameter | Condition | Min | Typ | Max | Unit | Run |
+|---|---|---|---|---|---|---|
+| Full-scale change, output 0 to 1.8 V | code 127, trim 14 | 0.099 | 0.121 | 0.169 | % | P compliance_tt, compliance_ss_cold, compliance_ff_hot |
+| Output resistance of the mirror | 400 uA, output at 0.9 V | 4.41 | 6.52 | 8.11 | MOhm | S mirror, mirror schematic alone |
+| Mirror gain | 20.2 uA in, output at 0.9 V | 20.008 | 20.011 | 20.015 | | S mirror, mirror schematic alone |
+
+The full-scale change is largest at ss_cold, whose 3.0 V rail leaves the least headroom.
+
+### Dynamic characteristics
+
+Code steps are applied through kit buffers into 2.2 kOhm and 2 pF. Settling runs from the 50% point of the code edge to the last instant at which the current lies more than 1 LSB from the DC current of the new code.
+
+| Parameter | Condition | Min | Typ | Max | Unit | Run |
+|---|---|---|---|---|---|---|
+| Settling, code 63 to 64 | | 1.4 | 11.6 | 52.9 | ns | S settling |
+| Settling, code 0 to 127 | | 354 | 400 | 443 | ns | S settling |
+| Settling, code 127 to 0 | | 774 | 887 | 1012 | ns | S settling |
+| Settling, code 24 to 12 | | 320 | 361 | 406 | ns | S settling |
+| RESET fall, 90% to 10% | code 127 to 0 into a SET cell | 212 | 237 | 262 | ns | S write, P write_tt |
+| Write level error, worst of nine | end of each 500 ns step | | 0.42 | 0.60 | LSB | S write, P write_tt |
+
+The write sequence is 1 us at code 0, a RESET pulse at code 127 for 500 ns into a SET cell (2.2 kOhm and 2 pF), 500 ns at code 0, and a SET staircase of codes 96, 84, 72, 60, 48, 36, 24 and 12 at 500 ns a step. Each of the nine levels is judged against the DC current of its code, and no level missed by more than 1 LSB at any corner.
+
+### Trim
+
+The trim DAC scales the ladder's reference by k = 0.85 + 0.01065 t for the trim code t, so one trim step is 1.07% of full scale near k = 1 and 1.25% near k = 0.85. Untrimmed figures are at the reset code 14 with `iref` at 10 uA, and trimmed figures follow the search at code 127 into 3.0 kOhm with `vtrim` at 1.20 V. Errors are given against 400 uA.
+
+| Parameter | Condition | Min | Typ | Max | Unit | Run |
+|---|---|---|---|---|---|---|
+| Full scale at trim code 0, over code 14 | tt | | 0.848 | | | P linearity_tt_trim_0, linearity_tt |
+| Full scale at trim code 31, over code 14 | tt | | 1.185 | | | P linearity_tt_trim_31, linearity_tt |
+| Trim DAC DNL, half leg included | | -0.025 | | 0.021 | step | S trim_dac, schematic |
+| Untrimmed full scale | | 400.9 | 401.8 | 402.3 | uA | S trim, P trim_tt |
+| Untrimmed full-scale error | | +0.22 | +0.45 | +0.58 | % | S trim, P trim_tt |
+| Untrimmed full-scale error | 10 mismatch samples | -0.18 | | +1.08 | % | S trim |
+| Trimmed full scale | `iref` 8.5, 10 and 11.5 uA | 397.6 | 401.8 | 401.8 | uA | S trim, P trim_tt |
+| Trimmed full-scale error | `iref` 8.5, 10 and 11.5 uA | -0.60 | +0.45 | +0.45 | % | S trim, P trim_tt |
+| Trimmed full-scale error | 10 mismatch samples at each `iref` | -0.82 | | +0.46 | % | S trim |
+| Search time | from the edge that takes `trim_start` to `trim_done` | | 12 | | periods | S trim, P trim_tt |
+
+The typical trimmed figure is the search at tt with `iref` at 10 uA, which kept code 14. The codes chosen at tt were 30, 14 and 1 for `iref` 15% low, nominal and 15% high, at ss_cold 30, 13 and 1, and at ff_hot 30, 14 and 2 (S trim).
+
+### Trim comparator
+
+| Parameter | Condition | Min | Typ | Max | Unit | Run |
+|---|---|---|---|---|---|---|
+| Input offset, systematic | 1.2 V common mode | -0.10 | 0.12 | 0.40 | mV | S comparator, schematic |
+| Input offset, mean plus three sigma | 10 mismatch samples | | | 7.6 | mV | S comparator, schematic |
+| Decision time | 1.5 mV overdrive | 109 | 149 | 149 | ns | S comparator, schematic |
+
+The ten mismatch samples have a mean offset of 0.47 mV and a sigma of 2.38 mV.
+
+### Supplies
+
+| Parameter | Condition | Min | Typ | Max | Unit | Run |
+|---|---|---|---|---|---|---|
+| Total power, `vdd`, `vddio` and `iref` | code 127 into 2.2 kOhm | 1.52 | 1.67 | 1.84 | mW | P power_tt, power_ss_cold, power_ff_hot |
+| `vdd` current | code 127 | 21.3 | 22.6 | 27.8 | uA | P power |
+| `vddio` current, output current included | code 127 | 492.1 | 492.2 | 492.2 | uA | P power |
+| Voltage at `iref` | 10 uA | 0.86 | 0.96 | 1.04 | V | P power, derived |
+
+The supply currents are the averaged powers of the last 1 us divided by the rail voltage of the corner, and the `iref` voltage is the power left over divided by 10 uA. The `vddio` current holds about 90 uA besides the 401 uA output.
+
+### Area
+
+Only the unit array (ladder, switch pairs, input and level diodes and the four thick-oxide cascodes) is drawn. The other blocks have no layout yet, so the area of the whole macro is not known.
+
+| Parameter | Value | Run |
+|---|---|---|
+| Drawn array | 126.15 by 50.60 um (6383 um2) | A |
+| Devices | 62, and 10 dummies | A |
+| Area ratio r, equation (2) of "W-2W Current Steering DAC for Programming Phase Change Memory", N = 7 | 44.1, or 28.1 with the compensation stacks counted | A |
+
+![Drawn unit array](kolstep_array.png)
+
+### Behavioural model
+
+`va/kolstep.va` models the output current from the seven code voltages, the trim code and half, the output voltage and the output rail. Its parameters are fitted at each corner by the `model` bench from block runs of the transistor netlists.
+
+| Parameter | Condition | Min | Typ | Max | Unit | Run |
+|---|---|---|---|---|---|---|
+| Full-scale error, model against transistors | code 127, trim 14, 10 uA, 2.2 kOhm | 0.032 | 0.047 | 0.055 | % | S model |
+| Model's own full scale | same | 400.7 | 401.7 | 402.3 | uA | S model |
+| Largest write-level difference, model against transistors | nine judged levels | 0.175 | 0.291 | 0.434 | LSB | S model |
+
+![Model playing a RESET pulse and a SET staircase](kolstep_model.png)
+
+### Trim logic
+
+The trim SAR is synthesised and routed with the kit's OpenROAD flow on sky130_fd_sc_hd at a 1 MHz clock. It holds 132 cells, 12 of them flip-flops, in a core of 2432 um2, with no routing or antenna violation, 793.7 ns of setup slack at the slow corner and 0.120 ns of hold slack at the fast corner, with a 5% derate (S trim_flow). Its self-checking bench around the model passed 309 checks over 45 cases (S trim_logic), and no output is unknown after `rst_n` falls (S trim_reset).
+
+## Plots
+
+Each plot carries the command and netlist that made it in its bottom line.
+
+![DNL and INL against code](kolstep_linearity.png)
+
+![Write sequence into a phase-change cell](kolstep_write.png)
+
+![Trim search](kolstep_trim.png)
+
+![Full-scale current against output voltage](kolstep_compliance.png)
+
+## Known limitations
+
+The following figures miss the project's own limits and stand in the pending list of the sign-off.
+
+| Parameter | Figure | Limit | Run |
+|---|---|---|---|
+| Settling, code 127 to 0 | 1012 ns at ff_hot | 500 ns | S settling |
+| Largest thin-oxide voltage over the write sequence | 2.047 V at ff_hot | 1.98 V | S write |
+| Largest thin-oxide voltage over the trim search | 2.098 V at ff_hot | 1.98 V | S trim |
+| Array full scale over 127/64 I_R | 0.989 at ff_hot | 0.997 to 1.003 | S array_dc, extracted array |
+| INL under mismatch (stretch) | 0.691 LSB | 0.5 LSB | S linearity |
+
+The step from full scale to idle is slow because the 4.9 pF mirror gate is pulled up only by the decaying diode current and a keep-alive once the input stops. The thin-oxide excursions are switching overshoot at logic edges, under 0.8 ns, which the kit's own buffers show as well. The array's full-scale shortfall is trimmed out with the rest of the gain error.
