@@ -213,11 +213,9 @@ def bit_sources(name, control, count, vdd):
     return lines
 
 
-def array_deck(vdd, iop_v, ir_ua, name):
-    bits = bit_sources("c", "code", 7, vdd)
-    buffers = [f"xbuf{b} ac{b} 0 0 vdd vdd b{b} sky130_fd_sc_hd__buf_2" for b in range(7)]
-    return "\n".join([
-        "kolstep model fit, unit array dc code sweep",
+def block_head(title):
+    return [
+        title,
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
         ".include kit_cells.spice",
@@ -225,6 +223,13 @@ def array_deck(vdd, iop_v, ir_ua, name):
         "vvdd vdd 0 {vdd}",
         "vvddio vddio 0 {vddio}",
         "",
+    ]
+
+
+def array_deck(vdd, iop_v, ir_ua, name):
+    bits = bit_sources("c", "code", 7, vdd)
+    buffers = [f"xbuf{b} ac{b} 0 0 vdd vdd b{b} sky130_fd_sc_hd__buf_2" for b in range(7)]
+    return "\n".join(block_head("kolstep model fit, unit array dc code sweep") + [
         "vcode code 0 0",
     ] + bits + buffers + [
         "",
@@ -266,15 +271,7 @@ def trim_deck(vdd, ir_v):
     for t in range(5):
         buffers.append(f"xbp{t} at{t + 1} 0 0 vdd vdd tp{t} sky130_fd_sc_hd__buf_2")
         buffers.append(f"xbn{t} at{t + 1} 0 0 vdd vdd tn{t} sky130_fd_sc_hd__inv_2")
-    return "\n".join([
-        "kolstep model fit, bias and trim dac sweep",
-        f".include {os.environ['SIGNOFF_HEADER']}",
-        f".include {os.environ['SIGNOFF_NETLIST']}",
-        ".include kit_cells.spice",
-        "",
-        "vvdd vdd 0 {vdd}",
-        "vvddio vddio 0 {vddio}",
-        "",
+    return "\n".join(block_head("kolstep model fit, bias and trim dac sweep") + [
         "iref 0 iref 10u",
         "rref iref 0 1g",
         "",

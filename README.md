@@ -72,7 +72,7 @@ The figures are from `signoff run signoff/kolstep_array.toml` and from the drawi
 
 ## Results
 
-The figures below are from `signoff run signoff/kolstep.toml` in `.ci/run` on a clean clone of commit 0d3213f (the same figures as a run in the working tree before that commit), with the unit array simulated from the Magic extraction of its layout and every other block from its schematic (signoff's own table labels these rows "on the schematic", since the other blocks have no layout). Corners are tt (1.8 V, 3.3 V, 27 C), ss_cold (1.62 V, 3.0 V, -40 C) and ff_hot (1.98 V, 3.6 V, 105 C), and mismatch runs use fixed seeds at tt.
+The figures below are from `signoff run signoff/kolstep.toml` in `.ci/run` on a clean clone of commit 707cc7b, with the unit array simulated from the Magic extraction of its layout and every other block from its schematic (signoff's own table labels these rows "on the schematic", since the other blocks have no layout). Corners are tt (1.8 V, 3.3 V, 27 C), ss_cold (1.62 V, 3.0 V, -40 C) and ff_hot (1.98 V, 3.6 V, 105 C), and mismatch runs use fixed seeds at tt.
 
 | Row | Limit | Worst | Where | Range | Status |
 |---|---|---|---|---|---|
@@ -113,7 +113,7 @@ The figures below are from `signoff run signoff/kolstep.toml` in `.ci/run` on a 
 | Largest thin-oxide voltage over the write sequence | 1.98 V or less | 2.047 V | ff_hot | missed, pending |
 | Largest thin-oxide voltage over the trim search | 1.98 V or less | 2.098 V | ff_hot | missed, pending |
 
-The thin-oxide misses are switching overshoot at logic edges, under 0.8 ns, which the kit's own buffers show as well. The trim search chose codes 30, 14 and 1 at tt for the reference 15% low, nominal and 15% high. The drawn array's own configuration, `signoff/kolstep_array.toml`, passes DRC, LVS, extraction, its DNL row (-0.057, -0.098 and -0.106 LSB at tt, ss_cold and ff_hot) and its moment rows, and its planted layout fault is caught. That whole CI run, both configurations included, took 17.7 minutes on 8 cores. The crossing corners and the threshold gradient run outside CI, and their figures are in `doc/design_notes.md`.
+The thin-oxide misses are switching overshoot at logic edges, under 0.8 ns, which the kit's own buffers show as well. The trim search chose codes 30, 14 and 1 at tt for the reference 15% low, nominal and 15% high. The drawn array's own configuration, `signoff/kolstep_array.toml`, passes DRC, LVS, extraction, its DNL row (-0.057, -0.098 and -0.106 LSB at tt, ss_cold and ff_hot) and its moment rows, and its planted layout fault is caught. That whole CI run, both configurations included, took 25.2 minutes on 8 cores, of which the trim logic's flow takes about 2. The crossing corners and the threshold gradient run outside CI, and their figures are in `doc/design_notes.md`.
 
 Rows that are not met, and parts of the specification that are not built yet, are listed with their best figures in `signoff/pending`, which CI prints. The verdict of `signoff/kolstep.toml` is therefore SIGNOFF OPEN, not a sign-off.
 
