@@ -234,6 +234,7 @@ The SAR's RTL did not change. `trim_logic` runs 45 cases around the model, with 
 - The threshold cases at code 29 first missed their placement by 0.016 step, because the output resistance term makes the current not exactly linear in the reference. The placement repeats secant steps over DC runs until it lies within 0.001 step.
 - The reset case first judged `iout` 50 ns after `rst_n` fell, while the model's current was still falling. The check moved to 350 ns after the edge.
 - Three sweep points put a decision within 0.02 step of the threshold, where numerical noise could pick the side. Each is moved by 0.001 until it is clear, and its case line says so.
+- In the first whole sign-off run after the model's time constants were refitted (84 and 108 ns at tt, against the 60 ns that the bench was written with), two state checks of `trim_logic` missed: `iout` judged 0.4 us after a `trim_load` and 0.35 us after `rst_n` fell was still 0.03 to 0.04 step from its DC value. Those checks now sample about 0.9 us after the change, near eight time constants, with the 0.02 step tolerance unchanged.
 - With `trim_start` held high the SAR restarts on the edge after `trim_done`, so `trim_done` is high for one period in thirteen. The trim procedure releases `trim_start` before `trim_done` rises.
 
 `trim_flow` runs the kit's OpenROAD flow on `kolstep_trim_sar` (1 MHz, 200 ns input and output delays, slow corner ss_n40C_1v60 and fast corner ff_100C_1v95, 5% derate, `OR_SEED = 1`). The routed block has 132 cells (12 flip-flops and 41 hold buffers among them) in 2432 um2 of core, with no routing or antenna violation, 793.7 ns of setup slack and 0.120 ns of hold slack at the fast corner. The flow took about 2 minutes on 8 cores. The antenna and DRC reports are empty when nothing is found, so the counts are read from the route step's metrics, with the DRC report still required.
