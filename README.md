@@ -115,7 +115,7 @@ The figures below are from `signoff run signoff/kolstep.toml` in `.ci/run` on a 
 
 The thin-oxide misses are switching overshoot at logic edges, under 0.8 ns, which the kit's own buffers show as well. The trim search chose codes 30, 14 and 1 at tt for the reference 15% low, nominal and 15% high. The drawn array's own configuration, `signoff/kolstep_array.toml`, passes DRC, LVS, extraction, its DNL row (-0.057, -0.098 and -0.106 LSB at tt, ss_cold and ff_hot) and its moment rows, and its planted layout fault is caught. That whole CI run, both configurations included, took 25.2 minutes on 8 cores, of which the trim logic's flow takes about 2. The crossing corners and the threshold gradient run outside CI, and their figures are in `doc/design_notes.md`.
 
-Rows that are not met, and parts of the specification that are not built yet, are listed with their best figures in `signoff/pending`, which CI prints. The verdict of `signoff/kolstep.toml` is therefore SIGNOFF OPEN, not a sign-off.
+Rows that are not met are listed with their best figures and causes in `signoff/pending`, which CI prints. The verdict of `signoff/kolstep.toml` is therefore SIGNOFF OPEN, not a sign-off.
 
 ## Use
 
