@@ -1,9 +1,4 @@
-"""Array DC sweep with a linear threshold gradient laid over the drawn device positions.
-
-Writes one deck per gradient direction from benches/array_dc.sp, runs each through
-signoff sim on the schematic array, and reports the DNL shift against the deck
-without a gradient.
-"""
+"""DNL shift of the schematic array under a threshold gradient over its drawn positions."""
 
 import argparse
 import re
