@@ -1,14 +1,27 @@
-PYTHON ?= python3
 CONFIG := signoff/kolstep.toml
 REPORTS := build/reports
 
-.PHONY: all tables rtl va cases test write signoff clean
+# Every target runs the virtual environment's python3, and so do the posts and commands that
+# signoff starts, because the first python3 on PATH may be a system one that pip refuses.
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+PACKAGES := numpy pytest gdstk matplotlib
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-all: tables rtl va layout
+.PHONY: all venv tables rtl va cases test write signoff clean
+
+all: venv tables rtl va layout
+
+venv: $(VENV)/.done
+
+$(VENV)/.done:
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir $(PACKAGES)
+	touch $@
 
 tables: build/tables/.done
 
-build/tables/.done: scripts/gmid_tables.py scripts/kit.py
+build/tables/.done: scripts/gmid_tables.py scripts/kit.py | $(VENV)/.done
 	$(PYTHON) scripts/gmid_tables.py --out build/tables
 	touch $@
 
@@ -23,7 +36,7 @@ build/rtl/kolstep_trim_sar.vvp: rtl/kolstep_trim_sar.sv rtl/kolstep_trim_sar_cos
 
 layout: build/gds/kolstep_array.gds
 
-build/gds/kolstep_array.gds: layout/kolstep_array.py layout/devices.tcl spice/kolstep_array.spice spice/kolstep_ladder.spice spice/kolstep_cascode.spice
+build/gds/kolstep_array.gds: layout/kolstep_array.py layout/devices.tcl spice/kolstep_array.spice spice/kolstep_ladder.spice spice/kolstep_cascode.spice | $(VENV)/.done
 	$(PYTHON) layout/kolstep_array.py --out $@
 
 array-png: layout
@@ -35,13 +48,13 @@ build/va/kolstep.osdi: va/kolstep.va
 	mkdir -p build/va
 	openvaf $< -o $@
 
-cases:
+cases: venv
 	$(PYTHON) tests/cases/make_cases.py
 
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
 
-write: rtl
+write: venv rtl va layout
 	signoff sim $(CONFIG) write --corner tt
 
 # trim logic: reset test, bench around the model, and the OpenROAD flow under build/flow
@@ -52,10 +65,10 @@ FLOW_PICTURE := build/flow/reports/sky130hd/kolstep_trim_sar/base/final_all.webp
 trim-reset:
 	signoff sim $(CONFIG) trim_reset --corner tt --samples 0 -j 1 --out build/signoff/trim_reset
 
-trim-logic: rtl va
+trim-logic: venv rtl va
 	signoff sim $(CONFIG) trim_logic --corner tt --samples 0 -j 1 --out build/signoff/trim_logic
 
-flow:
+flow: venv
 	$(PYTHON) scripts/trim_flow.py
 
 # the flow leaves its picture only when openroad has its GUI compiled in
@@ -75,7 +88,7 @@ clean:
 array-gradient: layout
 	$(PYTHON) scripts/array_gradient.py --gds build/gds/kolstep_array.gds
 
-mirror-room:
+mirror-room: venv va layout
 	mkdir -p $(REPORTS)
 	signoff sim signoff/reports/kolstep_reports.toml core_room --corner ss_cold --schematic --samples 0 -j 1 --out build/signoff/core_room > $(REPORTS)/mirror_room.txt 2>&1
 	grep -q 'casp_margin_mv=' $(REPORTS)/mirror_room.txt
@@ -124,7 +137,7 @@ crossings: layout
 # datasheet plots from fresh runs under build/plots, outside CI; needs matplotlib
 .PHONY: plots
 
-plots: rtl layout
+plots: venv rtl va layout
 	$(PYTHON) scripts/plots.py --out build/plots --doc doc
 
 # model linearity over trim codes and corners, and its SET and RESET sequences, outside CI; needs matplotlib
@@ -132,7 +145,7 @@ plots: rtl layout
 
 MODEL_CORNERS := tt ss_cold ff_hot
 
-model-plots: va
+model-plots: venv va layout
 	mkdir -p $(REPORTS)
 	for c in $(MODEL_CORNERS); do \
 		signoff sim $(CONFIG) model --corner $$c --samples 0 -j 1 --out build/signoff/model_records_$$c > $(REPORTS)/model_$$c.log 2>&1; \

@@ -35,7 +35,11 @@ xtrimcode vdd_tb t4s t3s t2s t1s t0s halfs t4 t3 t2 t1 t0 half tb_trim_buffers
 
 vtrim vtrim 0 1.2
 
-xdut vdd vddio 0 iref iout vtrim b6 b5 b4 b3 b2 b1 b0 t4 t3 t2 t1 t0 half cmp kolstep_core
+* write enable held high, so the clamp stays off
+vwr wr_ens 0 {vdd}
+xbwr wr_ens 0 0 vdd_tb vdd_tb wr_en sky130_fd_sc_hd__buf_2
+
+xdut vdd vddio 0 iref iout vtrim b6 b5 b4 b3 b2 b1 b0 t4 t3 t2 t1 t0 half wr_en cmp kolstep_core
 ccmp cmp 0 5f
 
 vsense iout out 0

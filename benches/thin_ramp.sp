@@ -22,7 +22,10 @@ xcode vdd vdd vdd vdd vdd vdd vdd vdd b6 b5 b4 b3 b2 b1 b0 tb_code_buffers
 vtrimlow tlow 0 0
 xtrimcode vdd tlow vdd vdd vdd tlow tlow t4 t3 t2 t1 t0 half tb_trim_buffers
 
-xdut vdd vddio 0 iref iout vtrim b6 b5 b4 b3 b2 b1 b0 t4 t3 t2 t1 t0 half cmp kolstep_core
+* write enable from the controller on vdd, held high, so the clamp stays off once vdd is up
+xbwr vdd 0 0 vdd vdd wr_en sky130_fd_sc_hd__buf_2
+
+xdut vdd vddio 0 iref iout vtrim b6 b5 b4 b3 b2 b1 b0 t4 t3 t2 t1 t0 half wr_en cmp kolstep_core
 ccmp cmp 0 5f
 
 * SET cell on the bit line
@@ -37,7 +40,7 @@ set num_threads=1
 * The array is probed at its pins and its named nets op, om and dtop only, since it may be
 * extracted. The ladder's inner nodes lie between vss and those, and the cascodes' level
 * diode sits one gate voltage above vss.
-set thin = ( vdd b6 b5 b4 b3 b2 b1 b0 t4 t3 t2 t1 t0 half cmp )
+set thin = ( vdd b6 b5 b4 b3 b2 b1 b0 t4 t3 t2 t1 t0 half wr_en cmp )
 foreach n ir trimref trimcas bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn6 bn5 bn4 bn3 bn2 bn1 bn0 tp4 tp3 tp2 tp1 tp0 tn4 tn3 tn2 tn1 tn0 hp hn
   set thin = ( $thin xdut.$n )
 end
@@ -50,6 +53,7 @@ end
 foreach n xb6 xb5 xb4 xb3 xb2 xb1 xb0 xt4 xt3 xt2 xt1 xt0 xhalf
   set thin = ( $thin xdut.xdrivers.{$n}.inb xdut.xdrivers.{$n}.ind )
 end
+set thin = ( $thin xdut.xclamp.wr_en_b )
 foreach n x xb
   set thin = ( $thin xdut.xcomparator.$n )
 end

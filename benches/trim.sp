@@ -29,7 +29,11 @@ xtrimin vdd_tb zeros zeros zeros zeros zeros zeros in4 in3 in2 in1 in0 unused tb
 vvtrim vtrimsrc 0 1.2
 rvtrim vtrimsrc vtrim 50
 
-xdut vdd vddio 0 iref iout vtrim c6 c5 c4 c3 c2 c1 c0 clk rst_n trim_start trim_load in4 in3 in2 in1 in0
+* write enable held high, so the clamp stays off
+vwr wr_ens 0 {vdd}
+xbwr wr_ens 0 0 vdd_tb vdd_tb wr_en sky130_fd_sc_hd__buf_2
+
+xdut vdd vddio 0 iref iout vtrim c6 c5 c4 c3 c2 c1 c0 wr_en clk rst_n trim_start trim_load in4 in3 in2 in1 in0
 + trim_code4 trim_code3 trim_code2 trim_code1 trim_code0 trim_done kolstep
 
 vsense iout out 0
@@ -44,7 +48,7 @@ set num_threads=1
 * The array is probed at its pins and its named nets op, om and dtop only, since it may be
 * extracted. The ladder's inner nodes lie between vss and those, and the cascodes' level
 * diode sits one gate voltage above vss.
-set thin = ( vdd c6 c5 c4 c3 c2 c1 c0 trim_code4 trim_code3 trim_code2 trim_code1 trim_code0 trim_done )
+set thin = ( vdd c6 c5 c4 c3 c2 c1 c0 wr_en trim_code4 trim_code3 trim_code2 trim_code1 trim_code0 trim_done )
 foreach n half cmp code4_a code3_a code2_a code1_a code0_a half_a done_a
   set thin = ( $thin xdut.$n )
 end
@@ -60,6 +64,7 @@ end
 foreach n xb6 xb5 xb4 xb3 xb2 xb1 xb0 xt4 xt3 xt2 xt1 xt0 xhalf
   set thin = ( $thin xdut.xcore.xdrivers.{$n}.inb xdut.xcore.xdrivers.{$n}.ind )
 end
+set thin = ( $thin xdut.xcore.xclamp.wr_en_b )
 foreach n x xb
   set thin = ( $thin xdut.xcore.xcomparator.$n )
 end

@@ -1,9 +1,9 @@
-.subckt kolstep vdd vddio vss iref iout vtrim code6 code5 code4 code3 code2 code1 code0
+.subckt kolstep vdd vddio vss iref iout vtrim code6 code5 code4 code3 code2 code1 code0 wr_en
 + clk rst_n trim_start trim_load trim_in4 trim_in3 trim_in2 trim_in1 trim_in0
 + trim_code4 trim_code3 trim_code2 trim_code1 trim_code0 trim_done
 
 xcore vdd vddio vss iref iout vtrim code6 code5 code4 code3 code2 code1 code0
-+ trim_code4 trim_code3 trim_code2 trim_code1 trim_code0 half cmp kolstep_core
++ trim_code4 trim_code3 trim_code2 trim_code1 trim_code0 half wr_en cmp kolstep_core
 
 * trim logic, co-simulated in Icarus from the compiled RTL
 abridge_in [clk rst_n trim_start trim_load trim_in4 trim_in3 trim_in2 trim_in1 trim_in0 cmp]

@@ -30,7 +30,11 @@ xtrimin vdd_tb zeros zeros zeros zeros zeros zeros in4 in3 in2 in1 in0 unused tb
 vvtrim vtrimsrc 0 1.2
 rvtrim vtrimsrc vtrim 50
 
-xdut vdd vddio 0 iref iout vtrim c6 c5 c4 c3 c2 c1 c0 clk rst_n trim_start trim_load in4 in3 in2 in1 in0
+* write enable held high, so the clamp stays off
+vwr wr_ens 0 {vdd}
+xbwr wr_ens 0 0 vdd_tb vdd_tb wr_en sky130_fd_sc_hd__buf_2
+
+xdut vdd vddio 0 iref iout vtrim c6 c5 c4 c3 c2 c1 c0 wr_en clk rst_n trim_start trim_load in4 in3 in2 in1 in0
 + trim_code4 trim_code3 trim_code2 trim_code1 trim_code0 trim_done kolstep
 
 vsense iout out 0
