@@ -54,8 +54,12 @@ cases: venv
 test: venv
 	$(PYTHON) -m pytest -q tests
 
+# the pulse plot is drawn even when a row is missed, and the simulation's exit code is kept
 write: venv rtl va layout
 	signoff sim $(CONFIG) write --corner tt
+	rm -rf build/signoff/reset_pulse_tt
+	signoff sim $(CONFIG) reset_pulse --corner tt --samples 0 -j 2 --out build/signoff/reset_pulse_tt; status=$$?; \
+	$(PYTHON) scripts/plots.py --pulse build/signoff/reset_pulse_tt build/plots/reset_pulse_tt.png && exit $$status
 
 # trim logic: reset test, bench around the model, and the OpenROAD flow under build/flow
 .PHONY: trim-reset trim-logic flow flow-png
@@ -122,9 +126,12 @@ comparator-op:
 CROSSINGS_CONFIG := signoff/crossings/kolstep_crossings.toml
 CROSSINGS_OUT := build/signoff/crossings
 CROSSINGS_CORNERS := ss_hot ff_cold ff_hot_low ff_passive_high ss_passive_low
+CROSSINGS_SPLIT := ss_cold_split ff_hot_split
 CROSSINGS_BENCHES := bias_op trim_dac trim_dac_compliance array_dc array_margins unit_pair drivers mirror comparator
+CROSSINGS_WRITE_BENCHES := clamp reset_pulse
 CROSSINGS_SAMPLED := unit_pair
-CROSSINGS_RUNS := $(foreach b,$(CROSSINGS_BENCHES),$(foreach c,$(CROSSINGS_CORNERS),$(b):$(c):$(if $(filter $(b),$(CROSSINGS_SAMPLED)),20,0)))
+CROSSINGS_RUNS := $(foreach b,$(CROSSINGS_BENCHES),$(foreach c,$(CROSSINGS_CORNERS),$(b):$(c):$(if $(filter $(b),$(CROSSINGS_SAMPLED)),20,0))) \
+	$(foreach b,$(CROSSINGS_WRITE_BENCHES),$(foreach c,$(CROSSINGS_CORNERS) $(CROSSINGS_SPLIT),$(b):$(c):0))
 
 # each run keeps its exit code, since a missed row exits 1 and must not stop the others
 crossings: layout
@@ -132,7 +139,7 @@ crossings: layout
 	mkdir -p $(CROSSINGS_OUT) $(REPORTS)
 	printf '%s\n' $(CROSSINGS_RUNS) | tr ':' ' ' | xargs -P 2 -L 1 sh -c \
 		'signoff sim $(CROSSINGS_CONFIG) $$0 --corner $$1 --samples $$2 -j 1 --out $(CROSSINGS_OUT)/$${0}_$$1 > $(CROSSINGS_OUT)/$${0}_$$1.log 2>&1; echo $$? > $(CROSSINGS_OUT)/$${0}_$$1.rc'
-	$(PYTHON) scripts/crossings.py --config $(CROSSINGS_CONFIG) --runs $(CROSSINGS_OUT) --report $(REPORTS)/crossings.md --sampled $(CROSSINGS_SAMPLED)
+	$(PYTHON) scripts/crossings.py --config $(CROSSINGS_CONFIG) --runs $(CROSSINGS_OUT) --report $(REPORTS)/crossings.md --sampled $(CROSSINGS_SAMPLED) --pairs $(CROSSINGS_RUNS)
 
 # datasheet plots from fresh runs under build/plots, outside CI; needs matplotlib
 .PHONY: plots
@@ -149,6 +156,6 @@ model-plots: venv va layout
 	mkdir -p $(REPORTS)
 	for c in $(MODEL_CORNERS); do \
 		signoff sim $(CONFIG) model --corner $$c --samples 0 -j 1 --out build/signoff/model_records_$$c > $(REPORTS)/model_$$c.log 2>&1; \
-		grep -q 'fs_error_pct=' $(REPORTS)/model_$$c.log || exit 1; \
+		grep -q '^fs_error_pct = ' build/signoff/model_records_$$c/spec/model/$$c/command.log || exit 1; \
 	done
 	$(PYTHON) -m kolstep.model records $(REPORTS)/model_records.md doc/kolstep_model.png $(foreach c,$(MODEL_CORNERS),build/signoff/model_records_$(c)/spec/model/$(c)/kolstep_fit.spice)

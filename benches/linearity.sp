@@ -2,7 +2,6 @@
 .param trim=14
 .param ref_scale=1
 
-.include $ROOT/spice/kolstep_core.spice
 .include $ROOT/benches/tb_buffers.spice
 
 vvdd vdd 0 {vdd}
@@ -39,8 +38,51 @@ vtrim vtrim 0 1.2
 vwr wr_ens 0 {vdd}
 xbwr wr_ens 0 0 vdd_tb vdd_tb wr_en sky130_fd_sc_hd__buf_2
 
-xdut vdd vddio 0 iref iout vtrim b6 b5 b4 b3 b2 b1 b0 t4 t3 t2 t1 t0 half wr_en cmp kolstep_core
+* The core's blocks, wired as in kolstep_core, except that the array's switch gates take ideal
+* copies of the code. ngspice starts each point of a DC sweep from a linear extrapolation of the
+* last two, which after every bit toggle throws the switch drivers off their rails and sends the
+* point into gmin stepping. The drivers still run here, and drive_error_mv holds their outputs to
+* the ideal gate levels at every code.
+xbias vdd vddio 0 iref icas imir icmp trimref trimcas kolstep_bias
+xtrim vdd vddio 0 trimref trimcas tp4 tp3 tp2 tp1 tp0 tn4 tn3 tn2 tn1 tn0 hp hn ir kolstep_trim
+xdrivers vdd 0 b6 b5 b4 b3 b2 b1 b0 t4 t3 t2 t1 t0 half
++ bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn6 bn5 bn4 bn3 bn2 bn1 bn0
++ tp4 tp3 tp2 tp1 tp0 tn4 tn3 tn2 tn1 tn0 hp hn kolstep_drivers
+xarray vdd vddio 0 ir icas gp6 gp5 gp4 gp3 gp2 gp1 gp0 gn6 gn5 gn4 gn3 gn2 gn1 gn0 iop kolstep_array
+xmirror vddio 0 iop imir iout kolstep_mirror
+xclamp vdd vddio 0 wr_en iout kolstep_clamp
+xcomparator vdd vddio 0 icmp iout vtrim cmp kolstep_comparator
+cw_ir ir 0 15f
+cw_iop iop 0 20f
+cw_icas icas 0 15f
+cw_imir imir 0 15f
+cw_icmp icmp 0 15f
+cw_iout iout 0 60f
+cw_trimref trimref 0 15f
+cw_trimcas trimcas 0 15f
 ccmp cmp 0 5f
+
+* ideal switch gates
+bgp6 gp6 0 v = v(b6s)
+bgp5 gp5 0 v = v(b5s)
+bgp4 gp4 0 v = v(b4s)
+bgp3 gp3 0 v = v(b3s)
+bgp2 gp2 0 v = v(b2s)
+bgp1 gp1 0 v = v(b1s)
+bgp0 gp0 0 v = v(b0s)
+bgn6 gn6 0 v = {vdd} - v(b6s)
+bgn5 gn5 0 v = {vdd} - v(b5s)
+bgn4 gn4 0 v = {vdd} - v(b4s)
+bgn3 gn3 0 v = {vdd} - v(b3s)
+bgn2 gn2 0 v = {vdd} - v(b2s)
+bgn1 gn1 0 v = {vdd} - v(b1s)
+bgn0 gn0 0 v = {vdd} - v(b0s)
+
+* An event-driven instance makes the sweep try each point from the last solution. Under the
+* HSPICE compatibility that the kit's models need, a sweep with none reruns the whole operating
+* point search, gmin stepping included, at every point.
+aprobe [wr_en] [wr_en_d] linearity_probe
+.model linearity_probe adc_bridge in_low={vdd/2} in_high={vdd/2}
 
 vsense iout out 0
 rload out 0 2.2k
@@ -50,8 +92,17 @@ set num_threads=1
 dc vcodesweep 0 127 1
 let gray = v(codesweep)
 let iout = i(vsense)
+
+* largest distance of a driver output from the ideal level of its switch gate, at each code
+let drive_error = 0 * gray
+foreach k 6 5 4 3 2 1 0
+  let x = abs(v(bp$k) - v(gp$k))
+  let drive_error = (drive_error + x + abs(drive_error - x)) / 2
+  let x = abs(v(bn$k) - v(gn$k))
+  let drive_error = (drive_error + x + abs(drive_error - x)) / 2
+end
 set width=400
 set numdgt=12
-print gray iout > linearity.txt
+print gray iout drive_error > linearity.txt
 .endc
 .end

@@ -143,3 +143,105 @@ def fall_time(time, current, t_start, high, low, fraction_high=0.9, fraction_low
         return t[k - 1] + (t[k] - t[k - 1]) * (i[k - 1] - level) / (i[k - 1] - i[k])
 
     return float(crossing(low + fraction_low * span) - crossing(low + fraction_high * span))
+
+
+def _paired(time, values):
+    time = _finite("time", time)
+    values = _finite("values", values)
+    if time.size != values.size:
+        raise MeasureError(f"{time.size} times but {values.size} values")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time is not strictly increasing")
+    return time, values
+
+
+def crossing(time, values, level, direction, t_from, t_to=None):
+    """First instant after t_from at which the values cross level upwards (direction > 0) or downwards."""
+    time, values = _paired(time, values)
+    t_to = time[-1] if t_to is None else t_to
+    inside = np.nonzero((time >= t_from) & (time <= t_to))[0]
+    if inside.size < 2:
+        raise MeasureError(f"no samples between {1e9 * t_from:.1f} and {1e9 * t_to:.1f} ns")
+    offset = values[inside] - level
+    if direction > 0:
+        hits = np.nonzero((offset[:-1] < 0) & (offset[1:] >= 0))[0]
+    else:
+        hits = np.nonzero((offset[:-1] > 0) & (offset[1:] <= 0))[0]
+    if hits.size == 0:
+        way = "rising" if direction > 0 else "falling"
+        raise MeasureError(f"no {way} crossing of {level:g} between {1e9 * t_from:.1f} and {1e9 * t_to:.1f} ns")
+    k = inside[hits[0]]
+    return float(time[k] + (time[k + 1] - time[k]) * (level - values[k]) / (values[k + 1] - values[k]))
+
+
+def transition_time(time, values, t_from, start, end, t_to=None, first=0.1, second=0.9):
+    """Time from the first to the second fraction of a step from start to end, searched from t_from.
+
+    The step is a rise when end lies above start and a fall otherwise; a signal that moves
+    the other way, or was already past the first fraction at t_from, has no such crossings.
+    """
+    span = end - start
+    if span == 0 or not math.isfinite(span):
+        raise MeasureError(f"step from {start:g} to {end:g} has no height")
+    direction = 1 if span > 0 else -1
+    t_first = crossing(time, values, start + first * span, direction, t_from, t_to)
+    t_second = crossing(time, values, start + second * span, direction, t_first, t_to)
+    return t_second - t_first
+
+
+def delay(time, trigger, values, t_from, trigger_level, level, direction, t_to=None):
+    """From the trigger's crossing of trigger_level to the values' crossing of level, both in one direction."""
+    t_trigger = crossing(time, trigger, trigger_level, direction, t_from, t_to)
+    return crossing(time, values, level, direction, t_trigger, t_to) - t_trigger
+
+
+def _window(time, values, t_start, t_end):
+    """Samples inside a window, with both ends interpolated."""
+    time, values = _paired(time, values)
+    if not t_end > t_start:
+        raise MeasureError(f"window {1e9 * t_start:.1f} to {1e9 * t_end:.1f} ns is empty")
+    if t_start < time[0] or t_end > time[-1]:
+        raise MeasureError(f"window {1e9 * t_start:.1f} to {1e9 * t_end:.1f} ns lies outside the run")
+    inside = (time > t_start) & (time < t_end)
+    t = np.concatenate(([t_start], time[inside], [t_end]))
+    v = np.concatenate(([np.interp(t_start, time, values)], values[inside], [np.interp(t_end, time, values)]))
+    return t, v
+
+
+def mean_over(time, values, t_start, t_end):
+    t, v = _window(time, values, t_start, t_end)
+    return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (t_end - t_start))
+
+
+def largest_magnitude(time, values, t_start, t_end):
+    return float(np.abs(_window(time, values, t_start, t_end)[1]).max())
+
+
+def plateau_error(time, values, instant, target, lsb):
+    """Error in LSB of the values at one instant against a target."""
+    if not lsb > 0:
+        raise MeasureError(f"LSB {lsb:g} is not positive")
+    return float((sample_at(time, values, [instant])[0] - target) / lsb)
+
+
+def time_below(time, values, level, t_from, tail=20e-9):
+    """Time from t_from until the values fall below level for the rest of the run.
+
+    The values must lie above level at t_from, and the run must end with tail seconds below it.
+    """
+    time, values = _paired(time, values)
+    if not time[0] <= t_from < time[-1]:
+        raise MeasureError(f"start {1e9 * t_from:.1f} ns lies outside the run")
+    if np.interp(t_from, time, values) <= level:
+        raise MeasureError(f"already below {level:g} at {1e9 * t_from:.1f} ns")
+    if time[-1] - t_from < tail:
+        raise MeasureError(f"run ends {1e9 * (time[-1] - t_from):.1f} ns after the start, {1e9 * tail:.0f} ns needed")
+    last = time >= time[-1] - tail
+    if np.count_nonzero(last) < 2 or values[last].max() >= level:
+        raise MeasureError(f"not below {level:g} over the last {1e9 * tail:.0f} ns of the run")
+    after = time > t_from
+    t = np.concatenate(([t_from], time[after]))
+    v = np.concatenate(([np.interp(t_from, time, values)], values[after]))
+    k = np.nonzero(v >= level)[0][-1]
+    t_cross = t[k] + (t[k + 1] - t[k]) * (v[k] - level) / (v[k] - v[k + 1])
+    return float(t_cross - t_from)

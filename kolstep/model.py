@@ -11,7 +11,8 @@ import numpy as np
 
 from kolstep import measure
 from kolstep.measure import MeasureError
-from kolstep.posts import WRITE_LEVELS, dc_currents, dc_of, figure
+from kolstep.posts import (LEFT_FROM, LEFT_SETTLED, PLATEAU_AT, WRITE_LEVELS, dc_currents, dc_of, figure,
+                           pulse_edge, wr_en_edge)
 from kolstep.spicefile import read_print, read_wrdata
 
 ROOT = Path.cwd()
@@ -30,7 +31,26 @@ STEP_STOP = 4.5e-6
 WRITE_STOP = 6.3e-6
 RECORD_TRIMS = [0, 7, 14, 21, 31]
 FITTED = ["ir_gain", "kstep", "khalf", "w6", "w5", "w4", "w3", "w2", "w1", "w0",
-          "gain", "izero", "rout", "vknee", "tau_rise", "tau_fall"]
+          "gain", "izero", "rout", "vknee", "tau_rise", "tau_fall",
+          "gclamp", "tau_on", "tau_off", "qkick", "cpin"]
+
+# bench cell, as benches/pcm_cell.spice draws it when SET
+CELL_OHM = 2.2e3
+CELL_FARAD = 2e-12
+
+# clamp alone: held on at full scale, and released into the bench cell
+CLAMP_CURRENT = 400e-6
+CLAMP_RELEASE = 10e-9
+CLAMP_CLOSE = 40e-9
+CLAMP_STOP = 70e-9
+
+# pulses on the core, each from a preset with wr_en low; the first code is fitted
+PULSE_CODES = [127, 12]
+PULSE_RISE = 20e-9
+PULSE_FALL = 70e-9
+PULSE_STOP = 120e-9
+PULSE_EDGES = ["rise", "delay_on", "fall", "delay_off"]
+CELL_CURRENT = "@r.xcell.rcell[i]"
 
 
 class SimulationError(Exception):
@@ -135,7 +155,8 @@ def sequence_deck(title, bench, dut, codes, stop, name, model=None):
         lines += [
             "vtlow tlow 0 0",
             "vthigh thigh 0 {vdd}",
-            "n1 vddio 0 iout b6s b5s b4s b3s b2s b1s b0s tlow thigh thigh thigh tlow tlow kolstep_fit",
+            "vwr wr_en 0 {vdd}",
+            "n1 vddio 0 iout b6s b5s b4s b3s b2s b1s b0s tlow thigh thigh thigh tlow tlow wr_en kolstep_fit",
         ]
     lines += [
         "",
@@ -157,6 +178,104 @@ def sequence_deck(title, bench, dut, codes, stop, name, model=None):
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def code_levels(code, vdd):
+    return {name: vdd * ((code >> (6 - bit)) & 1) for bit, name in enumerate(CODE_BITS)}
+
+
+def pulse_deck(title, dut, name, model=None):
+    """One 50 ns pulse at each of PULSE_CODES, each from a preset settled with wr_en low."""
+    vdd = dut["vdd"]
+    enable = f"pwl(0 0 {PULSE_RISE:g} 0 {PULSE_RISE + 0.1e-9:g} {{vdd}} {PULSE_FALL:g} {{vdd}} {PULSE_FALL + 0.1e-9:g} 0)"
+    codes = [f"v{bit} {bit}s 0 dc {level:g}" for bit, level in code_levels(PULSE_CODES[0], vdd).items()]
+    if model is None:
+        lines = [
+            title,
+            f".include {os.environ['SIGNOFF_HEADER']}",
+            f".include {os.environ['SIGNOFF_NETLIST']}",
+            f".include {dut['kit']}",
+            f".include {ROOT}/spice/kolstep_core.spice",
+            f".include {ROOT}/benches/tb_buffers.spice",
+        ]
+    else:
+        lines = [title, f".param vdd={vdd}", f".param vddio={dut['vddio']}", model]
+    lines += [
+        f".include {ROOT}/benches/pcm_cell.spice",
+        "",
+        ".options method=gear maxord=2",
+        "",
+        "vvdd vdd 0 {vdd}",
+        "vvddio vddio 0 {vddio}",
+        "vtb vdd_tb 0 {vdd}",
+        "vtlow tlow 0 0",
+        "vthigh thigh 0 {vdd}",
+        "",
+    ] + codes
+    if model is None:
+        lines += [
+            "xcode vdd_tb b6s b5s b4s b3s b2s b1s b0s b6 b5 b4 b3 b2 b1 b0 tb_code_buffers",
+            "xtrimcode vdd_tb tlow thigh thigh thigh tlow tlow t4 t3 t2 t1 t0 half tb_trim_buffers",
+            "iiref 0 iref 10u",
+            "rsource iref 0 1g",
+            "vtrim vtrim 0 1.2",
+            f"vwr wr_ens 0 {enable}",
+            "xbwr wr_ens 0 0 vdd_tb vdd_tb wr_en sky130_fd_sc_hd__buf_2",
+            "xdut vdd vddio 0 iref iout vtrim b6 b5 b4 b3 b2 b1 b0 t4 t3 t2 t1 t0 half wr_en cmp kolstep_core",
+            "ccmp cmp 0 5f",
+        ]
+    else:
+        lines += [
+            f"vwr wr_en 0 {enable}",
+            "n1 vddio 0 iout b6s b5s b4s b3s b2s b1s b0s tlow thigh thigh thigh tlow tlow wr_en kolstep_fit",
+        ]
+    lines += [
+        "",
+        "xcell iout 0 pcm_cell reset=0",
+        "",
+        f".save {CELL_CURRENT} v(wr_en)",
+        "",
+        ".control",
+    ]
+    if model is not None:
+        lines.append(f"pre_osdi {OSDI}")
+    lines += ["set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for code in PULSE_CODES:
+        lines += [f"alter v{bit} dc = {level:g}" for bit, level in code_levels(code, vdd).items()]
+        lines += [f"tran 0.5n {PULSE_STOP:g}", f"wrdata {name}_{code}.txt {CELL_CURRENT} v(wr_en)"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def clamp_deck():
+    enable = f"pwl(0 0 {CLAMP_RELEASE:g} 0 {CLAMP_RELEASE + 0.1e-9:g} {{vdd}} {CLAMP_CLOSE:g} {{vdd}} {CLAMP_CLOSE + 0.1e-9:g} 0)"
+    return "\n".join(block_head("kolstep model fit, clamp alone") + [
+        f".include {ROOT}/benches/pcm_cell.spice",
+        ".options method=gear maxord=2",
+        "",
+        "* held on at full scale",
+        "vlow wr_lows 0 0",
+        "xblow wr_lows 0 0 vdd vdd wr_low sky130_fd_sc_hd__buf_2",
+        "xon vdd vddio 0 wr_low clamped kolstep_clamp",
+        f"ion 0 clamped {CLAMP_CURRENT:g}",
+        "",
+        "* released into the bench cell with no current, so that the cell sees only the clamp's own charge",
+        f"vwr wr_ens 0 {enable}",
+        "xbwr wr_ens 0 0 vdd vdd wr_en sky130_fd_sc_hd__buf_2",
+        "xkick vdd vddio 0 wr_en iout kolstep_clamp",
+        "xcell iout 0 pcm_cell reset=0",
+        "",
+        f".save v(clamped) {CELL_CURRENT}",
+        "",
+        ".control",
+        "set num_threads=1",
+        f"tran 0.1n {CLAMP_STOP:g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata clamp.txt v(clamped) {CELL_CURRENT}",
+        ".endc",
+        ".end",
+    ]) + "\n"
 
 
 def mirror_deck(vddio):
@@ -416,6 +535,68 @@ def fit_steps(folder):
     return {"tau_rise": float(rise / math.log(9)), "tau_fall": float(fall / math.log(9))}
 
 
+def judge_pulse(folder, name, code):
+    """Edges, delays, plateau and the current left of one pulse, as the reset_pulse bench judges them."""
+    wave = read_wrdata(folder / f"{name}_{code}.txt", [CELL_CURRENT, "v(wr_en)"])
+    time, current, enable = wave["_scale"], wave[CELL_CURRENT], wave["v(wr_en)"]
+    if time[-1] < PULSE_STOP - 1e-9:
+        raise MeasureError(f"{name}_{code}: run ends at {1e9 * time[-1]:.1f} ns")
+    on = wr_en_edge(time, enable, PULSE_RISE, 1)
+    off = wr_en_edge(time, enable, PULSE_FALL, -1)
+    left = measure.mean_over(time, current, on - 11e-9, on - 1e-9)
+    top = measure.mean_over(time, current, off - 11e-9, off - 1e-9)
+    after = measure.mean_over(time, current, off + LEFT_FROM, off + LEFT_SETTLED)
+    if not abs(left) < 0.05 * top:
+        raise MeasureError(f"{name}_{code}: {1e6 * left:.2f} uA in the cell before the pulse, so the clamp is not on")
+    rise, delay_on = pulse_edge(time, current, enable, on, 1, left, top, off)
+    fall, delay_off = pulse_edge(time, current, enable, off, -1, top, after, time[-1])
+    return {
+        "rise": rise, "delay_on": delay_on, "fall": fall, "delay_off": delay_off,
+        "plateau": float(measure.sample_at(time, current, [on + PLATEAU_AT])[0]), "left": left, "top": top,
+    }
+
+
+def fit_clamp(folder):
+    wave = read_wrdata(folder / "clamp.txt", ["v(clamped)", CELL_CURRENT])
+    time, held, cell = wave["_scale"], wave["v(clamped)"], wave[CELL_CURRENT]
+    if time[-1] < CLAMP_STOP - 1e-9:
+        raise MeasureError(f"clamp run ends at {1e9 * time[-1]:.1f} ns")
+    voltage = float(held[time > CLAMP_STOP - 5e-9].mean())
+    if not 0 < voltage < 0.1:
+        raise MeasureError(f"clamp holds {1e3 * voltage:.1f} mV at {1e6 * CLAMP_CURRENT:.0f} uA, so it is not on")
+    released = (time >= CLAMP_RELEASE - 1e-9) & (time <= CLAMP_CLOSE - 1e-9)
+    if np.count_nonzero(released) < 20:
+        raise MeasureError("too few samples after the clamp's release")
+    charge = float(np.trapezoid(cell[released], time[released]))
+    # the model's clamp lets go at half its drive, so only the lower half of the swing reaches the cell
+    return {"gclamp": CLAMP_CURRENT / voltage, "qkick": -2 * charge, "clamp_mv": 1e3 * voltage}
+
+
+def fit_pulse(edges, clamp, step):
+    """Drive time constants and pin capacitance from the rise, its delay and the fall delay of one pulse.
+
+    After the drive falls to half, the cell and pin capacitances charge through the cell from the
+    current left less the clamp's kick. After it rises to half, the clamp's conductance ramps up
+    and discharges them.
+    """
+    total = edges["rise"] / (CELL_OHM * math.log(9))
+    cpin = total - CELL_FARAD
+    if not cpin >= 0:
+        raise MeasureError(f"the cell current rises in {1e9 * edges['rise']:.2f} ns, faster than the bench cell alone")
+    rc = CELL_OHM * total
+    kick = 0.5 * clamp["qkick"] / (total * CELL_OHM * step)
+    if not kick > -1:
+        raise MeasureError(f"the clamp's kick of {1e15 * clamp['qkick']:.0f} fC exceeds the cell's charge at the pulse's level")
+    release = edges["delay_on"] - rc * math.log(2 * (1 + kick))
+    if not release > 0:
+        raise MeasureError(f"the rise delay {1e9 * edges['delay_on']:.2f} ns leaves no time for the clamp to let go")
+    a, b = math.log(2), math.sqrt(2 * math.log(2) * total / clamp["gclamp"])
+    root = (-b + math.sqrt(b * b + 4 * a * edges["delay_off"])) / (2 * a)
+    if not root > 0:
+        raise MeasureError(f"fall delay {1e9 * edges['delay_off']:.2f} ns is not positive")
+    return {"tau_on": root * root, "tau_off": release / math.log(2), "cpin": cpin}
+
+
 def compose(mirror, array, trim, steps, vdd):
     zero = mirror_at(mirror, array["offset"])
     full_input = array["offset"] + trim_current(trim, TRIM) * array["weights"].sum()
@@ -481,12 +662,21 @@ def bench():
         arrays[code] = fit_array(folder, f"array_{code}")
     array = arrays[TRIM]
 
-    # large steps of the chain
+    # large steps, write sequence and pulses of the chain, and the clamp alone
     dut = {"kit": kit, "vdd": vdd, "vddio": vddio}
     run(folder, "steps", sequence_deck("kolstep model fit, chain steps 0 to 127 and 127 to 0", "settling.sp", dut, [0, 127], STEP_STOP, "steps"))
     steps = fit_steps(folder)
+    codes = [0] + [code for code, _ in WRITE_LEVELS]
+    run(folder, "chain_write", sequence_deck("kolstep model bench, write sequence on the transistors", "write.sp", dut, codes, WRITE_STOP, "chain_write"))
+    chain_dc = dc_currents(folder / "chain_write_dc.txt")
+    run(folder, "chain_pulses", pulse_deck("kolstep model fit, pulses on the transistors", dut, "chain_pulses"))
+    chain_pulses = {code: judge_pulse(folder, "chain_pulses", code) for code in PULSE_CODES}
+    run(folder, "clamp", clamp_deck())
+    clamp = fit_clamp(folder)
+    fitted_pulse = chain_pulses[PULSE_CODES[0]]
+    drive = fit_pulse(fitted_pulse, clamp, fitted_pulse["top"] - fitted_pulse["left"])
 
-    parameters = compose(mirror, array, trim, steps, vdd)
+    parameters = compose(mirror, array, trim, steps, vdd) | {"gclamp": clamp["gclamp"], "qkick": clamp["qkick"]} | drive
     card = model_card(parameters)
     corner = os.environ.get("SIGNOFF_CORNER", "")
     supplies = f".param vdd={vdd}\n.param vddio={vddio}\n"
@@ -496,13 +686,12 @@ def bench():
         text = model_card(parameters | weights)
         (folder / f"kolstep_fit_trim{code}.spice").write_text(f"* fitted at {corner}, leg weights at trim code {code}\n{supplies}{text}\n")
 
-    # chain and model, write sequence
-    codes = [0] + [code for code, _ in WRITE_LEVELS]
-    run(folder, "chain_write", sequence_deck("kolstep model bench, write sequence on the transistors", "write.sp", dut, codes, WRITE_STOP, "chain_write"))
+    # the model over the same write sequence and pulses
     run(folder, "model_write", sequence_deck("kolstep model bench, write sequence on the model", "write.sp", dut, codes, WRITE_STOP, "model_write", model=card))
-
-    chain_dc = dc_currents(folder / "chain_write_dc.txt")
     model_dc = dc_currents(folder / "model_write_dc.txt")
+    run(folder, "model_pulses", pulse_deck("kolstep model bench, pulses on the model", dut, "model_pulses", model=card))
+    model_pulses = {code: judge_pulse(folder, "model_pulses", code) for code in PULSE_CODES}
+
     lsb = measure.lsb_of(dc_of(chain_dc, 0), dc_of(chain_dc, 127))
     chain_full, model_full = dc_of(chain_dc, 127), dc_of(model_dc, 127)
     chain_levels = level_currents(folder, "chain_write")
@@ -510,32 +699,56 @@ def bench():
     differences = (model_levels - chain_levels) / lsb
     compared = int(np.count_nonzero(np.isfinite(differences)))
 
+    edge_differences, plateau_differences, details = [], [], []
+    for code in PULSE_CODES:
+        chain_pulse, model_pulse = chain_pulses[code], model_pulses[code]
+        for name in PULSE_EDGES:
+            edge_differences.append(model_pulse[name] - chain_pulse[name])
+            details += [(f"pulse_{code}_{name}_ns", 1e9 * chain_pulse[name]),
+                        (f"pulse_{code}_{name}_diff_ns", 1e9 * edge_differences[-1])]
+        plateau_differences.append((model_pulse["plateau"] - chain_pulse["plateau"]) / lsb)
+        details += [(f"pulse_{code}_plateau_diff_lsb", plateau_differences[-1]),
+                    (f"pulse_{code}_left_diff_lsb", (model_pulse["left"] - chain_pulse["left"]) / lsb)]
+    edges_compared = int(np.count_nonzero(np.isfinite(edge_differences)))
+    pulses_compared = int(np.count_nonzero(np.isfinite(plateau_differences)))
     fitted = sum(1 for name in FITTED if math.isfinite(parameters[name]))
-    for name in FITTED:
-        figure(f"fit_{name}", parameters[name])
-    figure("fit_array_residual_lsb", array["residual_lsb"])
-    for (code, _), difference in zip(WRITE_LEVELS, differences):
-        figure(f"level_{code}_diff_lsb", difference)
-    figure("fs_transistors_ua", 1e6 * chain_full)
-    figure("fs_model_ua", 1e6 * model_full)
-    figure("fs_error_signed_pct", 100 * (model_full - chain_full) / chain_full)
+
     figure("fs_error_pct", 100 * abs(model_full - chain_full) / chain_full)
+    figure("fs_model_ua", 1e6 * model_full)
     figure("write_diff_lsb", float(np.abs(differences).max()))
+    figure("pulse_edge_diff_ns", 1e9 * float(np.abs(edge_differences).max()))
+    figure("pulse_plateau_diff_lsb", float(np.abs(plateau_differences).max()))
+    figure("fs_transistors_ua", 1e6 * chain_full)
+    figure("fs_error_signed_pct", 100 * (model_full - chain_full) / chain_full)
     figure("lsb_ua", 1e6 * lsb)
     figure("parameters_fitted", fitted)
     figure("levels_compared", compared)
-    if fitted < len(FITTED) or compared < len(WRITE_LEVELS):
-        raise MeasureError(f"{fitted} of {len(FITTED)} parameters fitted, {compared} of {len(WRITE_LEVELS)} levels compared")
+    figure("pulses_compared", pulses_compared)
+    figure("pulse_edges_compared", edges_compared)
+    for name in FITTED:
+        figure(f"fit_{name}", parameters[name])
+    figure("fit_array_residual_lsb", array["residual_lsb"])
+    figure("clamp_mv", clamp["clamp_mv"])
+    for (code, _), difference in zip(WRITE_LEVELS, differences):
+        figure(f"level_{code}_diff_lsb", difference)
+    for name, value in details:
+        figure(name, value)
+    if fitted < len(FITTED) or compared < len(WRITE_LEVELS) or pulses_compared < len(PULSE_CODES) \
+            or edges_compared < len(PULSE_CODES) * len(PULSE_EDGES):
+        raise MeasureError(f"{fitted} of {len(FITTED)} parameters fitted, {compared} of {len(WRITE_LEVELS)} levels, "
+                           f"{pulses_compared} of {len(PULSE_CODES)} pulses and {edges_compared} edges compared")
 
 
 # records outside CI
 
-SET_CODES = [127 - 8 * k for k in range(16)] + [0]
-RESET_CODES = [0, 64, 0, 80, 0, 96, 0, 112, 0, 127, 0]
+SET_CODES = [127 - 8 * k for k in range(16)]
+RESET_CODES = [64, 80, 96, 112, 127]
 STEP = 500e-9
+RECORD_START = 1e-6
+RESET_PULSE = 50e-9
 
 
-def schedule_sources(codes, vdd, start=1e-6, edge=0.1e-9):
+def schedule_sources(codes, vdd, start=RECORD_START, edge=0.1e-9):
     """One PWL source a code bit, idle at code 0 for start seconds, then one code each STEP."""
     lines = []
     for bit, name in enumerate(CODE_BITS):
@@ -552,6 +765,26 @@ def schedule_sources(codes, vdd, start=1e-6, edge=0.1e-9):
     return lines
 
 
+def enable_source(windows, vdd, edge=0.1e-9):
+    """wr_en, high inside each (start, end) window and low elsewhere."""
+    points = [(0.0, 0.0)]
+    for start, end in windows:
+        points += [(start, 0.0), (start + edge, vdd), (end, vdd), (end + edge, 0.0)]
+    text = " ".join(f"{t:.10g} {v:g}" for t, v in points)
+    return f"vwr wr_en 0 dc 0 pwl({text})"
+
+
+def set_windows(codes):
+    """The staircase with wr_en high, ending with wr_en falling."""
+    return [(RECORD_START, RECORD_START + len(codes) * STEP)]
+
+
+def reset_windows(codes):
+    """Each code preset with wr_en low, then a pulse that ends 10 ns before the next code."""
+    return [(RECORD_START + (k + 1) * STEP - RESET_PULSE - 10e-9, RECORD_START + (k + 1) * STEP - 10e-9)
+            for k in range(len(codes))]
+
+
 def trim_sources(trim):
     return [f"vt{b} t{b} 0 {{vdd*{(trim >> b) & 1}}}" for b in range(5)] + ["vhalf half 0 0"]
 
@@ -560,9 +793,9 @@ def record_linearity(folder, card, vdd, trim):
     bits = bit_sources("c", "code", 7, vdd)
     deck = "\n".join([
         "kolstep model record, linearity", f".include {card}", "",
-        "vvddio vddio 0 {vddio}", "vcode code 0 0",
+        "vvddio vddio 0 {vddio}", "vcode code 0 0", "vwr wr_en 0 {vdd}",
     ] + bits + trim_sources(trim) + [
-        "n1 vddio 0 iout ac6 ac5 ac4 ac3 ac2 ac1 ac0 t4 t3 t2 t1 t0 half kolstep_fit",
+        "n1 vddio 0 iout ac6 ac5 ac4 ac3 ac2 ac1 ac0 t4 t3 t2 t1 t0 half wr_en kolstep_fit",
         "vsense iout out 0", "rload out 0 2.2k", "",
         ".control", f"pre_osdi {OSDI}", "set num_threads=1", "set width=400", "set numdgt=12",
         "dc vcode 0 127 1", "let code = v(code)", "let iout_a = i(vsense)",
@@ -573,22 +806,23 @@ def record_linearity(folder, card, vdd, trim):
     return measure.linearity(np.round(table["code"]), table["iout_a"]) | {"current": table["iout_a"]}
 
 
-def record_sequence(folder, card, vdd, name, codes):
-    stop = 1e-6 + (len(codes) + 1) * STEP
+def record_sequence(folder, card, vdd, name, codes, windows):
+    stop = RECORD_START + (len(codes) + 1) * STEP
     deck = "\n".join([
         f"kolstep model record, {name} sequence", f".include {card}", f".include {ROOT}/benches/pcm_cell.spice", "",
         "vvddio vddio 0 {vddio}",
     ] + schedule_sources(codes, vdd) + trim_sources(TRIM) + [
-        "n1 vddio 0 iout b6s b5s b4s b3s b2s b1s b0s t4 t3 t2 t1 t0 half kolstep_fit",
-        "vsense iout out 0", "xcell out 0 pcm_cell reset=0", "",
+        enable_source(windows, vdd),
+        "n1 vddio 0 iout b6s b5s b4s b3s b2s b1s b0s t4 t3 t2 t1 t0 half wr_en kolstep_fit",
+        "xcell iout 0 pcm_cell reset=0", f".save {CELL_CURRENT}", "",
         ".control", f"pre_osdi {OSDI}", "set num_threads=1",
-        f"tran 0.5n {stop:g}", "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt i(vsense)", ".endc", ".end",
+        f"tran 0.5n {stop:g}", "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt {CELL_CURRENT}", ".endc", ".end",
     ]) + "\n"
     run(folder, name, deck)
-    wave = read_wrdata(folder / f"{name}.txt", ["i(vsense)"])
+    wave = read_wrdata(folder / f"{name}.txt", [CELL_CURRENT])
     if wave["_scale"][-1] < stop - 1e-9:
         raise MeasureError(f"{name} sequence ends early")
-    return wave["_scale"], wave["i(vsense)"]
+    return wave["_scale"], wave[CELL_CURRENT]
 
 
 def records(report, picture, cards):
@@ -608,8 +842,8 @@ def records(report, picture, cards):
             rows.append((corner, trim, result))
             curves[corner, trim] = result
         if corner == "tt":
-            sequences = [record_sequence(folder, Path(path).resolve(), vdd, name, codes)
-                         for name, codes in (("set", SET_CODES), ("reset", RESET_CODES))]
+            sequences = [record_sequence(folder, Path(path).resolve(), vdd, "set", SET_CODES, set_windows(SET_CODES)),
+                         record_sequence(folder, Path(path).resolve(), vdd, "reset", RESET_CODES, reset_windows(RESET_CODES))]
     if len(rows) != len(cards) * len(RECORD_TRIMS) or sequences is None:
         raise MeasureError("records need the tt card and every trim code")
 
@@ -622,12 +856,13 @@ def records(report, picture, cards):
     print("\n".join(lines))
 
     figure_, axes = plt.subplots(3, 1, figsize=(8, 9))
-    for ax, (title, (time, current)) in zip(axes[:2], (("SET staircase, 127 down to 0 in steps of 8 codes", sequences[0]),
-                                                        ("stepped RESET pulses, codes 64 to 127", sequences[1]))):
+    titles = ("SET staircase 127 to 7 in steps of 8, wr_en high, ending with wr_en falling",
+              "stepped RESET 64 to 127, each code preset with wr_en low, 50 ns pulses")
+    for ax, title, (time, current) in zip(axes[:2], titles, sequences):
         ax.plot(1e6 * time, 1e6 * current)
-        ax.set_title(f"model at tt, trim code 14, into a SET cell: {title}", fontsize=9)
+        ax.set_title(f"model at tt, trim code 14, SET cell: {title}", fontsize=9)
         ax.set_xlabel("time (us)")
-        ax.set_ylabel("iout (uA)")
+        ax.set_ylabel("cell current (uA)")
         ax.grid(True, alpha=0.3)
     for trim in RECORD_TRIMS:
         result = curves["tt", trim]

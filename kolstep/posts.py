@@ -1,6 +1,7 @@
 """Posts of the kolstep benches: read what a deck wrote in SIGNOFF_DIR and print figures."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -30,16 +31,24 @@ def gray_to_code(steps):
     return steps ^ (steps >> 1)
 
 
+STEPPING = re.compile(r"^Note: Starting (dynamic gmin|true gmin|source) stepping", re.M)
+
+
 def linearity(folder):
-    table = read_print(folder / "linearity.txt", ["gray", "iout"])
+    table = read_print(folder / "linearity.txt", ["gray", "iout", "drive_error"])
     codes = gray_to_code(table["gray"])
     order = np.argsort(codes, kind="stable")
     result = measure.linearity(codes[order], table["iout"][order])
+    log = folder / "run.log"
+    if not log.is_file():
+        raise MeasureError(f"{log}: missing")
     figure("dnl_min_lsb", result["dnl_min_lsb"])
     figure("dnl_max_lsb", result["dnl_max_lsb"])
     figure("inl_max_lsb", result["inl_max_lsb"])
     figure("lsb_ua", 1e6 * result["lsb"])
     figure("codes_checked", result["codes_checked"])
+    figure("drive_error_mv", 1e3 * float(table["drive_error"].max()))
+    figure("gmin_steppings", len(STEPPING.findall(log.read_text(errors="replace"))))
 
 
 def dc_currents(path):
@@ -117,6 +126,146 @@ def write(folder):
     figure("reset_fall_ns", 1e9 * measure.fall_time(time, current, t_fall, dc_of(dc, 127), dc_of(dc, 0)))
 
 
+# fast write: rising wr_en of each pulse and its code, then the SET staircase with wr_en high
+PULSES = [(0.8e-6, 127), (2.1e-6, 96), (2.8e-6, 112), (3.5e-6, 127), (4.8e-6, 12)]
+PULSE_WIDTH = 50e-9
+PLATEAU_AT = 40e-9
+SET_START = 4.9e-6
+SET_LEVELS = [(code, SET_START + 0.5e-6 * (k + 1)) for k, code in enumerate([96, 84, 72, 60, 48, 36, 24, 12])]
+SET_END = SET_LEVELS[-1][1]
+PULSE_RUN_END = 9.1e-6
+RESET_RUN_END = 1.0e-6
+# the current left is read from this long after a falling wr_en, up to 1 ns before the next rising one,
+# and the level that a fall ends at is its mean up to LEFT_SETTLED, ahead of the next code edge
+LEFT_FROM = 20e-9
+LEFT_SETTLED = 45e-9
+BITLINE_LOW = 0.1
+
+
+def wr_en_edge(time, wr_en, nominal, direction):
+    """50% crossing of wr_en near its nominal edge; the kit buffer adds well under 10 ns."""
+    return measure.crossing(time, wr_en, 0.5 * wr_en.max(), direction, nominal - 2e-9, nominal + 10e-9)
+
+
+def edge_count(wr_en, direction):
+    level = 0.5 * wr_en.max()
+    above = wr_en > level
+    return int(np.count_nonzero(~above[:-1] & above[1:] if direction > 0 else above[:-1] & ~above[1:]))
+
+
+def pulse_edge(time, current, wr_en, t_edge, direction, start, end, t_to):
+    """Transition time and 50% delay of the cell current after a wr_en edge."""
+    swing = measure.transition_time(time, current, t_edge, start, end, t_to)
+    lag = measure.delay(time, wr_en, current, t_edge - 1e-9, 0.5 * wr_en.max(), 0.5 * (start + end), direction, t_to)
+    return swing, lag
+
+
+def reset_pulse_set(folder):
+    dc = dc_currents(folder / "reset_pulse_dc.txt")
+    lsb = measure.lsb_of(dc_of(dc, 0), dc_of(dc, 127))
+    wave = read_wrdata(folder / "reset_pulse.txt", ["icell", "v(wr_en)"])
+    time, current, wr_en = wave["_scale"], wave["icell"], wave["v(wr_en)"]
+    if time[-1] < PULSE_RUN_END - 1e-9:
+        raise MeasureError(f"run ends at {1e9 * time[-1]:.0f} ns, {1e9 * PULSE_RUN_END:.0f} ns needed")
+    edges = len(PULSES) + 1
+    for direction in (1, -1):
+        if edge_count(wr_en, direction) != edges:
+            raise MeasureError(f"wr_en has {edge_count(wr_en, direction)} {'rising' if direction > 0 else 'falling'} edges, {edges} expected")
+
+    rises, falls, delays_on, delays_off, plateaus, left = [], [], [], [], [], []
+    t_left = time[0] + LEFT_FROM
+    for number, (nominal, code) in enumerate(PULSES, 1):
+        t_on = wr_en_edge(time, wr_en, nominal, 1)
+        t_off = wr_en_edge(time, wr_en, nominal + PULSE_WIDTH, -1)
+        t_next = wr_en_edge(time, wr_en, PULSES[number][0] if number < len(PULSES) else SET_START, 1)
+        name = "idle" if number == 1 else f"pulse_{number - 1}"
+        left.append(measure.largest_magnitude(time, current, t_left, t_on - 1e-9) / lsb)
+        figure(f"{name}_left_lsb", left[-1])
+
+        before = measure.mean_over(time, current, t_on - 11e-9, t_on - 1e-9)
+        top = measure.mean_over(time, current, t_off - 11e-9, t_off - 1e-9)
+        after = measure.mean_over(time, current, t_off + LEFT_FROM, t_off + LEFT_SETTLED)
+        rise, delay_on = pulse_edge(time, current, wr_en, t_on, 1, before, top, t_off)
+        fall, delay_off = pulse_edge(time, current, wr_en, t_off, -1, top, after, t_next)
+        plateau = measure.plateau_error(time, current, t_on + PLATEAU_AT, dc_of(dc, code), lsb)
+        figure(f"pulse_{number}_code", code)
+        figure(f"pulse_{number}_rise_ns", 1e9 * rise)
+        figure(f"pulse_{number}_fall_ns", 1e9 * fall)
+        figure(f"pulse_{number}_delay_on_ns", 1e9 * delay_on)
+        figure(f"pulse_{number}_delay_off_ns", 1e9 * delay_off)
+        figure(f"pulse_{number}_plateau_error_lsb", plateau)
+        rises.append(rise)
+        falls.append(fall)
+        delays_on.append(delay_on)
+        delays_off.append(delay_off)
+        plateaus.append(plateau)
+        t_left = t_off + LEFT_FROM
+    t_set = wr_en_edge(time, wr_en, SET_START, 1)
+    left.append(measure.largest_magnitude(time, current, t_left, t_set - 1e-9) / lsb)
+    figure(f"pulse_{len(PULSES)}_left_lsb", left[-1])
+
+    # the staircase is judged as the write bench judges it, and ends with wr_en falling
+    levels = measure.write_levels(time, current, [(code, end - 1e-9) for code, end in SET_LEVELS], dc, lsb)
+    for result in levels:
+        figure(f"level_{result['code']}_error_lsb", result["error_lsb"])
+    t_off = wr_en_edge(time, wr_en, SET_END, -1)
+    top = measure.mean_over(time, current, t_off - 11e-9, t_off - 1e-9)
+    after = measure.mean_over(time, current, t_off + LEFT_FROM, t_off + LEFT_SETTLED)
+    fall, delay_off = pulse_edge(time, current, wr_en, t_off, -1, top, after, time[-1])
+    left.append(measure.largest_magnitude(time, current, t_off + LEFT_FROM, time[-1]) / lsb)
+    figure("set_fall_ns", 1e9 * fall)
+    figure("set_delay_off_ns", 1e9 * delay_off)
+    figure("set_left_lsb", left[-1])
+    falls.append(fall)
+    delays_off.append(delay_off)
+
+    figure("rise_max_ns", 1e9 * max(rises))
+    figure("fall_max_ns", 1e9 * max(falls))
+    figure("delay_on_max_ns", 1e9 * max(delays_on))
+    figure("delay_off_max_ns", 1e9 * max(delays_off))
+    figure("plateau_error_min_lsb", min(plateaus))
+    figure("plateau_error_max_lsb", max(plateaus))
+    figure("plateau_error_worst_lsb", max(abs(p) for p in plateaus))
+    figure("left_max_lsb", max(left))
+    figure("levels_missed", sum(r["missed"] for r in levels))
+    figure("levels_checked", len(levels))
+    figure("worst_level_error_lsb", max(abs(r["error_lsb"]) for r in levels))
+    figure("pulses_checked", len(plateaus))
+    figure("edges_checked", len(rises) + len(falls))
+    figure("left_windows", len(left))
+    figure("lsb_ua", 1e6 * lsb)
+
+
+def reset_pulse_reset(folder):
+    wave = read_wrdata(folder / "reset_pulse_reset.txt", ["v(iout)", "v(wr_en)"])
+    time, bitline, wr_en = wave["_scale"], wave["v(iout)"], wave["v(wr_en)"]
+    if time[-1] < RESET_RUN_END - 1e-9:
+        raise MeasureError(f"run ends at {1e9 * time[-1]:.0f} ns, {1e9 * RESET_RUN_END:.0f} ns needed")
+    for direction in (1, -1):
+        if edge_count(wr_en, direction) != 1:
+            raise MeasureError(f"wr_en has {edge_count(wr_en, direction)} {'rising' if direction > 0 else 'falling'} edges, 1 expected")
+    nominal = PULSES[0][0]
+    t_on = wr_en_edge(time, wr_en, nominal, 1)
+    t_off = wr_en_edge(time, wr_en, nominal + PULSE_WIDTH, -1)
+    peak = bitline[(time >= t_on) & (time <= t_off)]
+    if peak.size < 2:
+        raise MeasureError("too few samples in the pulse")
+    figure("bitline_peak_v", peak.max())
+    figure("bitline_low_ns", 1e9 * measure.time_below(time, bitline, BITLINE_LOW, t_off))
+    figure("reset_pulses_checked", 1)
+
+
+def reset_pulse(folder):
+    """The SET cell run or the RESET cell run, whichever wrote its record."""
+    written = [name for name in ("reset_pulse.txt", "reset_pulse_reset.txt") if (folder / name).is_file()]
+    if len(written) != 1:
+        raise MeasureError(f"{folder}: {len(written)} fast write records, one expected")
+    if written[0] == "reset_pulse.txt":
+        reset_pulse_set(folder)
+    else:
+        reset_pulse_reset(folder)
+
+
 def rising_edges(time, signal, level):
     above = signal > level
     k = np.nonzero(~above[:-1] & above[1:])[0]
@@ -166,7 +315,7 @@ def trim(folder):
     figure("trim_done_us", 1e6 * (t_done - t_search))
 
 
-POSTS = {"linearity": linearity, "settling": settling, "write": write, "trim": trim}
+POSTS = {"linearity": linearity, "settling": settling, "write": write, "trim": trim, "reset_pulse": reset_pulse}
 
 
 def main(argv=None):

@@ -159,12 +159,12 @@ def model_card(name, iref):
 def dc_deck(irefs):
     """Every model setting in one DC sweep of sel = 2 t + half, with iout into the load."""
     lines = ["* kolstep model currents over trim code and half", ".options reltol=1e-7 abstol=1e-14 vntol=1e-9",
-             f"vvddio vddio 0 {VDDIO}", f"vcode b 0 {VDD}", "vsel sel 0 0"]
+             f"vvddio vddio 0 {VDDIO}", f"vcode b 0 {VDD}", f"vwr wr_en 0 {VDD}", "vsel sel 0 0"]
     bits = ["half", "t0", "t1", "t2", "t3", "t4"]
     for k, name in enumerate(bits):
         lines.append(f"b{name} {name} 0 v = {VDD} * (floor((v(sel) + 0.25) / {2 ** k}) - 2 * floor((v(sel) + 0.25) / {2 ** (k + 1)}))")
     for n, iref in enumerate(irefs):
-        lines += [f"n{n} vddio 0 iout{n} b b b b b b b t4 t3 t2 t1 t0 half model{n}", model_card(f"model{n}", iref),
+        lines += [f"n{n} vddio 0 iout{n} b b b b b b b t4 t3 t2 t1 t0 half wr_en model{n}", model_card(f"model{n}", iref),
                   f"vsense{n} iout{n} out{n} 0", f"rload{n} out{n} 0 {LOAD_OHM:g}"]
     lines += [".control", f"dc vsel 0 {2 * TRIM_CODES - 1} 1", "set wr_singlescale", "set wr_vecnames",
               "wrdata dc.txt " + " ".join(f"i(vsense{n})" for n in range(len(irefs))), ".endc", ".end"]
@@ -172,9 +172,10 @@ def dc_deck(irefs):
 
 
 def transient_deck(case, iref, vvp):
+    # wr_en is held high in every case, since the clamp would hold iout near 0 V
     lines = [f"* kolstep trim SAR around the model, case {case.name}", ".options reltol=1e-6 abstol=1e-13 vntol=1e-8",
-             f"vvdd vdd 0 {VDD}", f"vvddio vddio 0 {VDDIO}", f"vcode b 0 {VDD}",
-             "n1 vddio 0 iout b b b b b b b t4 t3 t2 t1 t0 half kolstep_card", model_card("kolstep_card", iref),
+             f"vvdd vdd 0 {VDD}", f"vvddio vddio 0 {VDDIO}", f"vcode b 0 {VDD}", f"vwr wr_en 0 {VDD}",
+             "n1 vddio 0 iout b b b b b b b t4 t3 t2 t1 t0 half wr_en kolstep_card", model_card("kolstep_card", iref),
              "vsense iout out 0", f"rload out 0 {LOAD_OHM:g}",
              f"vvtrim vtrim 0 {VTRIM}", "ncmp vdd 0 iout vtrim cmp comparator_card",
              f".model comparator_card kolstep_cmp_model offset={OFFSET:g}", "",

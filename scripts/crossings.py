@@ -82,12 +82,26 @@ def main():
     parser.add_argument("--runs", required=True, help="folder that holds BENCH_CORNER run folders and logs")
     parser.add_argument("--report", required=True)
     parser.add_argument("--sampled", nargs="*", default=[], help="benches run with mismatch samples")
+    parser.add_argument("--pairs", nargs="+", required=True,
+                        help="the runs that were made, as BENCH:CORNER or BENCH:CORNER:SAMPLES")
     args = parser.parse_args()
 
     config = tomllib.loads(Path(args.config).read_text())
     corners = [corner["name"] for corner in config["corner"]]
     benches = [bench["name"] for bench in config["bench"]]
     runs = Path(args.runs)
+
+    # corners at which each bench was run
+    bench_corners = {bench: [] for bench in benches}
+    for pair in args.pairs:
+        bench, corner = pair.split(":")[:2]
+        if bench not in bench_corners or corner not in corners:
+            sys.exit(f"crossings: run {pair} names a bench or corner that {args.config} does not hold")
+        bench_corners[bench].append(corner)
+    ran = [(bench, corner) for bench in benches for corner in corners if corner in bench_corners[bench]]
+    idle = [bench for bench in benches if not bench_corners[bench]]
+    if idle:
+        sys.exit("crossings: no run of " + ", ".join(idle) + ", so their rows would go unread")
 
     # expected entries
     expected = []
@@ -99,29 +113,30 @@ def main():
         if "samples" in row and bench not in args.sampled:
             left_out.append(row["name"])
             continue
-        for corner in row.get("corners", corners):
+        # a row is read at the corners of its bench's runs, and a corner of its own that was
+        # not run stays missing
+        for corner in row.get("corners", bench_corners[bench]):
             for where in expected_cases(row, corner):
                 expected.append((bench, corner, where, row))
 
     # values and exit codes of each run
     values = {}
     errors = []
-    for bench in benches:
-        for corner in corners:
-            folder = runs / f"{bench}_{corner}"
-            values[(bench, corner)] = read_values(folder / "spec" / "values.csv")
-            code = runs / f"{bench}_{corner}.rc"
-            if not code.is_file():
-                errors.append(f"{bench} at {corner}: no exit code, the run did not finish")
-            elif code.read_text().strip() not in ("0", "1"):
-                errors.append(f"{bench} at {corner}: signoff sim exited {code.read_text().strip()}")
+    for bench, corner in ran:
+        folder = runs / f"{bench}_{corner}"
+        values[(bench, corner)] = read_values(folder / "spec" / "values.csv")
+        code = runs / f"{bench}_{corner}.rc"
+        if not code.is_file():
+            errors.append(f"{bench} at {corner}: no exit code, the run did not finish")
+        elif code.read_text().strip() not in ("0", "1"):
+            errors.append(f"{bench} at {corner}: signoff sim exited {code.read_text().strip()}")
 
     # margins
     table = []
     missing = []
     missed = []
     for bench, corner, where, row in expected:
-        record = values[(bench, corner)].get((row["name"], case_key(where)))
+        record = values.get((bench, corner), {}).get((row["name"], case_key(where)))
         value = None
         if record is not None:
             try:
@@ -162,10 +177,9 @@ def main():
     if errors:
         lines += ["", "## Runs that failed", ""] + [f"- {error}" for error in errors]
     lines += ["", "## Figures without a row", "", "| Bench | Corner and case | Figures |", "|---|---|---|"]
-    for bench in benches:
-        for corner in corners:
-            for name, where, figures in unjudged_figures(runs / f"{bench}_{corner}.log", judged):
-                lines.append(f"| {name} | {where} | {figures} |")
+    for bench, corner in ran:
+        for name, where, figures in unjudged_figures(runs / f"{bench}_{corner}.log", judged):
+            lines.append(f"| {name} | {where} | {figures} |")
     report = Path(args.report)
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text("\n".join(lines) + "\n")

@@ -20,7 +20,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from kolstep import measure  # noqa: E402
 from kolstep.measure import MeasureError  # noqa: E402
-from kolstep.posts import TRIM_BITS, WRITE_LEVELS, dc_currents, gray_to_code, rising_edges  # noqa: E402
+from kolstep.posts import (PULSE_WIDTH, PULSES, SET_END, SET_LEVELS, TRIM_BITS, WRITE_LEVELS, dc_currents,  # noqa: E402
+                           gray_to_code, rising_edges)
 from kolstep.spicefile import read_print, read_wrdata  # noqa: E402
 
 CONFIG = "signoff/kolstep.toml"
@@ -33,6 +34,7 @@ REQUIRED = {
     "trim": ["code", "fs_ua", "fs_untrimmed_ua"],
     "compliance_curve": ["fs_change_pct", "fs_at_0v_ua", "points_checked"],
     "power": ["total_mw", "vdd_mw", "vddio_mw"],
+    "reset_pulse": ["pulses_checked", "edges_checked", "rise_max_ns", "fall_max_ns", "left_max_lsb", "lsb_ua"],
 }
 TESTER_LOAD = 3.0e3
 TRIM_VOLTAGE = 1.20
@@ -74,6 +76,7 @@ RUNS = [
     Run("power_tt", CONFIG, "power", "tt"),
     Run("power_ss_cold", CONFIG, "power", "ss_cold"),
     Run("power_ff_hot", CONFIG, "power", "ff_hot"),
+    Run("reset_pulse_tt", CONFIG, "reset_pulse", "tt", "", "reset_pulse.txt"),
 ]
 
 
@@ -301,6 +304,106 @@ def plot_compliance(runs, path):
     return save(fig, runs, path)
 
 
+def reset_cell_folder(run):
+    """The RESET cell run that the same simulation left beside the SET cell run."""
+    folders = [f for f in sorted(run.folder.parent.glob("*")) if (f / "reset_pulse_reset.txt").is_file()]
+    if len(folders) != 1:
+        raise MeasureError(f"{run.folder.parent}: {len(folders)} RESET cell runs, one expected")
+    return folders[0]
+
+
+def figures_or_fail(folder, names):
+    values = figures_of(folder)
+    missing = [n for n in names if n not in values]
+    if missing:
+        raise MeasureError(f"{folder}: no figure {', '.join(missing)}")
+    return values
+
+
+def plot_reset_pulse(run, path):
+    wave = read_wrdata(run.folder / run.table, ["icell", "v(wr_en)"])
+    dc = dc_currents(run.folder / "reset_pulse_dc.txt")
+    time, current, wr_en = wave["_scale"], wave["icell"], wave["v(wr_en)"]
+    if time[-1] < SET_END:
+        raise MeasureError(f"{run.name}: run ends before the staircase")
+    reset_folder = reset_cell_folder(run)
+    reset = read_wrdata(reset_folder / "reset_pulse_reset.txt", ["v(iout)", "icell", "v(wr_en)"])
+    shown = [f"pulse_{k}_{n}" for k in (4, 5) for n in ("rise_ns", "fall_ns", "delay_on_ns", "delay_off_ns", "plateau_error_lsb")]
+    values = figures_or_fail(run.folder, shown + ["lsb_ua", "left_max_lsb"])
+    reset_values = figures_or_fail(reset_folder, ["bitline_low_ns", "bitline_peak_v"])
+    lsb = 1e-6 * values["lsb_ua"]
+    high = wr_en > 0.5 * wr_en.max()
+
+    fig = plt.figure(figsize=(7.5, 7.4))
+    grid = fig.add_gridspec(3, 2, height_ratios=[1.25, 1, 1])
+    whole = fig.add_subplot(grid[0, :])
+    whole.fill_between(1e6 * time, 0, 1, where=high, transform=whole.get_xaxis_transform(), color="tab:orange",
+                       alpha=0.15, lw=0, label="wr_en high")
+    whole.plot(1e6 * time, 1e6 * current, color="black", lw=0.9, label="current in the cell's 2.2 kOhm")
+    for nominal, code in PULSES:
+        whole.annotate(f"{code}", (1e6 * nominal, 1e6 * dc[code]), textcoords="offset points", xytext=(0, 4),
+                       fontsize=7, ha="center")
+    for code, end in SET_LEVELS:
+        whole.annotate(f"{code}", (1e6 * end, 1e6 * dc[code]), textcoords="offset points", xytext=(-4, 4),
+                       fontsize=7, ha="right")
+    whole.set_xlim(0, 1e6 * time[-1])
+    whole.set_ylim(-50, 450)
+    whole.set_xlabel("time (us)")
+    whole.set_ylabel("cell current (uA)")
+    whole.set_title("50 ns pulses at preset codes 127, 96, 112, 127 and 12, then the SET staircase, SET cell, tt",
+                    fontsize=10)
+    whole.legend(fontsize=7, loc="upper right")
+
+    for column, number in enumerate((4, 5)):
+        nominal, code = PULSES[number - 1]
+        axis = fig.add_subplot(grid[1, column])
+        keep = (time > nominal - 10e-9) & (time < nominal + PULSE_WIDTH + 15e-9)
+        ns = 1e9 * (time[keep] - nominal)
+        axis.plot(ns, 1e6 * current[keep], color="black", lw=1.0, label="cell current")
+        axis.plot(ns, 1e6 * dc[code] * wr_en[keep] / wr_en.max(), color="tab:orange", lw=0.8, label="wr_en, scaled")
+        axis.axhline(1e6 * dc[code], color="tab:blue", lw=0.8, ls="--", label="DC current of the code")
+        if column == 0:
+            axis.legend(fontsize=6, loc="center right")
+        axis.set_title(f"code {code}: rise {values[f'pulse_{number}_rise_ns']:.1f} ns, fall {values[f'pulse_{number}_fall_ns']:.2f} ns,\n"
+                       f"delays {values[f'pulse_{number}_delay_on_ns']:.1f} and {values[f'pulse_{number}_delay_off_ns']:.1f} ns, "
+                       f"{values[f'pulse_{number}_plateau_error_lsb']:+.2f} LSB at 40 ns", fontsize=8)
+        axis.set_xlabel("time from wr_en rising (ns)")
+        axis.set_ylabel("cell current (uA)")
+        axis.grid(alpha=0.3)
+
+    axis = fig.add_subplot(grid[2, 0])
+    nominal = PULSES[0][0]
+    rtime = reset["_scale"]
+    keep = (rtime > nominal - 10e-9) & (rtime < nominal + PULSE_WIDTH + 15e-9)
+    ns = 1e9 * (rtime[keep] - nominal)
+    axis.plot(ns, reset["v(iout)"][keep], color="black", lw=1.0, label="bit line")
+    axis.plot(ns, reset["v(wr_en)"][keep], color="tab:orange", lw=0.8, label="wr_en")
+    axis.axhline(0.1, color="tab:red", lw=0.8, ls="--")
+    axis.set_title(f"RESET cell, code 127: peak {reset_values['bitline_peak_v']:.2f} V,\n"
+                   f"below 0.1 V {reset_values['bitline_low_ns']:.1f} ns after wr_en falls", fontsize=8)
+    axis.set_xlabel("time from wr_en rising (ns)")
+    axis.set_ylabel("voltage (V)")
+    axis.legend(fontsize=7, loc="center left")
+    axis.grid(alpha=0.3)
+    cell = axis.twinx()
+    cell.plot(ns, 1e6 * reset["icell"][keep], color="tab:green", lw=0.8)
+    cell.set_ylabel("cell current, 1 MOhm (uA)", color="tab:green", fontsize=8)
+
+    axis = fig.add_subplot(grid[2, 1])
+    axis.fill_between(1e6 * time, 0, 1, where=high, transform=axis.get_xaxis_transform(), color="tab:orange",
+                      alpha=0.15, lw=0)
+    axis.plot(1e6 * time, current / lsb, color="black", lw=0.8)
+    for limit in (-1.0, 1.0):
+        axis.axhline(limit, color="tab:red", lw=0.8, ls="--")
+    axis.set_ylim(-1.5, 1.5)
+    axis.set_xlim(0, 1e6 * time[-1])
+    axis.set_title(f"current left with wr_en low, largest {values['left_max_lsb']:.2f} LSB", fontsize=8)
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("cell current (LSB)")
+    axis.grid(alpha=0.3)
+    return save(fig, [run], path)
+
+
 def write_figures(runs, path):
     rows = ["| Run | Command | Netlist | Figures |", "|---|---|---|---|"]
     for run in runs:
@@ -310,26 +413,49 @@ def write_figures(runs, path):
     path.write_text("\n".join(rows) + "\n")
 
 
+def pulse_only(folder, png):
+    """The pulse plot of a reset_pulse run made elsewhere, as make write does."""
+    folder = Path(folder).resolve()
+    run = Run(folder.name, CONFIG, "reset_pulse", "tt", "", "reset_pulse.txt")
+    try:
+        run.folder = run_folder(run, folder.parent)
+        run.netlist = netlist_of(run.folder)
+        run.figures = figures_of(run.folder)
+        need(run, *REQUIRED[run.bench])
+        png = Path(png)
+        png.parent.mkdir(parents=True, exist_ok=True)
+        size = plot_reset_pulse(run, png)
+    except MeasureError as error:
+        raise SystemExit(f"reset_pulse plot: {error}")
+    print(f"{png}: {size} bytes")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="build/plots")
     parser.add_argument("--doc", default="doc")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--no-runs", action="store_true", help="plot from the runs already under --out")
+    parser.add_argument("--only", choices=sorted({run.bench for run in RUNS}), help="the runs and plots of one bench")
+    parser.add_argument("--pulse", nargs=2, metavar=("RUN", "PNG"), help="the pulse plot of a reset_pulse run at tt")
     args = parser.parse_args()
+    if args.pulse:
+        pulse_only(*args.pulse)
+        return
     out = ROOT / args.out
     out.mkdir(parents=True, exist_ok=True)
+    runs = [run for run in RUNS if args.only in (None, run.bench)]
 
     if not args.no_runs:
         with ThreadPoolExecutor(max_workers=min(args.jobs, 2)) as pool:
-            for name, code in pool.map(lambda run: simulate(run, out), RUNS):
+            for name, code in pool.map(lambda run: simulate(run, out), runs):
                 # a row missed at a corner that it does not name exits 1, so the tables decide
                 print(f"{name}: signoff sim exit {code}")
                 if code not in (0, 1):
                     raise SystemExit(f"{name}: signoff sim failed, see {out / name}.log")
 
     failures = 0
-    for run in RUNS:
+    for run in runs:
         try:
             run.folder = run_folder(run, out)
             run.netlist = netlist_of(run.folder)
@@ -339,20 +465,23 @@ def main():
             print(error, file=sys.stderr)
             failures += 1
     if failures:
-        raise SystemExit(f"{failures} of {len(RUNS)} runs unreadable")
-    by_name = {run.name: run for run in RUNS}
+        raise SystemExit(f"{failures} of {len(runs)} runs unreadable")
+    by_name = {run.name: run for run in runs}
 
     doc = ROOT / args.doc
     plots = [
-        ("kolstep_linearity.png", plot_linearity, [by_name[n] for n in
-                                                   ("linearity_tt", "linearity_tt_trim_0", "linearity_tt_trim_31",
-                                                    "linearity_ss_cold", "linearity_ff_hot")]),
-        ("kolstep_write.png", plot_write, by_name["write_tt"]),
-        ("kolstep_trim.png", plot_trim, by_name["trim_tt"]),
-        ("kolstep_compliance.png", plot_compliance, [by_name[n] for n in ("compliance_ss_cold", "compliance_tt", "compliance_ff_hot")]),
+        ("kolstep_linearity.png", plot_linearity, ("linearity_tt", "linearity_tt_trim_0", "linearity_tt_trim_31",
+                                                   "linearity_ss_cold", "linearity_ff_hot")),
+        ("kolstep_write.png", plot_write, "write_tt"),
+        ("kolstep_trim.png", plot_trim, "trim_tt"),
+        ("kolstep_compliance.png", plot_compliance, ("compliance_ss_cold", "compliance_tt", "compliance_ff_hot")),
+        ("kolstep_reset_pulse.png", plot_reset_pulse, "reset_pulse_tt"),
     ]
+    plots = [(name, draw, names) for name, draw, names in plots
+             if all(n in by_name for n in ((names,) if isinstance(names, str) else names))]
     written = 0
-    for name, draw, source in plots:
+    for name, draw, names in plots:
+        source = by_name[names] if isinstance(names, str) else [by_name[n] for n in names]
         try:
             size = draw(source, doc / name)
             print(f"{doc.name}/{name}: {size} bytes")
@@ -360,8 +489,10 @@ def main():
         except MeasureError as error:
             print(f"{name}: {error}", file=sys.stderr)
 
-    write_figures(RUNS, out / "figures.md")
-    print(f"{args.out}/figures.md: {len(RUNS)} runs")
+    # a partial run leaves the list of a whole one alone
+    if args.only is None:
+        write_figures(runs, out / "figures.md")
+        print(f"{args.out}/figures.md: {len(runs)} runs")
     if written != len(plots):
         raise SystemExit(f"{written} of {len(plots)} plots written")
 

@@ -5,25 +5,52 @@ xinp wr_en_b wr_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.
 xinn wr_en_b wr_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * level shifter to vddio
-xlsp1 lsa lsb vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlsp2 lsb lsa vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlsn1 lsa wr_en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlsn2 lsb wr_en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlsp1 shift_on shift_off vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum width, so that the pull-downs win
+xlsp2 shift_off shift_on vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlsn1 shift_on wr_en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ ss, -40 C, 1.62 V against 3.6 V: flips down to W 0.84, trips at 1.09 V
+xlsn2 shift_off wr_en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* power-up state
+* While vdd is down both pull-downs are off and the latch would come up either way (clamp off
+* after a slow vddio ramp at ff). unpowered follows vddio until vdd passes an nfet threshold, and
+* holds shift_off low, so the clamp is on from the start.
+xpup1 pmid vdd vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 0.41 uA at most once vdd is up (ss, -40 C, 1.62 V against 3.6 V)
+xpup2 unpowered vdd pmid vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpun unpowered vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlsr shift_off unpowered vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * gate driver, vddio domain
-xd1p drv lsa vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xd1n drv lsa vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xd2p gate drv vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xd2n gate drv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xd1p drive shift_on vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd1n drive shift_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd2p gate drive vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ 0.44 pF of clamp gate and 0.81 pF to vddio: gate edges 0.7 to 1.9 ns
+xd2n gate drive vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* clamp
-xc1 iout gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xc2 iout gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xc3 iout gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xc4 iout gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xc5 iout gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+* gate held up with vddio
+* In a fast vddio ramp the driver's nodes stay near vss until the latch resolves at about 1 V, then
+* the gate jumps and its overlap kicks up to 2.3 LSB into the cell. The capacitor makes the gate
+* follow vddio from the start. Bottom plate on vddio, over the clamp row.
+xcg gate vddio sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ 0.81 pF, kick 0.2 LSB or less for a 2 us ramp
+
+* clamp, one row of 24 fingers of W 11 with shared diffusion
+* Each instance runs source, drain and so on to a source, with three drain stripes on iout. A
+* source stripe where two instances meet counts half in each.
+xc1 iout gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=66 l=0.5 nf=6 ad=9.57 as=11.16 pd=67.74 ps=79.03  $ W 264: 11.6 Ohm at ss, 105 C, 3.0 V gate, 10 mV, against 13
+xc2 iout gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=66 l=0.5 nf=6 ad=9.57 as=9.57 pd=67.74 ps=67.74
+xc3 iout gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=66 l=0.5 nf=6 ad=9.57 as=9.57 pd=67.74 ps=67.74
+xc4 iout gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=66 l=0.5 nf=6 ad=9.57 as=11.16 pd=67.74 ps=79.03
+
+* kick compensation
+* When the gate falls below threshold its overlap pulls about 0.14 pC out of the bit line, which a
+* code 12 pulse (38 uA) takes 4 ns to refill. The dummy, driven in antiphase a little later, puts
+* most of it back while the clamp is already off.
+xbp gate_b gate vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbn gate_b gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdummy iout gate_b iout vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74  $ code 12 delay on 5.0 to 6.1 ns, against 8.9 to 9.2 without
 
 * estimated wire load
-cw_gate gate vss 20f
-cw_iout iout vss 30f
+cw_iout iout vss 30f  $ drain straps and the wide bus to the pin
+cw_gate gate vss 20f  $ poly and met1 along the row
+cw_drive drive vss 5f
+cw_gate_b gate_b vss 5f
+
 .ends kolstep_clamp

@@ -159,3 +159,113 @@ def test_schedule_plays_codes():
         return sum(int(np.interp(t, *levels[name]) > 0.9) << (6 - bit) for bit, name in enumerate(model.CODE_BITS))
 
     assert [code_at(t) for t in (0.5e-6, 1.25e-6, 1.75e-6, 2.25e-6, 2.75e-6)] == [0, 127, 96, 12, 0]
+
+
+def write_columns(path, time, columns):
+    names = ["time"] + list(columns)
+    rows = [" ".join(f"{v:.12e}" for v in values) for values in zip(time, *columns.values())]
+    path.write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
+
+
+def clamp_wave(path, held, charge, stop=model.CLAMP_STOP):
+    time = np.arange(0, stop, 0.05e-9)
+    after = time - (model.CLAMP_RELEASE + 1e-9)
+    # the release kick as an exponential of known area
+    cell = np.where(after > 0, -charge / 2e-9 * np.exp(-np.clip(after, 0, None) / 2e-9), 0.0)
+    write_columns(path, time, {"v(clamped)": np.full(time.size, held), model.CELL_CURRENT: cell})
+
+
+def test_clamp_conductance_and_charge(tmp_path):
+    clamp_wave(tmp_path / "clamp.txt", 3.2e-3, 0.23e-12)
+    fit = model.fit_clamp(tmp_path)
+    assert fit["gclamp"] == pytest.approx(model.CLAMP_CURRENT / 3.2e-3, rel=1e-9)
+    assert fit["qkick"] == pytest.approx(0.46e-12, rel=1e-3)
+
+
+def test_clamp_that_is_not_on_fails(tmp_path):
+    clamp_wave(tmp_path / "clamp.txt", 1.5, 0.23e-12)
+    with pytest.raises(MeasureError):
+        model.fit_clamp(tmp_path)
+
+
+def test_clamp_run_cut_short_fails(tmp_path):
+    clamp_wave(tmp_path / "clamp.txt", 3.2e-3, 0.23e-12, stop=30e-9)
+    with pytest.raises(MeasureError):
+        model.fit_clamp(tmp_path)
+
+
+def pulse_wave(path, drive, clamp, high, left, vdd=1.8):
+    """A pulse shaped as the model's own equations have it, as fit_pulse reads them."""
+    time = np.arange(0, model.PULSE_STOP, 0.01e-9)
+    enable = vdd * np.clip((time - model.PULSE_RISE) / 0.1e-9, 0, 1) * np.clip((model.PULSE_FALL + 0.1e-9 - time) / 0.1e-9, 0, 1)
+    total = model.CELL_FARAD + drive["cpin"]
+    rc = model.CELL_OHM * total
+    release = model.PULSE_RISE + 0.05e-9 + drive["tau_off"] * math.log(2)
+    kicked = left - 0.5 * clamp["qkick"] / (total * model.CELL_OHM)
+    current = np.where(time < release, left, high - (high - kicked) * np.exp(-np.clip(time - release, 0, None) / rc))
+    closing = model.PULSE_FALL + 0.05e-9 + drive["tau_on"] * math.log(2)
+    ramp = np.clip(time - closing, 0, None)
+    falling = left + (current - left) * np.exp(-clamp["gclamp"] * ramp ** 2 / (2 * drive["tau_on"] * total))
+    current = np.where(time < closing, current, falling)
+    write_columns(path, time, {model.CELL_CURRENT: current, "v(wr_en)": enable})
+
+
+def test_pulse_fit_recovers_the_drive(tmp_path):
+    drive = {"tau_on": 1.4e-9, "tau_off": 0.8e-9, "cpin": 0.6e-12}
+    clamp = {"gclamp": 0.12, "qkick": 0.46e-12}
+    pulse_wave(tmp_path / "chain_127.txt", drive, clamp, 400e-6, 1.5e-6)
+    edges = model.judge_pulse(tmp_path, "chain", 127)
+    assert edges["rise"] == pytest.approx(model.CELL_OHM * (model.CELL_FARAD + 0.6e-12) * math.log(9), rel=5e-3)
+    assert edges["left"] == pytest.approx(1.5e-6, rel=1e-9)
+    fit = model.fit_pulse(edges, clamp, edges["top"] - edges["left"])
+    assert fit["cpin"] == pytest.approx(0.6e-12, rel=0.01)
+    assert fit["tau_off"] == pytest.approx(0.8e-9, rel=0.02)
+    assert fit["tau_on"] == pytest.approx(1.4e-9, rel=0.02)
+
+
+def test_pulse_with_the_clamp_off_fails(tmp_path):
+    drive = {"tau_on": 1.4e-9, "tau_off": 0.8e-9, "cpin": 0.6e-12}
+    pulse_wave(tmp_path / "chain_127.txt", drive, {"gclamp": 0.12, "qkick": 0.46e-12}, 400e-6, 200e-6)
+    with pytest.raises(MeasureError):
+        model.judge_pulse(tmp_path, "chain", 127)
+
+
+def test_rise_faster_than_the_cell_fails():
+    edges = {"rise": 8e-9, "delay_on": 4e-9, "delay_off": 1e-9}
+    with pytest.raises(MeasureError):
+        model.fit_pulse(edges, {"gclamp": 0.12, "qkick": 0.46e-12}, 400e-6)
+
+
+def instance(deck):
+    return next(line.split() for line in deck.splitlines() if line.endswith(" kolstep_fit") or line.endswith(" kolstep_core"))
+
+
+def test_model_write_deck_holds_wr_en_high():
+    dut = {"kit": "kit_cells.spice", "vdd": 1.8, "vddio": 3.3}
+    deck = model.sequence_deck("write", "write.sp", dut, [0, 127], 1e-6, "model_write", model=".model kolstep_fit kolstep_model")
+    nodes = instance(deck)
+    assert len(nodes) == 19 and nodes[-2] == "wr_en"
+    assert "vwr wr_en 0 {vdd}" in deck.splitlines()
+
+
+def test_pulse_decks_share_the_enable(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    dut = {"kit": "kit_cells.spice", "vdd": 1.8, "vddio": 3.3}
+    chain = model.pulse_deck("chain", dut, "chain_pulses")
+    card = model.pulse_deck("model", dut, "model_pulses", model=".model kolstep_fit kolstep_model")
+    enable = [line.split(None, 3)[3] for deck in (chain, card) for line in deck.splitlines() if line.startswith("vwr ")]
+    assert len(enable) == 2 and enable[0] == enable[1]
+    assert "xbwr wr_ens 0 0 vdd_tb vdd_tb wr_en sky130_fd_sc_hd__buf_2" in chain.splitlines()
+    assert instance(card)[-2] == "wr_en"
+    for deck, name in ((chain, "chain_pulses"), (card, "model_pulses")):
+        assert [line.split()[1] for line in deck.splitlines() if line.startswith("wrdata")] == [f"{name}_{c}.txt" for c in model.PULSE_CODES]
+
+
+def test_record_windows():
+    reset = model.reset_windows(model.RESET_CODES)
+    for k, (start, end) in enumerate(reset):
+        assert end - start == pytest.approx(model.RESET_PULSE)
+        assert model.RECORD_START + k * model.STEP < start and end < model.RECORD_START + (k + 1) * model.STEP
+    (start, end), = model.set_windows(model.SET_CODES)
+    assert end == pytest.approx(model.RECORD_START + len(model.SET_CODES) * model.STEP)

@@ -47,3 +47,22 @@ def test_clock_stops_inside_a_window():
     points = [(float(t), float(v)) for t, v in zip(words[0::2], words[1::2])]
     rising = [t for (t, v), (_, after) in zip(points, points[1:]) if v == 0 and after > 0]
     assert rising == pytest.approx([0.5e-6, 3.5e-6])
+
+
+def model_instances(deck):
+    cards = {line.split()[1] for line in deck.splitlines() if line.startswith(".model ") and " kolstep_model" in line}
+    return [line.split() for line in deck.splitlines() if line.startswith("n") and line.split()[-1] in cards]
+
+
+def sources(deck):
+    return {line.split()[1]: line.split()[3] for line in deck.splitlines() if line.startswith("v") and len(line.split()) == 4}
+
+
+@pytest.mark.parametrize("deck", [
+    trim_logic.dc_deck([10e-6, 11e-6]),
+    trim_logic.transient_deck(trim_logic.search_case("held_high", 1.0), 10e-6, "sar.vvp"),
+])
+def test_wr_en_held_high(deck):
+    instances = model_instances(deck)
+    assert instances and all(len(nodes) == 19 and nodes[-2] == "wr_en" for nodes in instances)
+    assert float(sources(deck)["wr_en"]) == trim_logic.VDD

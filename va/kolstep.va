@@ -1,14 +1,17 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module kolstep_model(vddio, vss, iout, b6, b5, b4, b3, b2, b1, b0, t4, t3, t2, t1, t0, half);
+module kolstep_model(vddio, vss, iout, b6, b5, b4, b3, b2, b1, b0, t4, t3, t2, t1, t0, half, wr_en);
     inout vddio, vss, iout;
-    input b6, b5, b4, b3, b2, b1, b0, t4, t3, t2, t1, t0, half;
-    electrical vddio, vss, iout, b6, b5, b4, b3, b2, b1, b0, t4, t3, t2, t1, t0, half;
+    input b6, b5, b4, b3, b2, b1, b0, t4, t3, t2, t1, t0, half, wr_en;
+    electrical vddio, vss, iout, b6, b5, b4, b3, b2, b1, b0, t4, t3, t2, t1, t0, half, wr_en;
 
     // the settled current is held on an internal node in mA, so that the node
     // tolerance of 1 uV stands for 1 nA
     electrical level;
+
+    // the clamp's drive, 0 with wr_en high and 1 with wr_en low
+    electrical drive;
 
     parameter real iref = 10e-6 from (0:inf);
     parameter real ir_gain = 1.018 from (0:inf);
@@ -30,6 +33,11 @@ module kolstep_model(vddio, vss, iout, b6, b5, b4, b3, b2, b1, b0, t4, t3, t2, t
     parameter real izero = 0.0;
     parameter real tau_rise = 84e-9 from (0:inf);
     parameter real tau_fall = 108e-9 from (0:inf);
+    parameter real gclamp = 0.08 from [0:inf);
+    parameter real tau_on = 1e-9 from (0:inf);
+    parameter real tau_off = 1e-9 from (0:inf);
+    parameter real qkick = 0.0;
+    parameter real cpin = 0.0 from [0:inf);
     parameter real vlogic = 0.9;
     parameter real vwidth = 20e-3 from (0:inf);
 
@@ -39,8 +47,15 @@ module kolstep_model(vddio, vss, iout, b6, b5, b4, b3, b2, b1, b0, t4, t3, t2, t
         level_of = 0.5 * (1 + tanh(2 * (v - threshold) / width));
     endfunction
 
+    analog function real softplus;
+        input x, width;
+        real x, width;
+        softplus = width * ln(1 + exp(x / width));
+    endfunction
+
     real bit6, bit5, bit4, bit3, bit2, bit1, bit0;
     real trim, on_half, k, weight, target, state, rising, tau, headroom, knee, slope;
+    real clamped, closing, tau_drive, overdrive;
 
     analog begin
         // code and trim bits
@@ -74,6 +89,24 @@ module kolstep_model(vddio, vss, iout, b6, b5, b4, b3, b2, b1, b0, t4, t3, t2, t
         knee = tanh(atanh(0.99) * headroom / vknee);
         slope = 1 + (vfit - V(iout, vss)) / (rout * irout);
         I(vddio, iout) <+ state * knee * slope;
+
+        // clamp drive, with its own time constants to turn on and off
+        clamped = 1 - level_of(V(wr_en, vss), vlogic, vwidth);
+        closing = 0.5 * (1 + tanh((clamped - V(drive)) / 0.01));
+        tau_drive = tau_off + (tau_on - tau_off) * closing;
+        I(drive) <+ ddt(V(drive));
+        I(drive) <+ (V(drive) - clamped) / tau_drive;
+
+        // clamp conductance, setting in at half the drive; the offset makes it exactly
+        // zero with wr_en high
+        overdrive = softplus(2 * V(drive) - 1, 0.02) - softplus(-1, 0.02);
+        I(iout, vss) <+ gclamp * overdrive * V(iout, vss);
+
+        // net charge pulled out of iout as the clamp turns off
+        I(iout, vss) <+ -qkick * (1 - closing) * ddt(V(drive));
+
+        // pin capacitance
+        I(iout, vss) <+ cpin * ddt(V(iout, vss));
     end
 endmodule
 

@@ -51,11 +51,22 @@ def ramp(dnl_at=None):
     return ZERO + LSB * np.concatenate([[0.0], np.cumsum(steps)])
 
 
-def gray_table(path, currents, rows=128):
+FIRST_POINT_LOG = """Using SPARSE 1.3 as Direct Linear Solver
+Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+"""
+
+
+def gray_table(path, currents, rows=128, drive_error=2e-6, log=FIRST_POINT_LOG):
     """The linearity deck sweeps codes in Gray order: step g applies code g ^ (g >> 1)."""
     steps = np.arange(128)
     order = steps ^ (steps >> 1)
-    print_table(path, {"gray": steps[:rows].astype(float), "iout": np.asarray(currents)[order][:rows]})
+    errors = np.broadcast_to(np.asarray(drive_error, dtype=float), (128,))
+    print_table(path, {"gray": steps[:rows].astype(float), "iout": np.asarray(currents)[order][:rows], "drive_error": errors[:rows]})
+    if log is not None:
+        (path.parent / "run.log").write_text(log)
 
 
 def linearity_cases():
@@ -75,8 +86,17 @@ def linearity_cases():
     folder = case("linearity_garbled")
     gray_table(folder / "linearity.txt", ramp())
     text = (folder / "linearity.txt").read_text().splitlines()
-    text[40] = "40\t4.000000000000e+01\tnan-ish"
+    text[40] = "40\t4.000000000000e+01\tnan-ish\t2.000000000000e-06"
     (folder / "linearity.txt").write_text("\n".join(text) + "\n")
+    # a point after the first fell into gmin stepping, then a true gmin ladder
+    gray_table(case("linearity_stepping") / "linearity.txt", ramp(),
+               log=FIRST_POINT_LOG + "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+               "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n")
+    # one driver output 40 mV off its rail at code 77
+    errors = np.full(128, 2e-6)
+    errors[77 ^ (77 >> 1)] = 0.04
+    gray_table(case("linearity_drive") / "linearity.txt", ramp(), drive_error=errors)
+    gray_table(case("linearity_no_log") / "linearity.txt", ramp(), log=None)
 
 
 def step_wave(time, edges, dc, tau=20e-9):
@@ -157,7 +177,122 @@ def write_cases():
     wrdata(folder / "write.txt", time[cut], {"i(vsense)": good[cut], "v(b6)": b6[cut], "v(b3)": b3[cut]})
 
 
+PULSE_STARTS = [0.8e-6, 2.1e-6, 2.8e-6, 3.5e-6, 4.8e-6]
+PULSE_CODES = [127, 96, 112, 127, 12]
+PULSE_WIDTH = 50e-9
+SET_START = 4.9e-6
+SET_CODES = [96, 84, 72, 60, 48, 36, 24, 12]
+SET_END = 8.9e-6
+PULSE_LAG = 1e-9
+
+
+def sampled(end, pieces, coarse=20e-9):
+    """A coarse grid with (start, length, step) pieces laid over it."""
+    parts = [np.arange(0, end, coarse), [end]]
+    parts += [np.arange(start, min(start + length, end), step) for start, length, step in pieces]
+    return np.unique(np.round(np.concatenate(parts), 13))
+
+
+def first_order(time, initial, segments):
+    """Each (start, target, tau) segment moves the value from where it stands towards target."""
+    value = np.full_like(time, initial)
+    level = initial
+    bounds = [t for t, _, _ in segments[1:]] + [math.inf]
+    previous = None
+    for (start, target, tau), stop in zip(segments, bounds):
+        if previous is not None:
+            p_start, p_target, p_tau = previous
+            level = p_target + (level - p_target) * math.exp(-(start - p_start) / p_tau)
+        inside = (time >= start) & (time < stop)
+        value[inside] = target + (level - target) * np.exp(-(time[inside] - start) / tau)
+        previous = (start, target, tau)
+    return value
+
+
+def pulse_grid(end):
+    pieces = []
+    for t_on in PULSE_STARTS:
+        t_off = t_on + PULSE_WIDTH
+        pieces += [(t_on - 12e-9, 26e-9, 0.5e-9), (t_on + 14e-9, 24e-9, 2e-9), (t_off - 12e-9, 11e-9, 1e-9),
+                   (t_off - 1e-9, 9e-9, 0.1e-9), (t_off + 8e-9, 42e-9, 2e-9)]
+    pieces += [(SET_START - 12e-9, 26e-9, 0.5e-9), (SET_END - 12e-9, 11e-9, 1e-9), (SET_END - 1e-9, 9e-9, 0.1e-9),
+               (SET_END + 8e-9, 42e-9, 2e-9)]
+    return sampled(end, pieces)
+
+
+def pulse_record(time, dc, rise=None, fall=None, plateau=None, left=None, fall_set=1e-9):
+    """Cell current and wr_en of the SET cell run; lists hold one entry for each pulse, left one for each window."""
+    rise = rise or [5e-9] * 5
+    fall = fall or [1e-9] * 5
+    plateau = plateau or [0.0] * 5
+    left = [LSB * x for x in (left or [0.2] * 7)]
+    segments = [(0.0, left[0], 1e-9)]
+    edges = []
+    for k, (t_on, code) in enumerate(zip(PULSE_STARTS, PULSE_CODES)):
+        t_off = t_on + PULSE_WIDTH
+        segments += [(t_on + PULSE_LAG, dc[code] + plateau[k] * LSB, rise[k]), (t_off + PULSE_LAG, left[k + 1], fall[k])]
+        edges += [(t_on, 1), (t_off, 0)]
+    segments += [(SET_START + PULSE_LAG + 0.5e-6 * k, dc[code], 20e-9) for k, code in enumerate(SET_CODES)]
+    segments += [(SET_END + PULSE_LAG, left[6], fall_set)]
+    edges += [(SET_START, 1), (SET_END, 0)]
+    return {"icell": first_order(time, left[0], segments), "v(wr_en)": bit_wave(time, edges)}
+
+
+def reset_record(time, tau_fall, lag=0.5e-9):
+    t_on, t_off = PULSE_STARTS[0], PULSE_STARTS[0] + PULSE_WIDTH
+    segments = [(0.0, 0.0, 1e-9), (t_on + PULSE_LAG, 3.3, 5e-9), (t_off + lag, 0.0, tau_fall)]
+    bitline = first_order(time, 0.0, segments)
+    return {"v(iout)": bitline, "icell": bitline / 1e6, "v(wr_en)": bit_wave(time, [(t_on, 1), (t_off, 0)])}
+
+
+def reset_pulse_cases():
+    codes = [0, 127, 96, 112, 12, 84, 72, 60, 48, 36, 24]
+    dc = {c: ZERO + c * LSB for c in codes}
+    dc_table = {"codes_dc": np.array(codes, dtype=float), "idc": np.array([dc[c] for c in codes])}
+    time = pulse_grid(9.1e-6)
+    good = pulse_record(time, dc)
+    folder = case("reset_pulse_good")
+    print_table(folder / "reset_pulse_dc.txt", dc_table)
+    wrdata(folder / "reset_pulse.txt", time, good)
+
+    # unequal worst cases on two pulses each, in both orders
+    slow, fast = {"rise": 5.5e-9, "fall": 1.5e-9}, {"rise": 5.25e-9, "fall": 1.25e-9}
+    for name, second, fourth, first_plateau, third_plateau, after_first, after_fourth in (
+            ("reset_pulse_worst_a", slow, fast, -0.8, 0.6, 0.9, 0.5),
+            ("reset_pulse_worst_b", fast, slow, 0.6, -0.8, 0.5, 0.9)):
+        record = pulse_record(
+            time, dc,
+            rise=[5e-9, second["rise"], 5e-9, fourth["rise"], 5e-9],
+            fall=[1e-9, second["fall"], 1e-9, fourth["fall"], 1e-9],
+            plateau=[first_plateau, 0.0, third_plateau, 0.0, 0.0],
+            left=[0.2, after_first, 0.2, 0.2, after_fourth, 0.2, 0.2])
+        folder = case(name)
+        print_table(folder / "reset_pulse_dc.txt", dc_table)
+        wrdata(folder / "reset_pulse.txt", time, record)
+
+    # the run stopped in the staircase
+    cut = time < 6.2e-6
+    folder = case("reset_pulse_cut")
+    print_table(folder / "reset_pulse_dc.txt", dc_table)
+    wrdata(folder / "reset_pulse.txt", time[cut], {n: v[cut] for n, v in good.items()})
+    folder = case("reset_pulse_garbled")
+    print_table(folder / "reset_pulse_dc.txt", dc_table)
+    wrdata(folder / "reset_pulse.txt", time, good)
+    text = (folder / "reset_pulse.txt").read_text().splitlines()
+    text[300] = text[300][:30] + " -nan(ind)"
+    (folder / "reset_pulse.txt").write_text("\n".join(text) + "\n")
+
+    t_off = PULSE_STARTS[0] + PULSE_WIDTH
+    time = sampled(1.0e-6, [(PULSE_STARTS[0] - 12e-9, 26e-9, 0.5e-9), (t_off - 2e-9, 32e-9, 0.1e-9)])
+    for name, tau in (("reset_pulse_reset_good", 1e-9), ("reset_pulse_reset_slow", 4e-9)):
+        wrdata(case(name) / "reset_pulse_reset.txt", time, reset_record(time, tau))
+    cut = time < t_off + 10e-9
+    record = reset_record(time, 1e-9)
+    wrdata(case("reset_pulse_reset_cut") / "reset_pulse_reset.txt", time[cut], {n: v[cut] for n, v in record.items()})
+
+
 if __name__ == "__main__":
     linearity_cases()
     settling_cases()
     write_cases()
+    reset_pulse_cases()
