@@ -55,6 +55,12 @@ xdut vdd vddio 0 ir icas bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn6 bn5 bn4 bn3 bn2 bn1 bn0
 * probed only at its pins and at its top-level nets op and om.
 .save v(code) v(ir) v(icas) v(xdut.op) v(xdut.om) i(viop) i(vir)
 
+* An event-driven instance makes each sweep try each point from the last solution. Under the
+* HSPICE compatibility that the kit's models need, a sweep with none reruns the whole operating
+* point search, gmin stepping included, at every point.
+aprobe [vdd] [vdd_d] array_probe
+.model array_probe adc_bridge in_low={vdd/2} in_high={vdd/2}
+
 .control
 set num_threads=1
 

@@ -55,6 +55,12 @@ viop iop 0 2.0
 xladder vdd 0 ir dtop op om bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn6 bn5 bn4 bn3 bn2 bn1 bn0 kolstep_ladder
 xcascode vdd 0 icas op om iop ir dtop kolstep_cascode
 
+* An event-driven instance makes each sweep try each point from the last solution. Under the
+* HSPICE compatibility that the kit's models need, a sweep with none reruns the whole operating
+* point search, gmin stepping included, at every point.
+aprobe [vdd] [vdd_d] margins_probe
+.model margins_probe adc_bridge in_low={vdd/2} in_high={vdd/2}
+
 .control
 set num_threads=1
 * device suffixes sit in variables because ngspice reads a dot or a letter after $name as part of the name

@@ -70,6 +70,9 @@ meas tran start_ir when i(vir)=$&level_ir cross=last
 meas tran start_imir when i(vimir)=$&level_imir cross=last
 let ir_start_us = start_ir * 1e6
 let imir_start_us = start_imir * 1e6
+* the same, counted from the rail that each waits for: vdd for ir, vddio for imir
+let ir_ready_us = ir_start_us - 10
+let imir_ready_us = imir_start_us - 3
 
 * widest spread between the thin-oxide nodes at any instant, ground included, which bounds every
 * terminal pair of the trim devices (the bias block holds no thin-oxide device)
@@ -102,6 +105,8 @@ echo "trimcas_ua = $&trimcas_ua"
 echo "ir_ua = $&ir_ua"
 echo "ir_start_us = $&ir_start_us"
 echo "imir_start_us = $&imir_start_us"
+echo "ir_ready_us = $&ir_ready_us"
+echo "imir_ready_us = $&imir_ready_us"
 echo "thin_vmax_v = $&thin_vmax_v"
 echo "ramp_points = $&samples"
 echo "icas_v = $&icas_v"

@@ -27,6 +27,12 @@ ccmp cmp 0 5f
 
 vout iout 0 0
 
+* An event-driven instance makes the sweep try each point from the last solution. Under the
+* HSPICE compatibility that the kit's models need, a sweep with none reruns the whole operating
+* point search, gmin stepping included, at every point.
+aprobe [wr_en] [wr_en_d] compliance_probe
+.model compliance_probe adc_bridge in_low={vdd/2} in_high={vdd/2}
+
 .control
 set num_threads=1
 dc vout 0 1.8 0.05

@@ -24,6 +24,12 @@ rload load set 1
 vset set 0 0.9
 cload iout 0 2p
 
+* An event-driven instance makes each sweep try each point from the last solution. Under the
+* HSPICE compatibility that the kit's models need, a sweep with none reruns the whole operating
+* point search, gmin stepping included, at every point.
+aprobe [vddio] [vddio_d] mirror_probe
+.model mirror_probe adc_bridge in_low={vddio/2} in_high={vddio/2}
+
 .control
 set num_threads=1
 save i(viin) i(vsense) v(iin) v(vddio) v(xdut.dout)
