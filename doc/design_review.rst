@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, against the specification and the locked limits, by working concrete cases through it at the worst corner. Each finding is listed below with the fix taken into the architecture and the bench or run that covers it. A second reading of the plan added rows 13 and 14, and a review of the first landing and of the plan for the drawn array, the model and the logic added rows 15 to 21. Where the covering bench is not built yet, the row says so, and the item stands in ``signoff/pending``.
+The plan was reviewed before any circuit was drawn, against the specification and the locked limits, by working concrete cases through it at the worst corner. Each finding is listed below with the fix taken into the architecture and the bench or run that covers it. A second reading of the plan added rows 13 and 14, a review of the first landing and of the plan for the drawn array, the model and the logic added rows 15 to 21, and a review after the specification stood, of the plan for the fast write mode and the drawn output stage, added rows 22 to 29. Where the covering bench is not built yet, the row says so, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +117,43 @@ The plan was reviewed before any circuit was drawn, against the specification an
      - not held by the specification
      - Deferred. A fast quench for RESET pulses is the first work once the specification stands.
      - ``write.reset_fall_ns``, printed at every corner (261 ns at ff_hot).
+   * - 22
+     - A clamp sized to exactly 17 Ohm of channel leaves 1.19 LSB in a 2.2 kOhm cell at ff_hot once its diffusion contacts and metal (about 4 Ohm) are counted, while a capacitance-only extraction reports 0.97 LSB and passes.
+     - real miss passes
+     - The channel is held to 13 Ohm at ss, 105 C with the gate at 3.0 V. It is 11.6 Ohm there (24 fingers of W 11, L 0.5). A row on the series resistance of contacts and metal read from the drawing, held to 4 Ohm, comes with the drawn output stage.
+     - The project row ``clamp_off`` at every corner (0.41 to 0.53 LSB) and at the crossing corners (0.654 LSB at ss, 105 C, 1.62 V and 3.0 V). The series-resistance row is not built yet, since the output stage is not drawn, and the drawn stage stands in ``signoff/pending``.
+   * - 23
+     - At ss, -40 C with vdd 1.62 V and vddio 3.6 V the level shifter's pull-down must overpower a cross-coupled PMOS about 1.4 times stronger than at ss_cold, so a shifter with less margin never flips and ``wr_en`` does nothing.
+     - can block the mode
+     - The shifter is sized at the split supply pairs. With PMOS W 0.42 and NMOS W 6 it trips at 1.09 V at the slow and cold pair and still flips with the NMOS at W 0.84.
+     - ``make crossings`` with ``clamp`` and ``reset_pulse`` at the split supply pairs (ss, -40 C, 1.62 V with 3.6 V; ff, 105 C, 1.98 V with 3.0 V), recorded in the design notes.
+   * - 24
+     - A preset of 500 ns holds only for a rising code. Down to code 12 the mirror gate recovers in 545 to 710 ns, so a pulse 540 ns after such a preset starts below its level.
+     - wrong rule in the datasheet
+     - The datasheet gives the preset time by direction, and ``reset_pulse`` includes a preset from 127 down to 12 with a pulse there.
+     - ``reset_pulse`` at every corner (the code 12 pulse is judged 40 ns in against its DC current) and the timing table of the datasheet.
+   * - 25
+     - The drawn array fills 0.151 of its box with small units, while the undrawn area is almost all trim DAC and bias units of L 20, so estimating it with the array's fill factor swings the macro's area by about three times.
+     - wrong figure
+     - Each undrawn device is to be estimated from the kit generator's footprint at its own W and L, times a routing overhead measured on the drawn cells.
+     - Not built yet. It comes with the drawn output stage, whose second drawn cell gives the overhead.
+   * - 26
+     - Once ``kolstep_output`` is the listed cell, the mirror bench and the model's mirror fit still instantiate ``kolstep_mirror`` and probe its devices by name, so every mirror row and ``model_fs`` fail.
+     - blocks the mirror rows
+     - As for the array: figures at the pins of ``kolstep_output`` with ``wr_en`` high, the VDS - VDSAT rows on a deck that includes ``kolstep_mirror.spice`` directly, and the model fit from ``kolstep_output``.
+     - Not built yet. It comes with the drawn output stage.
+   * - 27
+     - Code 127 into a RESET cell puts the output at ``vddio``. When the next step finds a SET cell, the current peaks at 840 to 940 uA and stays above 110% of its level for 145 to 190 ns while the bit line discharges through the cell.
+     - disturb after a RESET
+     - The clamp pulls the bit line to 0 V at the end of every pulse, so the next operation starts from a discharged bit line.
+     - ``reset_pulse`` into a RESET cell at every corner, with the project row ``pulse_bitline_low`` (1.7 to 2.2 ns to below 0.1 V, against 10 ns).
+   * - 28
+     - CI took 171 CPU minutes, half of it in linearity runs whose every point fell into gmin stepping. A later machine with 2 cores would take about 90 minutes against CI's limit, and each new bench adds to it.
+     - CI may not land
+     - The linearity sweep drives the array's switch gates with ideal copies of the code and carries an event-driven instance, so that each point starts from the last solution. The compliance, array and mirror sweeps carry the same instance. ``.ci/run`` prints its CPU time.
+     - The project rows ``linearity_gmin`` and ``linearity_drive_error``, and the CPU time that ``.ci/run`` prints, quoted in the README. At ss_cold 68 of the 128 points still step, and that row stands in ``signoff/pending``.
+   * - 29
+     - Sized at ff_hot (about 2100 Ohm um, W near 170 um), the clamp has about 20 Ohm of channel at ss, 105 C with a 3.0 V gate, a corner that the ranges allow, and leaves 1.35 LSB in a 2.2 kOhm cell.
+     - miss at a crossing
+     - The channel is held to 13 Ohm at ss, 105 C and vddio 3.0 V, and the off-current row runs at that crossing.
+     - ``make crossings`` with ``clamp`` at ss, 105 C, 1.62 V and 3.0 V (0.654 LSB against 1 LSB), recorded in the design notes.

@@ -242,3 +242,78 @@ The SAR's RTL did not change. `trim_logic` runs 45 cases around the model, with 
 ## Datasheet plots and the tester load
 
 `make plots` reruns the linearity, write, trim, compliance and power benches at the three corners (`build/plots`) and draws the datasheet's plots from their own tables. Its figures equal the sign-off run's to every printed digit where both exist. A trim search at tt with a capacitor across the 3.0 kOhm resistor still ended at code 14 and 401.8 uA with 30, 100 and 300 pF, and at code 16 and 410.5 uA with 1 nF, so the trim procedure limits the capacitance on `iout` to 100 pF (`trim_load_cap` in `signoff/reports/kolstep_reports.toml`).
+
+## Bit-line clamp
+
+The clamp figures below are from `signoff sim signoff/kolstep.toml clamp` and `clamp_ramp` on the core with the extracted array and every other block from its schematic, unless another run is named.
+
+- The first shifter (PMOS W 1, NMOS W 4) tripped at 1.29 V of input with vdd at 1.62 V and vddio at 3.6 V at ss, -40 C, too close to the rail for a split supply pair. With PMOS W 0.42 and NMOS W 6 it trips at 1.09 V there and still flips with the NMOS shrunk to W 0.84.
+- The latch had no defined state while vdd was down. After a 2 ms vddio ramp at ff_hot and at ff, 105 C with vdd 1.98 V and vddio 3.0 V, the clamp gate sat at 0 V, so the clamp was off until vdd came. A 2 us ramp came up right by chance. A vdd-sense branch now holds the shifter's off side low while vdd is below an nfet threshold, so the clamp is on from the start. It draws 0.41 uA or less from vddio once vdd is up.
+- With vddio ramping over 2 us the latch resolved near 1.03 V, and the clamp gate jumped from 0.04 to 1.07 V in 25 ns. Its overlap put 5.0 uA (1.57 LSB) into the cell at tt in the core's ramp, and 0.72 to 2.27 LSB in runs of the clamp alone. A 0.81 pF MIM capacitor from the gate to vddio makes the gate follow vddio from the start, and the kick is now 0.2 LSB or less. The gate edges slowed from 0.3 to 0.8 ns to 0.7 to 1.9 ns.
+- The gate's overlap pulled about 0.14 pC out of the bit line as the clamp turned off. A pulse at code 12 (38 uA) took about 4 ns to refill it, and its turn-on delay was 8.6 to 8.7 ns in `reset_pulse` (9.2 ns at ss, 105 C with the clamp alone) against 10 ns. A dummy of W 40, with drain and source on `iout` and its gate driven in antiphase, puts most of the charge back. The delay is now 5.1 to 5.9 ns at every corner and split pair, for 0.09 pF more on `iout` and about 0.4 ns more rise. Driving the dummy from the shifter's output did nothing, because its charge landed while the clamp was still on.
+- The first power-up deck raised `wr_en` 12 us after the start, before the chain had come up, and took a full scale of 24 uA as its LSB, which gave a false 26 LSB. `wr_en` now rises at 30 us.
+- Plot numbers in ngspice's control language count across analyses, so the clamp deck reads the AC plot's name from `$curplot`. The deck turns off the fallback to a transient operating point, so that a failed operating point ends the run.
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| Current left in 2.2 kOhm with `wr_en` low, code 127 | 0.460 LSB | 0.408 LSB | 0.529 LSB | 1 LSB |
+| Leakage with `wr_en` high, output at 1.8 V | 4e-5 LSB | 3e-6 LSB | 0.0066 LSB (20.9 nA) | 0.1 LSB at ff_hot |
+| Capacitance added to `iout` | 0.228 pF | 0.230 pF | 0.226 pF | 0.3 pF |
+| Largest cell current during the rail ramp, vddio first | 0.460 LSB | 0.408 LSB | 0.529 LSB | 1 LSB |
+| Cell current with vddio up and vdd still down | 0.208 LSB | 0.148 LSB | 0.222 LSB | |
+
+The largest power-up current is the clamped current that stays once vdd is up. The channel is 11.6 Ohm at ss, 105 C with a 3.0 V gate and 10 mV across it, for the 13 Ohm of the architecture. The planted fault, four clamp instances of W 6.6 instead of 66, leaves 4.68, 4.25 and 5.26 LSB at tt, ss_cold and ff_hot in a patched copy.
+
+## Fast write pulses
+
+- The cell current is read in the cell's resistor. At the pin it includes the charge of the 2 pF of bit line, which shows edges that the cell never sees.
+- With the first-cut clamp the overlap kick took the cell current to about -20 uA at code 127 and -35 uA at code 12 on each rising `wr_en`, and to about 55 uA at code 12 on each falling `wr_en`. The kick compensation of the clamp above removed most of it.
+- A 0.5 ns step instead of 0.2 ns halved the SET-cell run (about 150 s to 71 s at tt) and moved the edges by 0.03 ns.
+
+## Model of the write enable
+
+- The model first charged only the bench cell, so its rise was 9.7 ns against 12.4 to 13.3 ns on the transistors. A fitted pin capacitance of 0.61 to 0.76 pF brings it within 1.14 ns. With its default of 0 the model gives exactly what the previous model gave.
+- A clamp conductance linear in a first-order drive can't give both the 0.2 ns fall and the 0.9 to 1.8 ns turn-off delay, since matching the delay stretched the fall to 1.3 ns. The conductance now sets in at half the drive, which gives a fall of 0.41 to 0.50 ns against 0.15 to 0.36 ns on the transistors.
+- The release charge of the first clamps (0.23 pC) delayed the code 12 rise by 3 ns. The model carries it as a fitted charge. After the clamp's kick compensation it fits to 11 to 25 fC.
+- `make model-plots` stopped after its first corner, because signoff's summary line lists only the first figures and `fs_error_pct` had dropped out of it. The headline figures print first now, and the target reads the bench's own log.
+
+## Write enable held high
+
+Every existing bench holds `wr_en` high through a kit buffer. The table compares the figures at tt before the mode (commit 7aeae54) and after it, with the final clamp (`signoff sim signoff/kolstep.toml BENCH --corner tt --samples 0`, extracted array, other blocks schematic).
+
+| Bench | Figure | Before | After |
+|---|---|---|---|
+| `write` | levels missed, worst level | 0, 0.4217 LSB | 0, 0.4233 LSB |
+| `write` | RESET fall 90 to 10% | 237.05 ns | 237.23 ns |
+| `write` | thin-oxide spread, nets | 1.874 V, 91 | 1.874 V, 93 |
+| `settling` | 63 to 64 | 11.56 ns | 12.64 ns |
+| `settling` | 0 to 127, 127 to 0, 24 to 12 | 399.7, 886.9, 360.9 ns | 400.2, 887.5, 361.5 ns |
+| `power` | total at code 127 | 1.6745 mW | 1.6750 mW |
+| `compliance` | full-scale change | 0.12066% | 0.12069% |
+| `thin_ramp` | spread, full scale at 19 to 20 us | 1.800 V, 394.28 uA | 1.800 V, 394.29 uA |
+| `trim` | reference nominal: code, full scale | 14, 401.8 uA | 14, 401.8 uA |
+| `linearity` | DNL, INL at trim code 14 | -0.05458, 0.35826 LSB | -0.05458, 0.35827 LSB |
+| `model` | full-scale error, write difference | 0.047%, 0.291 LSB | 0.047%, 0.290 LSB |
+
+Two figures moved by more than their noise. The 63 to 64 step takes 1.1 ns longer, because the clamp adds 0.23 pF to the output node, about 10% of its capacitance, and the step's small current error now crosses the band a little later. Power rose by 0.5 uW, which is the clamp's vdd-sense branch from vddio. The write bench counts two more nets, `wr_en` and the clamp's inverter output.
+
+## Linearity sweep and gmin stepping
+
+signoff starts ngspice with `set ngbehavior=hsa`, which the kit's scale option needs. In that mode a DC sweep with no event-driven instance reruns the whole operating-point search at every point, so each of the 128 codes went through dynamic gmin stepping and a linearity run took about 186 s of CPU at tt. Decks run by hand without signoff's start-up file ignore the scale option, so they converge differently and are no guide. The runs below used that file.
+
+- One adc_bridge watching `wr_en`, which changes nothing in the circuit, makes the sweep start each point from the last solution. Even so, every code toggle still sent some points into gmin stepping.
+- After a toggle, ngspice starts the next point from a linear extrapolation of the last two, so the drivers of the bit that just switched start far past their rails. The sweep now drives the array's switch gates with ideal copies of the code, while the drivers still run on the same codes. Their outputs lie within 0.002 mV of the ideal levels at tt, 0.000005 mV at ss_cold and 1.15 mV at ff_hot (the project row `linearity_drive_error` holds 5 mV), and at tt the 128 currents agree with those of the earlier sweep before the write enable existed (commit 7aeae54) within 0.23 nA, 7e-5 LSB. The new `linearity_gmin` row counts the steppings in the log.
+- At tt and ff_hot only the first point, which starts from no solution, steps (one or two steppings), and a run takes 12 s. At ss_cold 68 of the 128 points still step and a run takes about 140 s.
+
+Attempts at ss_cold, counted as steppings over the 128 codes (the first point's included):
+
+| Attempt | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| Ideal switch gates and the event-driven instance, as kept | 68 | 2 | 1 |
+| Newton limit per point raised to 200 and 1000 | 58, 44 | | |
+| The ideal gates ramped linearly between codes in half steps | 4 | 25 | 36 |
+| Each code solved twice in a row, so that the second starts from a converged pair | 96 | 1 | 1 |
+| Node damping, with and without the raised Newton limit | 60, 96 | | |
+| Output mirror replaced by a source (a check, not a fix) | 11 | | |
+
+The steppings at ss_cold come from the output mirror's low-voltage cascode input at -40 C, as the last row shows. They cost CPU time, not accuracy: the DNL and INL at ss_cold are those of the earlier sweep. The row stays open at ss_cold.

@@ -11,10 +11,13 @@ kolstep sets its own full-scale current during production test. The tester loads
 | Load on `iout` | 3.0 kOhm precision resistor to `vss` | 0.1% at the test temperature, self-heating at 0.48 mW included |
 | `vtrim` | 1.20 V source | 1.2 mV (0.1%) at the pin, noise and ripple included |
 | `code[6:0]` | 127 | |
+| `wr_en` | high, for the whole search and the measurement | |
 | `clk` | 1 MHz, 50% duty | |
 | `iref` | 10 uA sourced into the macro | the trim removes its error, from 15% low to 15% high |
 | `vdd`, `vddio` | within their operating ranges | |
 | `trim_load` | low | |
+
+`wr_en` must be high. With `wr_en` low the bit-line clamp holds `iout` near 0 V, so the comparator would find the output below `vtrim` at every trial and the search would end at code 31.
 
 The voltage source and the resistor must share one ground point at the macro's `vss` pin, because the comparator sees any drop between them as offset. The `vtrim` pin drives only the comparator's gate, so the source carries no DC current. Probe and wiring capacitance on `iout` must stay under 100 pF. The current moves by up to about 40 uA (0.12 V) between trials, and a capacitance C adds a time constant of 3.0 kOhm times C to each step. With the resistor in parallel with 30, 100 and 300 pF the search at tt with `iref` at 10 uA still ended at code 14 with 401.8 uA, as without a capacitor, while 1 nF left it at code 16 with 410.5 uA, outside the window (`signoff sim signoff/reports/kolstep_reports.toml trim_load_cap --corner tt --at ref_scale=1.0 --at cload=...`, extracted array and schematic blocks). The other corners and reference scales were not run with a capacitive load, so the limit keeps a factor of 3 below the largest value that passed.
 
@@ -41,7 +44,7 @@ The inputs `trim_start`, `trim_load` and `trim_in[4:0]` are sampled on the risin
 
 | Step | Action | Time |
 |---|---|---|
-| 1 | Apply `vdd`, `vddio` and `iref`, connect the resistor, set `vtrim` to 1.20 V and `code` to 127, start `clk` | |
+| 1 | Apply `vdd`, `vddio` and `iref`, connect the resistor, set `vtrim` to 1.20 V, `code` to 127 and `wr_en` high, start `clk` | |
 | 2 | Hold `rst_n` low, then release it. The trim register reads 14 and `trim_done` is low | at least 1 us low |
 | 3 | Wait for the reference to settle | at least 20 us after `vdd` and `iref` are up |
 | 4 | Assert `trim_start` across one rising edge of `clk`, then release it | one period |
