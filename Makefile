@@ -159,3 +159,20 @@ model-plots: venv va layout
 		grep -q '^fs_error_pct = ' build/signoff/model_records_$$c/spec/model/$$c/command.log || exit 1; \
 	done
 	$(PYTHON) -m kolstep.model records $(REPORTS)/model_records.md doc/kolstep_model.png $(foreach c,$(MODEL_CORNERS),build/signoff/model_records_$(c)/spec/model/$(c)/kolstep_fit.spice)
+
+# loop gain of the linear loops and the latches' states and edges, outside CI
+.PHONY: loops
+
+LOOPS_CONFIG := signoff/reports/loops.toml
+LOOPS_BENCHES := loop_gain loop_shifter loop_keeper
+LOOPS_CORNERS := tt ss_cold ff_hot
+LOOPS_RUNS := $(foreach b,$(LOOPS_BENCHES),$(foreach c,$(LOOPS_CORNERS),$(b):$(c)))
+
+# each run keeps its exit code, and the collector judges them all
+loops: venv va layout
+	$(PYTHON) scripts/loops.py netlists --out build/loops
+	rm -rf $(foreach r,$(LOOPS_RUNS),build/signoff/loops_$(subst :,_,$(r))*)
+	mkdir -p build/signoff $(REPORTS)
+	printf '%s\n' $(LOOPS_RUNS) | tr ':' ' ' | xargs -P 2 -L 1 sh -c \
+		'signoff sim $(LOOPS_CONFIG) $$0 --corner $$1 --samples 0 -j 1 --out build/signoff/loops_$${0}_$$1 > build/signoff/loops_$${0}_$$1.log 2>&1; echo $$? > build/signoff/loops_$${0}_$$1.rc'
+	$(PYTHON) scripts/loops.py collect --runs build/signoff --report $(REPORTS)/loops.md
