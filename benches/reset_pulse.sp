@@ -55,6 +55,31 @@ set wr_vecnames
 let level = @vtb[dc]
 let reset_run = @vreset[dc]
 
+* nets that thin-oxide devices touch, so that their spread bounds every terminal pair
+* The array is probed at its pins and its named nets op, om and dtop only, since it may be
+* extracted. The ladder's inner nodes lie between vss and those, and the cascodes' level
+* diode sits one gate voltage above vss.
+set thin = ( vdd b6 b5 b4 b3 b2 b1 b0 t4 t3 t2 t1 t0 half wr_en cmp )
+foreach n ir trimref trimcas bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn6 bn5 bn4 bn3 bn2 bn1 bn0 tp4 tp3 tp2 tp1 tp0 tn4 tn3 tn2 tn1 tn0 hp hn
+  set thin = ( $thin xdut.$n )
+end
+foreach n op om dtop
+  set thin = ( $thin xdut.xarray.$n )
+end
+foreach n dref nfix mfix mhalf nhalf shalf nbit0 nbit1 nbit2 nbit3 nbit4 sbit0 sbit1 sbit2 sbit3 sbit4
+  set thin = ( $thin xdut.xtrim.$n )
+end
+foreach n xb6 xb5 xb4 xb3 xb2 xb1 xb0 xt4 xt3 xt2 xt1 xt0 xhalf
+  set thin = ( $thin xdut.xdrivers.{$n}.ina xdut.xdrivers.{$n}.inb xdut.xdrivers.{$n}.ind )
+end
+set thin = ( $thin xdut.xclamp.wr_en_f xdut.xclamp.wr_en_b )
+foreach n x xb
+  set thin = ( $thin xdut.xcomparator.$n )
+end
+foreach n $thin
+  save v($n)
+end
+
 * A 0.2 ns step moves the edge figures by 0.03 ns at tt and doubles the run time.
 if reset_run > 0.5
   * RESET cell: one preset and one pulse
@@ -100,5 +125,25 @@ else
   let icell = @r.xcell.rcell[i]
   wrdata reset_pulse.txt icell v(wr_en)
 end
+
+* widest spread of those nets at any instant, ground included
+let high = 0 * time
+let low = 0 * time
+let thin_nodes = 0
+foreach n $thin
+  let x = v($n)
+  let high = (high + x + abs(high - x)) / 2
+  let low = (low + x - abs(low - x)) / 2
+  let thin_nodes = thin_nodes + 1
+end
+let spread = high - low
+* rounded to 1 mV, because a device from vdd to vss sees exactly vdd
+let thin_vmax_v = floor(vecmax(spread) * 1000 + 0.5) / 1000
+let thin_high_v = vecmax(high)
+let thin_low_v = vecmin(low)
+echo "thin_vmax_v = $&thin_vmax_v"
+echo "thin_high_v = $&thin_high_v"
+echo "thin_low_v = $&thin_low_v"
+echo "thin_nodes = $&thin_nodes"
 .endc
 .end

@@ -5,6 +5,9 @@
 .include $ROOT/spice/kolstep.spice
 .include $ROOT/benches/tb_buffers.spice
 
+* the trapezoidal rule rings sample by sample on the comparator's output stage at ff_hot, so gear is used
+.options method=gear maxord=2
+
 vvdd vdd 0 {vdd}
 vvddio vddio 0 {vddio}
 vtb vdd_tb 0 {vdd}
@@ -52,6 +55,9 @@ set thin = ( vdd c6 c5 c4 c3 c2 c1 c0 wr_en trim_code4 trim_code3 trim_code2 tri
 foreach n half cmp code4_a code3_a code2_a code1_a code0_a half_a done_a
   set thin = ( $thin xdut.$n )
 end
+foreach n xbuf4 xbuf3 xbuf2 xbuf1 xbuf0 xbufh xbufd
+  set thin = ( $thin xdut.{$n}.a_27_47# )
+end
 foreach n ir trimref trimcas bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn6 bn5 bn4 bn3 bn2 bn1 bn0 tp4 tp3 tp2 tp1 tp0 tn4 tn3 tn2 tn1 tn0 hp hn
   set thin = ( $thin xdut.xcore.$n )
 end
@@ -62,9 +68,9 @@ foreach n dref nfix mfix mhalf nhalf shalf nbit0 nbit1 nbit2 nbit3 nbit4 sbit0 s
   set thin = ( $thin xdut.xcore.xtrim.$n )
 end
 foreach n xb6 xb5 xb4 xb3 xb2 xb1 xb0 xt4 xt3 xt2 xt1 xt0 xhalf
-  set thin = ( $thin xdut.xcore.xdrivers.{$n}.inb xdut.xcore.xdrivers.{$n}.ind )
+  set thin = ( $thin xdut.xcore.xdrivers.{$n}.ina xdut.xcore.xdrivers.{$n}.inb xdut.xcore.xdrivers.{$n}.ind )
 end
-set thin = ( $thin xdut.xcore.xclamp.wr_en_b )
+set thin = ( $thin xdut.xcore.xclamp.wr_en_f xdut.xcore.xclamp.wr_en_b )
 foreach n x xb
   set thin = ( $thin xdut.xcore.xcomparator.$n )
 end

@@ -110,7 +110,7 @@ The plan was reviewed before any circuit was drawn, against the specification an
    * - 20
      - The chain's transient benches integrated with the trapezoidal rule at a 0.5 ns step. At ff_hot the output alternated sample by sample by 1.5 uA peak to peak near 400 uA, and each write level was judged from one sample.
      - numerical ringing in figures
-     - ``write``, ``settling`` and ``power`` integrate with gear at order 2. ``trim`` showed no such ringing at its 5 ns step and keeps the trapezoidal rule, and ``compliance`` is a DC sweep.
+     - ``write``, ``settling`` and ``power`` integrate with gear at order 2. ``trim`` uses gear as well, since at ff_hot its comparator's output stage rang to 2.054 V on its 5 ns step, and ``compliance`` is a DC sweep.
      - The write levels at ff_hot before and after, in the design notes. The RESET level moved from -0.36 to -0.50 LSB and the sample-to-sample step fell from 1.5 uA to 0.02 uA.
    * - 21
      - The RESET pulse of the write sequence reaches full scale only after 405 to 467 ns of its 500 ns and falls from 90% to 10% in 211 to 261 ns, so a phase-change cell sees a slow quench.

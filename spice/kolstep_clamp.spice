@@ -1,13 +1,21 @@
 .subckt kolstep_clamp vdd vddio vss wr_en iout
 
+* input load and filter
+* A fast edge on wr_en kicked the inverter's output 28 mV beyond the rails through its gate-drain
+* overlap. Both pull-downs of the shifter take the filtered input, so that they switch together.
+xcpin wr_en vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6  $ 65 to 87 fF, as on the code pins
+xrin wr_en wr_en_f vss sky130_fd_pr__res_high_po_0p35 l=20  $ about 20 kOhm
+xcinf wr_en_f vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
 * input inverter, vdd domain
-xinp wr_en_b wr_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinn wr_en_b wr_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xinp wr_en_b wr_en_f vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinn wr_en_b wr_en_f vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcinb wr_en_b vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ 17 to 23 fF against the inverter's overlap
 
 * level shifter to vddio
 xlsp1 shift_on shift_off vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum width, so that the pull-downs win
 xlsp2 shift_off shift_on vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlsn1 shift_on wr_en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ ss, -40 C, 1.62 V against 3.6 V: flips down to W 0.84, trips at 1.09 V
+xlsn1 shift_on wr_en_f vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ ss, -40 C, 1.62 V against 3.6 V: flips down to W 0.84, trips at 1.09 V
 xlsn2 shift_off wr_en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * power-up state

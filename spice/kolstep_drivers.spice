@@ -1,18 +1,31 @@
 * one complementary pair
-* input inverter pfet w=1 nfet w=0.5: inv_in, 5 fF, tt: 43 ps rise, 40 ps fall
-* pass gate nfet w=0.5 pfet w=1: pass_gate, 5 fF, tt: 37 ps rise, 31 ps fall
-* output pfet w=2 nfet w=0.42: inv_out, 10 fF, tt: 42 ps rise, 79 ps fall
 .subckt kolstep_drivers_pair vdd vss in outp outn
-xinp inb in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinn inb in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpassn ind vdd in vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpassp ind vss in vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* input load and filter
+* Unfiltered, each stage kicked its output tens of mV beyond the rails through its gate-drain
+* overlap, since its input edge took about 50 ps into a node of a few fF. The filter and the
+* loaded inner nodes give every stage an edge of several hundred ps.
+xcpin in vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6  $ 65 to 87 fF: a buf_2 on the pin overshoots 11 mV at ff_hot
+xrin in ina vss sky130_fd_pr__res_high_po_0p35 l=20  $ about 20 kOhm
+xcina ina vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2  $ 7.5 to 11 fF, edge about 0.5 ns at ff_hot
+
+* input inverter and matched pass gate
+xinp inb ina vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinn inb ina vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ W 1 pulls inb down ahead of ind, crossing 1.55 V or more
+xpassn ind vdd ina vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpassp ind vss ina vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcinb inb vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ 17 to 23 fF against about 1 fF of output-stage overlap
+xcind ind vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * skewed outputs, fast rise and slow fall, so that both switches of a leg overlap on an edge
 xoutpp outp inb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xoutpn outp inb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xoutnp outn ind vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xoutnn outn ind vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* output load
+xcoutp outp vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4  $ 30 to 40 fF: a high switch gate was kicked 21 mV up as its partner rose
+xcoutn outn vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * estimated wire load
 cw_outp outp vss 5f

@@ -2,13 +2,13 @@
 
 kolstep is a trimmed 7-bit current-steering write driver for the phase-change memory bank of an embedded non-volatile memory on SKY130. It sources 0 to 400 uA into a bit line in steps of 3.15 uA, so that the memory controller can shape stepped RESET pulses and staircase-down SET pulses. It is delivered as a hard macro with its production trim, a 5-bit successive-approximation search against an on-chip comparator.
 
-The current division is a W-2W ladder of identical nfet_01v8 units (Gupta, Saxena, Campbell and Baker, "W-2W Current Steering DAC for Programming Phase Change Memory", sections II and III). Every leg, the termination included, has its own differential switch pair, so the two last legs see identical switches. Thick-oxide NMOS cascodes lift the steered current into the 3.3 V domain, where a cascoded PMOS mirror with a gain of 20 drives the bit line.
+The current division is a W-2W ladder of identical nfet_01v8 units (Gupta, Saxena, Campbell and Baker, "W-2W Current Steering DAC for Programming Phase Change Memory", sections II and III). Every leg, the termination included, has its own differential switch pair, so the two last legs see identical switches. Thick-oxide NMOS cascodes lift the steered current into the 3.3 V domain, where a cascoded PMOS mirror with a gain of 20 drives the bit line. A clamp from `iout` to `vss`, released by `wr_en`, gates that current for RESET pulses with nanosecond edges.
 
 ```
-iref ─► bias ─► trim DAC ─► W-2W ladder ─► NMOS cascodes ─► PMOS mirror x20 ─► iout ─► bit line
+iref ─► bias ─► trim DAC ─► W-2W ladder ─► NMOS cascodes ─► PMOS mirror x20 ─┬─► iout ─► bit line
           │        ▲ t[4:0], half   ▲ code[6:0]   │ om to vdd                  │
-          │        │                │                                           ▼
-          │     trim SAR ◄──── comparator ◄──── vtrim (tester)            iout (pin)
+          │        │                │                          wr_en ─► clamp to vss
+          │     trim SAR ◄──── comparator ◄──── vtrim (tester), iout
           └──── bias for cascodes, mirror and comparator
 ```
 
@@ -23,6 +23,7 @@ iref ─► bias ─► trim DAC ─► W-2W ladder ─► NMOS cascodes ─► 
 | Unit array (ladder and cascodes), drawn | `kolstep_array` | `spice/kolstep_array.spice`, `layout/kolstep_array.py` | vdd, vddio |
 | Switch drivers | `kolstep_drivers` | `spice/kolstep_drivers.spice` | vdd |
 | Cascoded PMOS output mirror, gain 20 | `kolstep_mirror` | `spice/kolstep_mirror.spice` | vddio |
+| Bit-line clamp with its driver and level shifter | `kolstep_clamp` | `spice/kolstep_clamp.spice` | vddio, vdd |
 | Two-stage trim comparator with down-shifter | `kolstep_comparator` | `spice/kolstep_comparator.spice` | vddio, vdd |
 | Analog core (wiring) | `kolstep_core` | `spice/kolstep_core.spice` | |
 | Trim SAR | `kolstep_trim_sar` | `rtl/kolstep_trim_sar.sv` | vdd |
@@ -41,6 +42,7 @@ The unit array is the one drawn block. Every bench that includes the core simula
 | `iout` | output | analog | bit-line current, 0 to 400 uA, output from 0 to 1.8 V |
 | `vtrim` | input | analog | tester voltage, 1.20 V during trim |
 | `code[6:0]` | input | vdd | DAC code from the controller |
+| `wr_en` | input | vdd | write enable: high lets the current into `iout`, low clamps `iout` to `vss` |
 | `clk` | input | vdd | trim clock, 1 MHz |
 | `rst_n` | input | vdd | asynchronous reset, active low, sets the trim register to 14 |
 | `trim_start` | input | vdd | starts the search on the next rising edge of `clk` |
@@ -50,7 +52,29 @@ The unit array is the one drawn block. Every bench that includes the core simula
 
 ## Trim search
 
-The tester holds `code` at 127, loads `iout` with a 3.0 kOhm precision resistor, sets `vtrim` to 1.20 V and pulses `trim_start`. The SAR tries the five trim bits from the most significant down and clears a bit when the comparator reports `iout` above `vtrim`. A sixth trial turns on the half-step leg, and the code is incremented (saturating at 31) when `iout` is still below `vtrim`, so the search rounds to the nearest code. Each trial lasts two clock periods, and `trim_done` rises twelve periods after the start. The result is read from `trim_code` and is later restored through `trim_load`.
+The tester holds `code` at 127, loads `iout` with a 3.0 kOhm precision resistor, sets `vtrim` to 1.20 V and pulses `trim_start`. The SAR tries the five trim bits from the most significant down and clears a bit when the comparator reports `iout` above `vtrim`. A sixth trial turns on the half-step leg, and the code is incremented (saturating at 31) when `iout` is still below `vtrim`, so the search rounds to the nearest code. Each trial lasts two clock periods, and `trim_done` rises twelve periods after the start. The result is read from `trim_code` and is later restored through `trim_load`. `wr_en` must be high during the search, since the clamp would otherwise hold `iout` near 0 V and the search would end at code 31.
+
+## Fast write mode
+
+Through the code alone the output follows the mirror's 4.9 pF gate, so full scale is reached about 450 ns after a code edge and the current falls from 90% to 10% in about 240 ns. The fast write mode separates the amplitude from the pulse. The controller sets the code with `wr_en` low, while the clamp, a thick-oxide NMOS of W 264 from `iout` to `vss`, takes the mirror's current near 0 V. It then raises `wr_en` for the pulse width and drops it again. The mirror never moves, so the cell current rises with the bit line's own time constant and falls as fast as the clamp's gate turns on. With `wr_en` held high the macro behaves as without the mode.
+
+The preset time depends on the direction of the code change. A higher code settles in about 500 ns, and a lower one takes up to the settling time from 127 to 0 (about 1.0 us at ff_hot). A stepped RESET is a series of such pulses at rising codes, and a SET staircase runs with `wr_en` high and ends with `wr_en` falling. The clamp's gate is driven from `vddio` through a level shifter, and a vdd-sense branch turns the clamp on while `vdd` is still down, so the bit line stays near 0 V through power-up.
+
+FASTWRITE_TABLE
+
+## Feedback loops
+
+Five blocks hold a linear loop, each a diode connection taken through a cascode, where a device's gate is driven from the drain of the cascode above it. Two hold a latch. `make loops` breaks each linear loop at its gate by double injection and prints the crossover and phase margin at tt, ss_cold and ff_hot and at three currents, from the blocks' schematics with their bias nets held by sources. The table gives the least margin of each loop over those nine cases (`make loops`, `build/reports/loops.md`).
+
+| Block | Loop | Crossover | Least phase margin |
+|---|---|---|---|
+| Bias generator | reference input, `iref` through cascode `xmcr` | 406 to 568 kHz | 84.3 degrees, ss_cold, reference 15% high |
+| Bias generator | input of the `icas` source, `pref` through cascode `xmpc0` | 46.2 to 68.3 MHz | 71.5 degrees, ff_hot, reference 15% low |
+| Trim DAC | reference side, `trimref` through cascode `xmcd` | 71 to 151 kHz | 85.8 degrees, ff_hot |
+| Unit array | input diode, `ir` through replica switch and cascode | 1.46 to 2.58 MHz | 100.7 degrees, ff_hot |
+| Output mirror | input, `iin` through cascode `xcin` | 174 kHz to 2.50 MHz | 88.7 degrees, ss_cold, full scale |
+
+Every loop crosses unity once. The latches are the clamp's level shifter and the comparator's down-shifter keeper. Each has one stable state when its input is driven and two when it is left alone, and each edge crosses mid-swing once and settles without ringing. The shifter has no hysteresis at ff_hot, where its pull-downs overpower the cross-coupled pair, and while `vdd` is down the vdd-sense branch chooses its state. The switch drivers, the comparator's amplifier and the mirror's keep-alive are feed-forward. The trim search closes a loop through the comparator and the SAR, but it takes one decision per trial and has no phase margin.
 
 ## Layout
 
@@ -119,12 +143,13 @@ Rows that are not met are listed with their best figures and causes in `signoff/
 
 ## Use
 
-The project needs the `signoff` command installed on the machine, with ngspice 45 (with d_cosim, Icarus co-simulation and OSDI), Icarus Verilog, Magic, OpenVAF, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, and the SKY130 PDK under `$PDK_ROOT`. Python 3 needs numpy, pytest and gdstk, and `make plots` needs matplotlib as well. Only a run whose last line reads SIGNOFF PASS is signed off.
+The project needs the `signoff` command installed on the machine, with ngspice 45 (with d_cosim, Icarus co-simulation and OSDI), Icarus Verilog, Magic, OpenVAF, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, and the SKY130 PDK under `$PDK_ROOT`. The Python packages (numpy, pytest, gdstk and matplotlib) are installed by `make` into a virtual environment under `build/venv`, whichever `python3` comes first on the path, and every target runs from it. Only a run whose last line reads SIGNOFF PASS is signed off.
 
 | Command | Does |
 |---|---|
-| `make write` | the main job: the RESET pulse and staircase-down SET sequence into a phase-change cell at tt |
+| `make write` | the main job: the write sequence through the code into a phase-change cell at tt, then the fast write mode's pulses (`reset_pulse`) into a SET and a RESET cell, drawn in `build/plots/reset_pulse_tt.png` |
 | `make test` | the measurement tests (pytest) |
+| `make loops` | the loop gain and phase margin of the linear loops and the states of the latches at three corners, in `build/reports/loops.md` |
 | `make` | the gm/ID tables under `build/tables`, the compiled SAR for co-simulation, the compiled Verilog-A model `build/va/kolstep.osdi` and the array's GDS |
 | `make layout` | `build/gds/kolstep_array.gds` from `layout/kolstep_array.py` |
 | `signoff run signoff/kolstep_array.toml` | DRC, LVS and extraction of the drawn array, its DNL, its placement moment and the layout fault |
@@ -143,13 +168,16 @@ Sizes cite points of the gm/ID tables that `scripts/gmid_tables.py` writes from 
 
 | Bench | Deck | Prints |
 |---|---|---|
-| `linearity` | `benches/linearity.sp`, DC sweep of the 128 codes into 2.2 kOhm in Gray order | `dnl_min_lsb`, `inl_max_lsb` (endpoint), `codes_checked` |
+| `linearity` | `benches/linearity.sp`, DC sweep of the 128 codes into 2.2 kOhm in Gray order, the core's blocks wired as in `kolstep_core` with the array's switch gates driven by ideal copies of the code while the drivers run on the same codes | `dnl_min_lsb`, `inl_max_lsb` (endpoint), `codes_checked`, `drive_error_mv`, `gmin_steppings` |
 | `trim` | `benches/trim.sp`, the whole macro with the SAR co-simulated, iout into 3.0 kOhm | `fs_ua` after the search, `code`, `fs_untrimmed_ua` |
 | `compliance` | `benches/compliance.sp`, code 127, output swept 0 to 1.8 V | `fs_change_pct` |
 | `settling` | `benches/settling.sp`, steps 0 to 127, 127 to 0, 63 to 64 and 24 to 12 into 2.2 kOhm and 2 pF | `settle_ns` and the large steps |
 | `power` | `benches/power.sp`, code 127 into 2.2 kOhm | `total_mw` |
-| `write` | `benches/write.sp`, RESET then SET staircase into `pcm_cell` | `levels_missed`, `levels_checked`, `reset_fall_ns` |
-| `model` | `kolstep/model.py`, block runs at the corner, the fit of `va/kolstep.va`, then the model and the chain at full scale and over the write sequence | `fs_error_pct`, `fs_model_ua`, `write_diff_lsb` |
+| `write` | `benches/write.sp`, RESET then SET staircase into `pcm_cell` through the code alone | `levels_missed`, `levels_checked`, `reset_fall_ns` |
+| `reset_pulse` | `benches/reset_pulse.sp`, the fast write mode into `pcm_cell`: a pulse at code 127, a stepped RESET of 50 ns pulses at 96, 112 and 127, a preset down to 12 and a pulse there, and a SET staircase ending with `wr_en` falling; `reset_cell=1` runs a pulse into a RESET cell | rise, fall and both delays of the current in the cell's resistor, its error 40 ns into each pulse, the current left with `wr_en` low, `bitline_low_ns` |
+| `clamp` | `benches/clamp.sp`, code 127 with `wr_en` low into 2.2 kOhm, and the clamp alone | `off_lsb`, `leak_lsb`, `cap_pf` |
+| `clamp_ramp` | `benches/clamp_ramp.sp`, vddio and then vdd ramped with `wr_en` low | `ramp_max_lsb`, `ramp_thin_vmax_v` |
+| `model` | `kolstep/model.py`, block runs at the corner, the fit of the 21 parameters of `va/kolstep.va` (the clamp's conductance, time constants, release charge and the pin capacitance among them), then the model and the chain at full scale, over the write sequence and over two pulses | `fs_error_pct`, `fs_model_ua`, `write_diff_lsb`, `pulse_edge_diff_ns`, `pulse_plateau_diff_lsb` |
 | `trim_logic` | `kolstep/trim_logic.py`, the SAR in d_cosim around the model, 45 cases with expected codes from the model's currents | `failures`, `checks_run` |
 | `trim_reset` | `tests/trim_reset_tb.sv` in Icarus, outputs sampled under reset with the other inputs unknown | `unknown_outputs`, `outputs_sampled` |
 | `trim_flow` | `scripts/trim_flow.py`, the kit's OpenROAD flow from `flow/config.mk` and `flow/constraint.sdc` | `drc_violations`, `setup_slack_ns`, `hold_slack_ns` |
@@ -158,6 +186,6 @@ Block benches (`trim_dac`, `trim_dac_compliance`, `bias_op`, `array_dc`, `array_
 
 The bench cell `pcm_cell` (`benches/pcm_cell.spice`) is 2.2 kOhm when SET and 1 MOhm when RESET, with 2 pF of bit line. RESET pulses are applied to a SET cell.
 
-Four planted faults are applied to copies by signoff. `tests/faults/trim_bit_swap.patch` swaps the gate drives of the bit 3 switch pair in the trim DAC and must fail `trim_dac_dnl_low`. `tests/faults/mirror_19_units.patch` leaves the output mirror with 19 output units, which the model bench's fit carries into the model, and must fail the model's own full-scale row. `tests/faults/rounding_slip.patch` inverts the rounding trial of the SAR and must fail `trim_logic`. `tests/faults/leg6_off_centre.patch` places leg 6 three columns from the input diode and must fail the array's moment row.
+Five planted faults are applied to copies by signoff. `tests/faults/trim_bit_swap.patch` swaps the gate drives of the bit 3 switch pair in the trim DAC and must fail `trim_dac_dnl_low`. `tests/faults/mirror_19_units.patch` leaves the output mirror with 19 output units, which the model bench's fit carries into the model, and must fail the model's own full-scale row. `tests/faults/rounding_slip.patch` inverts the rounding trial of the SAR and must fail `trim_logic`. `tests/faults/leg6_off_centre.patch` places leg 6 three columns from the input diode and must fail the array's moment row. `tests/faults/clamp_narrow.patch` draws the clamp ten times too narrow and must fail the clamp's off-current row.
 
 The design review is kept in `doc/design_review.rst`, and the failures met during the design in `doc/design_notes.md`. The datasheet is `doc/datasheet.md`, and the tester's trim procedure is `doc/trim_procedure.md`.

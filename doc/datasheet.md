@@ -2,19 +2,20 @@
 
 kolstep is a 7-bit current-steering DAC that sources 0 to 400 uA into a bit line of a phase-change memory bank, in steps of 3.15 uA. The memory controller drives `code[6:0]` to shape stepped RESET pulses and staircase-down SET pulses. It is a hard macro for SKY130 with a 1.8 V core rail and a 3.3 V output rail, and it sets its own full scale during production test through an on-chip trim search.
 
-A reference current of 10 uA at `iref` is mirrored through a 5-bit trim DAC into the input diode of a W-2W ladder of identical nfet_01v8 units. The ladder steers binary-weighted currents of I_R down to I_R/64 into a summing node or a dump, and each leg, the termination included, has its own differential switch pair. Thick-oxide NMOS cascodes lift the summed current into the 3.3 V domain, where a cascoded PMOS mirror with a gain of 20 sources it at `iout`. During trim a two-stage comparator compares `iout`, loaded by a tester resistor, with the tester voltage at `vtrim`, and a successive-approximation register sets the trim code. The procedure is given in the tester trim procedure.
+A reference current of 10 uA at `iref` is mirrored through a 5-bit trim DAC into the input diode of a W-2W ladder of identical nfet_01v8 units. The ladder steers binary-weighted currents of I_R down to I_R/64 into a summing node or a dump, and each leg, the termination included, has its own differential switch pair. Thick-oxide NMOS cascodes lift the summed current into the 3.3 V domain, where a cascoded PMOS mirror with a gain of 20 sources it at `iout`. A thick-oxide clamp from `iout` to `vss`, released by `wr_en`, gates that current into the bit line, so that RESET pulses get nanosecond edges while the code sets their amplitude ahead of time. During trim a two-stage comparator compares `iout`, loaded by a tester resistor, with the tester voltage at `vtrim`, and a successive-approximation register sets the trim code. The procedure is given in the tester trim procedure.
 
 ```
-iref ─► bias ─► trim DAC ─► W-2W ladder ─► NMOS cascodes ─► PMOS mirror x20 ─► iout ─► bit line
+iref ─► bias ─► trim DAC ─► W-2W ladder ─► NMOS cascodes ─► PMOS mirror x20 ─┬─► iout ─► bit line
           │        ▲ t[4:0], half   ▲ code[6:0]   │ om to vdd                  │
-          │        │                │                                           ▼
-          │     trim SAR ◄──── comparator ◄──── vtrim (tester)            iout (pin)
+          │        │                │                          wr_en ─► clamp to vss
+          │     trim SAR ◄──── comparator ◄──── vtrim (tester), iout
           └──── bias for cascodes, mirror and comparator
 ```
 
 ## Features
 
 - 7-bit W-2W current-steering DAC, 0 to 400 uA at an LSB of 3.15 uA
+- Fast write mode: pulses gated by `wr_en` rise in 13 ns and fall in under 0.3 ns in the cell
 - DNL above -0.9 LSB at every code, corner and mismatch sample simulated
 - Output compliance from 0 to 1.8 V with a 3.0 V output rail
 - 5-bit trim of the full scale from 0.85 to 1.18 of nominal, with a half-step rounding trial
@@ -33,6 +34,7 @@ iref ─► bias ─► trim DAC ─► W-2W ladder ─► NMOS cascodes ─► 
 | `iout` | output | analog | bit-line current, 0 to 400 uA, output from 0 to 1.8 V |
 | `vtrim` | input | analog | tester voltage, 1.20 V during trim |
 | `code[6:0]` | input | vdd | DAC code |
+| `wr_en` | input | vdd | write enable: high lets the current into `iout`, low clamps `iout` to `vss` |
 | `clk` | input | vdd | trim clock, 1 MHz |
 | `rst_n` | input | vdd | asynchronous reset, active low, sets the trim register to 14 |
 | `trim_start` | input | vdd | starts the search on the next rising edge of `clk` |
@@ -106,6 +108,29 @@ Code steps are applied through kit buffers into 2.2 kOhm and 2 pF. Settling runs
 
 The write sequence is 1 us at code 0, a RESET pulse at code 127 for 500 ns into a SET cell (2.2 kOhm and 2 pF), 500 ns at code 0, and a SET staircase of codes 96, 84, 72, 60, 48, 36, 24 and 12 at 500 ns a step. Each of the nine levels is judged against the DC current of its code, and no level missed by more than 1 LSB at any corner.
 
+### Fast write mode
+
+The controller sets the code with `wr_en` low, while the clamp holds `iout` near 0 V and takes the mirror's current. Once the code has settled it raises `wr_en` for the width of the pulse. A stepped RESET is a series of such pulses at rising codes, and a SET staircase runs through the code with `wr_en` high and ends with `wr_en` falling. With `wr_en` held high the macro works as through the code alone. The figures are for the current in the cell's resistor, 2.2 kOhm with 2 pF of bit line, with `wr_en` driven through a kit `buf_2`. Edges run from 10% to 90% of the plateau, delays from 50% of the `wr_en` edge to 50% of the cell current, and the plateau error is taken 40 ns into each 50 ns pulse against the DC current of its code. The bench plays five pulses (code 127, a stepped RESET at 96, 112 and 127, and code 12) and the end of a SET staircase, and each figure is the worst of them.
+
+| Parameter | Condition | Min | Typ | Max | Unit | Run |
+|---|---|---|---|---|---|---|
+| Preset time, rising code | code 0 to 127, to 1 LSB | @s0127@ | ns | S settling |
+| Preset time, falling code | code 127 to 0, to 1 LSB | @s1270@ | ns | S settling |
+| Rise, 10% to 90% | slowest of five pulses | @pulse_rise@ | ns | S reset_pulse |
+| Fall, 90% to 10% | slowest of six edges | @pulse_fall@ | ns | S reset_pulse |
+| Delay, `wr_en` rising to current | longest of five | @pulse_delay_on@ | ns | S reset_pulse |
+| Delay, `wr_en` falling to current | longest of six | @pulse_delay_off@ | ns | S reset_pulse |
+| Plateau error, 40 ns into the pulse | largest magnitude | @pulse_plateau@ | LSB | S reset_pulse |
+| Current left with `wr_en` low | code 127, 20 ns after the edge | @pulse_left@ | LSB | S reset_pulse |
+| Bit line back below 0.1 V | RESET cell (1 MOhm), code 127 | @pulse_bitline_low@ | ns | S reset_pulse |
+| Clamp current with `wr_en` high | output at 1.8 V | @clamp_leakage@ | LSB | S clamp |
+| Capacitance added to `iout` | output at 0.9 V | @clamp_capacitance@ | pF | S clamp |
+| Input capacitance of `wr_en` and `code[6:0]` | MIM capacitor at the pin | 65 | 76 | 87 | fF | kit capacitor corners |
+
+The rise follows the bit line's own time constant, 2.2 kOhm and 2 pF with the clamp's 0.23 pF, since the mirror keeps its current throughout. The fall is the clamp turning on. The preset time depends on the direction of the code change, because a falling code waits for the mirror's gate to charge up, and a lower code should be set up to the 127 to 0 figure ahead of its pulse. The plot shows the pulses at tt into a SET cell and the return of the bit line of a RESET cell.
+
+![Fast write pulses into a SET cell and a RESET cell](kolstep_reset_pulse.png)
+
 ### Trim
 
 The trim DAC scales the ladder's reference by k = 0.85 + 0.01065 t for the trim code t, so one trim step is 1.07% of full scale near k = 1 and 1.25% near k = 0.85. Untrimmed figures are at the reset code 14 with `iref` at 10 uA, and trimmed figures follow the search at code 127 into 3.0 kOhm with `vtrim` at 1.20 V. Errors are given against 400 uA.
@@ -145,6 +170,16 @@ The ten mismatch samples have a mean offset of 0.47 mV and a sigma of 2.38 mV.
 | Voltage at `iref` | 10 uA | 0.86 | 0.96 | 1.04 | V | P power, derived |
 
 The supply currents are the averaged powers of the last 1 us divided by the rail voltage of the corner, and the `iref` voltage is the power left over divided by 10 uA. The `vddio` current holds about 90 uA besides the 401 uA output.
+
+### Power-up
+
+`vddio` may come up before or after `vdd`. While `vdd` is down the clamp is on, so the bit line stays near 0 V whatever `wr_en` does, and the cell current stays within 1 LSB through the rail ramp. The bias generator needs `vddio` at its level for 5 us, and the trim DAC's reference needs `vdd` at its level for 20 us, before a write or a trim search. The controller then loads the stored trim code through `trim_load`.
+
+| Parameter | Condition | Min | Typ | Max | Unit | Run |
+|---|---|---|---|---|---|---|
+| Bias start-up | `vddio` at its level to the mirror's bias within 1% | @bias_start@ | us | S bias_op, schematic |
+| Reference start-up | `vdd` at its level to I_R within 1% | @bias_ir_start@ | us | S bias_op, schematic |
+| Cell current during the rail ramp | `wr_en` low, code 127, `vddio` first | @clamp_power_up@ | LSB | S clamp_ramp |
 
 ### Area
 

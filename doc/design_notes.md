@@ -140,11 +140,26 @@ The shift at code 64 is the one column between leg 6 and the diode: (gm/ID) g ti
 
 ## Thin oxide over the chain
 
-`write` and `trim` print the widest spread at any instant, ground included, of every net that a thin-oxide device touches (91 nets in the core, 99 in the macro), and `thin_ramp` does the same while vddio rises before vdd. The array is probed at its pins and at `op`, `om` and `dtop` only, since it is extracted. At ff_hot on the extracted array the ramp gives 1.980 V (1.202 V on `op` while vdd is still 0), `write` 2.047 V, and `trim` 2.089 to 2.098 V. Every excursion beyond the rails is switching overshoot at a logic edge, lasting at most 0.78 ns: the drivers' input inverters and outputs kick above vdd through their gate-drain overlap, and `cmp` dips below ground. The kit's own `buf_2` reaches 2.023 V in the same runs, and no net stays beyond the rails when settled. The rows `thin_oxide_write` and `thin_oxide_trim` are left as measured and stand in `signoff/pending`. No attempt has been made on them yet.
+`write`, `trim` and `reset_pulse` print the widest spread at any instant, ground included, of every net that a thin-oxide device touches (107 nets in the core, 122 in the macro with the logic's output buffers), and `thin_ramp` does the same while vddio rises before vdd. The array is probed at its pins and at `op`, `om` and `dtop` only, since it is extracted. At ff_hot on the extracted array the ramp gives 1.980 V (1.202 V on `op` while vdd is still 0), which meets its row. In the first design `write` gave 2.047 V and `trim` 2.087 to 2.102 V. Every excursion beyond the rails is overshoot at a logic edge lasting under 1 ns, and no net stays beyond the rails once settled.
+
+The 2.054 V that `trim` showed on the comparator's output stage was not a circuit effect. The trapezoidal rule rang sample by sample there, with `x` and `xb` alternating by 0.1 to 0.2 V on successive steps of 0.3 to 0.6 ns. `trim` now uses gear, as the other transient benches do, and the comparator's nets then stay below 1.99 V in it.
+
+Three attempts followed, each kept. The figures are at ff_hot from `signoff sim signoff/kolstep.toml BENCH --corner ff_hot`, extracted array, other blocks schematic, and `trim` is at the nominal reference unless a range is given.
+
+| Attempt | `write` | `trim` | `reset_pulse`, SET and RESET cell | Other figures that moved |
+|---|---|---|---|---|
+| First design | 2.047 V | 2.100 V | 2.047, 2.031 V | |
+| 1. Each driver's input filtered (65 to 87 fF on the pin, 20 kOhm, then 7.5 to 11 fF), 17 to 23 fF on `inb` and `ind`, input NMOS W 0.5 to 1 | 2.003 V | 2.104 V (trapezoidal) | 2.011, 2.008 V | 63 to 64 settling 53.5 to 69.8 ns, driver crossing 1.368 to 1.554 V |
+| 2. 30 to 40 fF on each driver output | 1.995 V | | 2.011, 2.008 V | 63 to 64 settling 60.8 ns, crossing 1.545 V |
+| 3. The same filter on `wr_en` in the clamp, both shifter pull-downs on the filtered input, 17 to 23 fF on `wr_en_b`; `trim` on gear | 1.995 V | 2.015 to 2.018 V | 1.993, 2.006 V | delays 5.43 to 5.91 ns on and 1.34 to 1.81 ns off, `clamp_ramp` spread over the whole run 1.999 to 1.985 V |
+
+A fourth change, 30 to 40 fF on the comparator's output, raised the RESET-cell figure to 2.009 V and the comparator's own toggling spread from 2.001 to 2.012 V, and it was taken out. At tt and ss_cold the kept design settles from 63 to 64 in 18.1 and 3.9 ns (12.6 and 1.4 ns before), and the drivers cross at 1.256 and 1.148 V.
+
+What is left comes from fast edges that the macro does not shape. In `write` it is a switch gate kicked 13 mV up as its partner rises, and the bench's own `buf_2` on the code pins at 1.991 V and -7 mV. In `trim` it is the inner node of the kit's `buf_2` on the logic's outputs, at 2.012 V when the logic's output rises in 0.2 ns, and `trim_done` at -22 mV. In `reset_pulse` it is the comparator's output at 2.004 V and -26 mV, as the comparator toggles while a pulse into a RESET cell lifts the bit line past `vtrim`. Each is under 1 fC of overlap charge into a node of a few to tens of fF, so a further cut needs slower edges on nets that the kit's cells and the controller drive. The rows `thin_oxide_write`, `thin_oxide_trim` and `thin_oxide_pulse` stand in `signoff/pending` with these figures.
 
 ## Crossing corners
 
-`make crossings` runs each block's shortest bench once at five corners outside the locked ones, from `signoff/crossings/kolstep_crossings.toml`, and `scripts/crossings.py` collects the figures into `build/reports/crossings.md`. The array ran extracted, every other block on its schematic. The kit's resistor and capacitor corners move no figure, because no block holds a kit resistor or capacitor: the passive corners repeat the ff_hot and ss_cold figures to every printed digit.
+`make crossings` runs each block's shortest bench once at five corners outside the locked ones, from `signoff/crossings/kolstep_crossings.toml`, and `scripts/crossings.py` collects the figures into `build/reports/crossings.md`. The array ran extracted, every other block on its schematic. Only the input filters of the drivers and the clamp hold kit resistors and capacitors, so the passive corners repeat the ff_hot and ss_cold figures to every printed digit except in `drivers`, `clamp` and `reset_pulse`. The clamp and the fast write pulses also run at the two split supply pairs, where vdd and vddio sit at opposite ends of their ranges.
 
 | Corner | Process | vdd | vddio | Temperature | Resistors and capacitors |
 |---|---|---|---|---|---|
@@ -153,6 +168,8 @@ The shift at code 64 is the one column between leg 6 and the diode: (gm/ID) g ti
 | ff_hot_low | ff | 1.62 V | 3.0 V | 105 C | low |
 | ff_passive_high | ff | 1.98 V | 3.6 V | 105 C | high |
 | ss_passive_low | ss | 1.62 V | 3.0 V | -40 C | low |
+| ss_cold_split | ss | 1.62 V | 3.6 V | -40 C | high |
+| ff_hot_split | ff | 1.98 V | 3.0 V | 105 C | low |
 
 Each cell gives the figure and, in parentheses, its margin to the row's limit (negative when missed). `trim_dac_compliance` holds `ir` at the array's own gate voltage for 13.92 uA at that corner (1.35, 1.14, 1.30, 1.29 and 1.19 V).
 
@@ -177,7 +194,7 @@ Each cell gives the figure and, in parentheses, its margin to the row's limit (n
 | cascode_headroom | ir_ua 10.17 | 0 mV min | 237.3 | 144.0 | 223.5 | 210.8 | 162.1 |
 | cascode_headroom | ir_ua 12.1 | 0 mV min | 312.8 | 190.3 | 296.1 | 282.8 | 209.8 |
 | unit_sigma | 20 samples | 0.43% max | 0.315 (0.115) | 0.481 (-0.051) | 0.321 (0.109) | 0.321 (0.109) | 0.472 (-0.042) |
-| driver_crossing | | 1 V min | 1.225 (0.225) | 1.358 (0.358) | 1.139 (0.139) | 1.368 (0.368) | 1.216 (0.216) |
+| driver_crossing | | 1 V min | 1.122 (0.122) | 1.433 (0.433) | 1.131 (0.131) | 1.571 (0.571) | 1.171 (0.171) |
 | mirror_gain | | 19.96 to 20.04 | 20.011 (0.030) | 20.012 (0.028) | 20.013 (0.027) | 20.015 (0.025) | 20.008 (0.032) |
 | mirror_rout | | 0.45 MOhm min | 4.84 | 7.26 | 4.95 | 8.11 | 4.41 |
 | mirror_settle_24_12 | | 500 ns max | 419 (81) | 315 (185) | 409 (91) | 405 (95) | 327 (173) |
@@ -194,6 +211,24 @@ The mismatch rows of the mirror and the comparator were not run at the crossings
 - `array_inl` at 8.65 uA reaches 0.998 LSB at ff_passive_high (the locked ff_hot figure) and 0.977 LSB at ff_hot_low. INL is held at tt only, but little margin is left hot.
 
 The comparator's `thin_vmax_toggle_v`, which no row holds, reads 2.0015 V at ff_cold and 1.993 V at ff_passive_high, from the same gate-drain kick at its own edges for under 0.1 ns.
+
+The clamp and pulse rows ran at all seven corners, the two split pairs included, with the kept drivers and clamp input filter. Every one is met. The table gives the figure and its margin.
+
+| Row | Limit | ss_hot | ff_cold | ff_hot_low | ff_passive_high | ss_passive_low | ss_cold_split | ff_hot_split |
+|---|---|---|---|---|---|---|---|---|
+| clamp_off | 1 LSB max | 0.654 (0.346) | 0.341 (0.659) | 0.597 (0.403) | 0.529 (0.471) | 0.408 (0.592) | 0.364 (0.636) | 0.597 (0.403) |
+| clamp_leakage | 0.1 LSB max | 0.0015 | 4e-6 | 0.0066 | 0.0066 | 3e-6 | 3e-6 | 0.0066 |
+| clamp_capacitance | 0.3 pF max | 0.232 | 0.224 | 0.226 | 0.226 | 0.230 | 0.230 | 0.226 |
+| pulse_rise | 15 ns max | 12.96 (2.05) | 13.46 (1.54) | 13.04 (1.96) | 13.07 (1.93) | 13.30 (1.70) | 13.31 (1.69) | 13.05 (1.95) |
+| pulse_fall | 5 ns max | 0.37 | 0.17 | 0.30 | 0.28 | 0.23 | 0.20 | 0.31 |
+| pulse_delay_on | 10 ns max | 6.88 (3.12) | 5.33 (4.67) | 6.24 (3.76) | 6.31 (3.69) | 6.17 (3.83) | 6.25 (3.75) | 6.05 (3.95) |
+| pulse_delay_off | 10 ns max | 3.21 (6.79) | 1.61 (8.39) | 2.21 (7.79) | 2.11 (7.89) | 2.56 (7.44) | 2.75 (7.25) | 2.06 (7.94) |
+| pulse_plateau | 1 LSB max | 0.441 (0.559) | 0.080 (0.920) | 0.418 (0.582) | 0.373 (0.627) | 0.097 (0.903) | 0.059 (0.942) | 0.407 (0.593) |
+| pulse_left | 1 LSB max | 0.659 (0.341) | 0.344 (0.656) | 0.601 (0.399) | 0.533 (0.467) | 0.411 (0.589) | 0.367 (0.633) | 0.601 (0.399) |
+| pulse_bitline_low | 10 ns max | 3.70 (6.30) | 1.87 (8.13) | 2.61 (7.39) | 2.49 (7.51) | 2.89 (7.11) | 3.05 (6.95) | 2.47 (7.53) |
+| pulse_set_levels | 0 max | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+
+The clamp is weakest at ss_hot (ss, 105 C, 1.62 V and 3.0 V), where it leaves 0.654 LSB with code 127 and 0.659 LSB after a pulse, and its turn-off delay is longest there too (3.21 ns). The shifter flips at both split pairs. The spread over thin-oxide nets in `reset_pulse`, which no crossing row holds, reads 1.997 V at ff_cold, 1.990 V at ff_passive_high and 1.993 V at ff_hot_split, from the same edges as at ff_hot.
 
 ### Trim DAC cascode bias
 
@@ -295,7 +330,7 @@ Every existing bench holds `wr_en` high through a kit buffer. The table compares
 | `linearity` | DNL, INL at trim code 14 | -0.05458, 0.35826 LSB | -0.05458, 0.35827 LSB |
 | `model` | full-scale error, write difference | 0.047%, 0.291 LSB | 0.047%, 0.290 LSB |
 
-Two figures moved by more than their noise. The 63 to 64 step takes 1.1 ns longer, because the clamp adds 0.23 pF to the output node, about 10% of its capacitance, and the step's small current error now crosses the band a little later. Power rose by 0.5 uW, which is the clamp's vdd-sense branch from vddio. The write bench counts two more nets, `wr_en` and the clamp's inverter output.
+Two figures moved by more than their noise. The 63 to 64 step takes 1.1 ns longer, because the clamp adds 0.23 pF to the output node, about 10% of its capacitance, and the step's small current error now crosses the band a little later. Power rose by 0.5 uW, which is the clamp's vdd-sense branch from vddio. The write bench counts two more nets, `wr_en` and the clamp's inverter output. The input filters added later for the thin-oxide overshoot (see Thin oxide over the chain) moved the 63 to 64 step at tt again, to 18.1 ns.
 
 ## Linearity sweep and gmin stepping
 
