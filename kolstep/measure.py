@@ -58,12 +58,7 @@ def settle_time(time, current, t_edge, final, lsb, min_after=500e-9, tail=100e-9
     It is 0 when the current never leaves the band after the edge. The run must last
     min_after beyond the edge, and its last tail seconds must lie within 0.5 LSB.
     """
-    time = _finite("time", time)
-    current = _finite("current", current)
-    if time.size != current.size:
-        raise MeasureError(f"{time.size} times but {current.size} currents")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time is not strictly increasing")
+    time, current = _paired(time, current)
     if not lsb > 0:
         raise MeasureError(f"LSB {lsb:g} is not positive")
     if time[0] > t_edge:

@@ -114,19 +114,22 @@ def dc_loop(codes, output):
     return lines
 
 
+def chain_prelude(dut, model):
+    """The transistor netlists that signoff names (model None), or the model card at the corner's rails."""
+    if model is not None:
+        return [f".param vdd={dut['vdd']}", f".param vddio={dut['vddio']}", model]
+    return [
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".include {dut['kit']}",
+        f".include {ROOT}/spice/kolstep_core.spice",
+        f".include {ROOT}/benches/tb_buffers.spice",
+    ]
+
+
 def sequence_deck(title, bench, dut, codes, stop, name, model=None):
     """A code sequence into a SET cell, on the transistors (model None) or on the model card."""
-    if model is None:
-        prelude = [
-            f".include {os.environ['SIGNOFF_HEADER']}",
-            f".include {os.environ['SIGNOFF_NETLIST']}",
-            f".include {dut['kit']}",
-            f".include {ROOT}/spice/kolstep_core.spice",
-            f".include {ROOT}/benches/tb_buffers.spice",
-        ]
-    else:
-        prelude = [f".param vdd={dut['vdd']}", f".param vddio={dut['vddio']}", model]
-    lines = [title] + prelude + [
+    lines = [title] + chain_prelude(dut, model) + [
         f".include {ROOT}/benches/pcm_cell.spice",
         "",
         ".options method=gear maxord=2",
@@ -189,17 +192,7 @@ def pulse_deck(title, dut, name, model=None):
     vdd = dut["vdd"]
     enable = f"pwl(0 0 {PULSE_RISE:g} 0 {PULSE_RISE + 0.1e-9:g} {{vdd}} {PULSE_FALL:g} {{vdd}} {PULSE_FALL + 0.1e-9:g} 0)"
     codes = [f"v{bit} {bit}s 0 dc {level:g}" for bit, level in code_levels(PULSE_CODES[0], vdd).items()]
-    if model is None:
-        lines = [
-            title,
-            f".include {os.environ['SIGNOFF_HEADER']}",
-            f".include {os.environ['SIGNOFF_NETLIST']}",
-            f".include {dut['kit']}",
-            f".include {ROOT}/spice/kolstep_core.spice",
-            f".include {ROOT}/benches/tb_buffers.spice",
-        ]
-    else:
-        lines = [title, f".param vdd={vdd}", f".param vddio={dut['vddio']}", model]
+    lines = [title] + chain_prelude(dut, model)
     lines += [
         f".include {ROOT}/benches/pcm_cell.spice",
         "",

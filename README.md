@@ -60,8 +60,6 @@ Through the code alone the output follows the mirror's 4.9 pF gate, so full scal
 
 The preset time depends on the direction of the code change. A higher code settles in about 500 ns, and a lower one takes up to the settling time from 127 to 0 (about 1.0 us at ff_hot). A stepped RESET is a series of such pulses at rising codes, and a SET staircase runs with `wr_en` high and ends with `wr_en` falling. The clamp's gate is driven from `vddio` through a level shifter, and a vdd-sense branch turns the clamp on while `vdd` is still down, so the bit line stays near 0 V through power-up.
 
-FASTWRITE_TABLE
-
 ## Feedback loops
 
 Five blocks hold a linear loop, each a diode connection taken through a cascode, where a device's gate is driven from the drain of the cascode above it. Two hold a latch. `make loops` breaks each linear loop at its gate by double injection and prints the crossover and phase margin at tt, ss_cold and ff_hot and at three currents, from the blocks' schematics with their bias nets held by sources. The table gives the least margin of each loop over those nine cases (`make loops`, `build/reports/loops.md`).
