@@ -76,10 +76,10 @@ Every figure below is simulated in ngspice with the SKY130 models. The corners a
 | Zero-scale current I(0) | | 0.063 | 0.092 | 0.125 | uA | P linearity |
 | DNL, lowest | | -0.102 | -0.055 | | LSB | P linearity |
 | DNL, highest (code 64) | | | 0.654 | 1.254 | LSB | P linearity |
-| INL | | | 0.358 | 0.669 | LSB | P linearity |
+| INL | | | 0.358 | 0.671 | LSB | P linearity |
 | INL | tt, trim code 0 and 31 | | 0.498, 0.253 | | LSB | P linearity_tt_trim_0, linearity_tt_trim_31 |
-| DNL, lowest | 20 mismatch samples | -0.236 | | | LSB | S linearity |
-| INL | 20 mismatch samples | | | 0.691 | LSB | S linearity |
+| DNL, lowest | 20 mismatch samples | -0.256 | | | LSB | S linearity |
+| INL | 20 mismatch samples | | | 0.789 | LSB | S linearity |
 
 The DNL peaks at the major carries, highest at code 64 and at ff_hot, because the kit's nfet_01v8 divides current unevenly along the ladder and the series elements are only partly compensated. The DNL stays above -0.9 LSB everywhere, so the transfer is monotonic.
 
@@ -87,7 +87,7 @@ The DNL peaks at the major carries, highest at code 64 and at ff_hot, because th
 
 | Parameter | Condition | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
-| Full-scale change, output 0 to 1.8 V | code 127, trim 14 | 0.099 | 0.121 | 0.169 | % | P compliance_tt, compliance_ss_cold, compliance_ff_hot |
+| Full-scale change, output 0 to 1.8 V | code 127, trim 14 | 0.104 | 0.121 | 0.169 | % | P compliance_tt, compliance_ss_cold, compliance_ff_hot |
 | Output resistance of the mirror | 400 uA, output at 0.9 V | 4.41 | 6.52 | 8.11 | MOhm | S mirror, mirror schematic alone |
 | Mirror gain | 20.2 uA in, output at 0.9 V | 20.008 | 20.011 | 20.015 | | S mirror, mirror schematic alone |
 
@@ -99,12 +99,12 @@ Code steps are applied through kit buffers into 2.2 kOhm and 2 pF. Settling runs
 
 | Parameter | Condition | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
-| Settling, code 63 to 64 | | 1.4 | 11.6 | 52.9 | ns | S settling |
-| Settling, code 0 to 127 | | 354 | 400 | 443 | ns | S settling |
-| Settling, code 127 to 0 | | 774 | 887 | 1012 | ns | S settling |
-| Settling, code 24 to 12 | | 320 | 361 | 406 | ns | S settling |
+| Settling, code 63 to 64 | | 3.9 | 18.1 | 60.8 | ns | S settling |
+| Settling, code 0 to 127 | | 356 | 401 | 444 | ns | S settling |
+| Settling, code 127 to 0 | | 776 | 889 | 1014 | ns | S settling |
+| Settling, code 24 to 12 | | 322 | 363 | 408 | ns | S settling |
 | RESET fall, 90% to 10% | code 127 to 0 into a SET cell | 212 | 237 | 262 | ns | S write, P write_tt |
-| Write level error, worst of nine | end of each 500 ns step | | 0.42 | 0.60 | LSB | S write, P write_tt |
+| Write level error, worst of nine | end of each 500 ns step | | 0.43 | 0.61 | LSB | S write, P write_tt |
 
 The write sequence is 1 us at code 0, a RESET pulse at code 127 for 500 ns into a SET cell (2.2 kOhm and 2 pF), 500 ns at code 0, and a SET staircase of codes 96, 84, 72, 60, 48, 36, 24 and 12 at 500 ns a step. Each of the nine levels is judged against the DC current of its code, and no level missed by more than 1 LSB at any corner.
 
@@ -114,17 +114,17 @@ The controller sets the code with `wr_en` low, while the clamp holds `iout` near
 
 | Parameter | Condition | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
-| Preset time, rising code | code 0 to 127, to 1 LSB | @s0127@ | ns | S settling |
-| Preset time, falling code | code 127 to 0, to 1 LSB | @s1270@ | ns | S settling |
-| Rise, 10% to 90% | slowest of five pulses | @pulse_rise@ | ns | S reset_pulse |
-| Fall, 90% to 10% | slowest of six edges | @pulse_fall@ | ns | S reset_pulse |
-| Delay, `wr_en` rising to current | longest of five | @pulse_delay_on@ | ns | S reset_pulse |
-| Delay, `wr_en` falling to current | longest of six | @pulse_delay_off@ | ns | S reset_pulse |
-| Plateau error, 40 ns into the pulse | largest magnitude | @pulse_plateau@ | LSB | S reset_pulse |
-| Current left with `wr_en` low | code 127, 20 ns after the edge | @pulse_left@ | LSB | S reset_pulse |
-| Bit line back below 0.1 V | RESET cell (1 MOhm), code 127 | @pulse_bitline_low@ | ns | S reset_pulse |
-| Clamp current with `wr_en` high | output at 1.8 V | @clamp_leakage@ | LSB | S clamp |
-| Capacitance added to `iout` | output at 0.9 V | @clamp_capacitance@ | pF | S clamp |
+| Preset time, rising code | code 0 to 127, to 1 LSB | 356 | 401 | 444 | ns | S settling |
+| Preset time, falling code | code 127 to 0, to 1 LSB | 776 | 889 | 1014 | ns | S settling |
+| Rise, 10% to 90% | slowest of five pulses | 13.1 | 13.1 | 13.3 | ns | S reset_pulse |
+| Fall, 90% to 10% | slowest of six edges | 0.24 | 0.24 | 0.27 | ns | S reset_pulse |
+| Delay, `wr_en` rising to current | longest of five | 5.91 | 6.01 | 6.55 | ns | S reset_pulse |
+| Delay, `wr_en` falling to current | longest of six | 1.81 | 2.23 | 3.09 | ns | S reset_pulse |
+| Plateau error, 40 ns into the pulse | largest magnitude | 0.14 | 0.23 | 0.34 | LSB | S reset_pulse |
+| Current left with `wr_en` low | largest, from 20 ns after each falling edge | 0.41 | 0.46 | 0.53 | LSB | S reset_pulse |
+| Bit line back below 0.1 V | RESET cell (1 MOhm), code 127 | 2.16 | 2.58 | 3.44 | ns | S reset_pulse |
+| Clamp current with `wr_en` high | ff_hot, output at 1.8 V |  | | 0.0066 | LSB | S clamp |
+| Capacitance added to `iout` | output at 0.9 V | 0.226 | 0.228 | 0.230 | pF | S clamp |
 | Input capacitance of `wr_en` and `code[6:0]` | MIM capacitor at the pin | 65 | 76 | 87 | fF | kit capacitor corners |
 
 The rise follows the bit line's own time constant, 2.2 kOhm and 2 pF with the clamp's 0.23 pF, since the mirror keeps its current throughout. The fall is the clamp turning on. The preset time depends on the direction of the code change, because a falling code waits for the mirror's gate to charge up, and a lower code should be set up to the 127 to 0 figure ahead of its pulse. The plot shows the pulses at tt into a SET cell and the return of the bit line of a RESET cell.
@@ -141,11 +141,11 @@ The trim DAC scales the ladder's reference by k = 0.85 + 0.01065 t for the trim 
 | Full scale at trim code 31, over code 14 | tt | | 1.185 | | | P linearity_tt_trim_31, linearity_tt |
 | Trim DAC DNL, half leg included | | -0.025 | | 0.021 | step | S trim_dac, schematic |
 | Untrimmed full scale | | 400.9 | 401.8 | 402.3 | uA | S trim, P trim_tt |
-| Untrimmed full-scale error | | +0.22 | +0.45 | +0.58 | % | S trim, P trim_tt |
-| Untrimmed full-scale error | 10 mismatch samples | -0.18 | | +1.08 | % | S trim |
+| Untrimmed full-scale error | | +0.21 | +0.45 | +0.58 | % | S trim, P trim_tt |
+| Untrimmed full-scale error | 10 mismatch samples | -0.41 | | +1.07 | % | S trim |
 | Trimmed full scale | `iref` 8.5, 10 and 11.5 uA | 397.6 | 401.8 | 401.8 | uA | S trim, P trim_tt |
 | Trimmed full-scale error | `iref` 8.5, 10 and 11.5 uA | -0.60 | +0.45 | +0.45 | % | S trim, P trim_tt |
-| Trimmed full-scale error | 10 mismatch samples at each `iref` | -0.82 | | +0.46 | % | S trim |
+| Trimmed full-scale error | 10 mismatch samples at each `iref` | -0.74 | | +0.91 | % | S trim |
 | Search time | from the edge that takes `trim_start` to `trim_done` | | 12 | | periods | S trim, P trim_tt |
 
 The typical trimmed figure is the search at tt with `iref` at 10 uA, which kept code 14. The codes chosen at tt were 30, 14 and 1 for `iref` 15% low, nominal and 15% high, at ss_cold 30, 13 and 1, and at ff_hot 30, 14 and 2 (S trim).
@@ -165,8 +165,8 @@ The ten mismatch samples have a mean offset of 0.47 mV and a sigma of 2.38 mV.
 | Parameter | Condition | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
 | Total power, `vdd`, `vddio` and `iref` | code 127 into 2.2 kOhm | 1.52 | 1.67 | 1.84 | mW | P power_tt, power_ss_cold, power_ff_hot |
-| `vdd` current | code 127 | 21.3 | 22.6 | 27.8 | uA | P power |
-| `vddio` current, output current included | code 127 | 492.1 | 492.2 | 492.2 | uA | P power |
+| `vdd` current | code 127 | 21.3 | 22.6 | 27.9 | uA | P power |
+| `vddio` current, output current included | code 127 | 492.1 | 492.4 | 492.4 | uA | P power |
 | Voltage at `iref` | 10 uA | 0.86 | 0.96 | 1.04 | V | P power, derived |
 
 The supply currents are the averaged powers of the last 1 us divided by the rail voltage of the corner, and the `iref` voltage is the power left over divided by 10 uA. The `vddio` current holds about 90 uA besides the 401 uA output.
@@ -177,9 +177,9 @@ The supply currents are the averaged powers of the last 1 us divided by the rail
 
 | Parameter | Condition | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
-| Bias start-up | `vddio` at its level to the mirror's bias within 1% | @bias_start@ | us | S bias_op, schematic |
-| Reference start-up | `vdd` at its level to I_R within 1% | @bias_ir_start@ | us | S bias_op, schematic |
-| Cell current during the rail ramp | `wr_en` low, code 127, `vddio` first | @clamp_power_up@ | LSB | S clamp_ramp |
+| Bias start-up | `vddio` at its level to the mirror's bias within 1% | 2.40 | 2.52 | 2.57 | us | S bias_op, schematic |
+| Reference start-up | `vdd` at its level to I_R within 1% | 11.2 | 12.2 | 13.3 | us | S bias_op, schematic |
+| Cell current during the rail ramp | `wr_en` low, code 127, `vddio` first | 0.41 | 0.46 | 0.53 | LSB | S clamp_ramp |
 
 ### Area
 
@@ -195,13 +195,15 @@ Only the unit array (ladder, switch pairs, input and level diodes and the four t
 
 ### Behavioural model
 
-`va/kolstep.va` models the output current from the seven code voltages, the trim code and half, the output voltage and the output rail. Its parameters are fitted at each corner by the `model` bench from block runs of the transistor netlists.
+`va/kolstep.va` models the output current from the seven code voltages, the trim code and half, `wr_en`, the output voltage and the output rail. The clamp is a fitted conductance that sets in at half its drive, with fitted turn-on and turn-off time constants, a release charge and a pin capacitance. Its parameters are fitted at each corner by the `model` bench from block runs of the transistor netlists.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
-| Full-scale error, model against transistors | code 127, trim 14, 10 uA, 2.2 kOhm | 0.032 | 0.047 | 0.055 | % | S model |
+| Full-scale error, model against transistors | code 127, trim 14, 10 uA, 2.2 kOhm | 0.032 | 0.047 | 0.052 | % | S model |
 | Model's own full scale | same | 400.7 | 401.7 | 402.3 | uA | S model |
-| Largest write-level difference, model against transistors | nine judged levels | 0.175 | 0.291 | 0.434 | LSB | S model |
+| Largest write-level difference, model against transistors | nine judged levels | 0.179 | 0.293 | 0.435 | LSB | S model |
+| Largest edge or delay difference, model against transistors | 50 ns pulses at codes 127 and 12 | 0.43 | 0.52 | 1.34 | ns | S model |
+| Largest plateau difference, model against transistors | 40 ns into the same pulses | 0.038 | 0.038 | 0.138 | LSB | S model |
 
 ![Model playing a RESET pulse and a SET staircase](kolstep_model.png)
 
@@ -227,10 +229,11 @@ The following figures miss the project's own limits and stand in the pending lis
 
 | Parameter | Figure | Limit | Run |
 |---|---|---|---|
-| Settling, code 127 to 0 | 1012 ns at ff_hot | 500 ns | S settling |
-| Largest thin-oxide voltage over the write sequence | 2.047 V at ff_hot | 1.98 V | S write |
-| Largest thin-oxide voltage over the trim search | 2.098 V at ff_hot | 1.98 V | S trim |
+| Settling, code 127 to 0 | 1014 ns at ff_hot | 500 ns | S settling |
+| Largest thin-oxide voltage over the write sequence | 1.995 V at ff_hot | 1.98 V | S write |
+| Largest thin-oxide voltage over the trim search | 2.018 V at ff_hot | 1.98 V | S trim |
+| Largest thin-oxide voltage over the fast write pulses | 1.993 V (SET cell), 2.006 V (RESET cell) at ff_hot | 1.98 V | S reset_pulse |
 | Array full scale over 127/64 I_R | 0.989 at ff_hot | 0.997 to 1.003 | S array_dc, extracted array |
-| INL under mismatch (stretch) | 0.691 LSB | 0.5 LSB | S linearity |
+| INL under mismatch (stretch) | 0.789 LSB | 0.5 LSB | S linearity |
 
-The step from full scale to idle is slow because the 4.9 pF mirror gate is pulled up only by the decaying diode current and a keep-alive once the input stops. The thin-oxide excursions are switching overshoot at logic edges, under 0.8 ns, which the kit's own buffers show as well. The array's full-scale shortfall is trimmed out with the rest of the gain error.
+The step from full scale to idle is slow because the 4.9 pF mirror gate is pulled up only by the decaying diode current and a keep-alive once the input stops. The thin-oxide excursions are switching overshoot at logic edges, under 1 ns, on the switch gates, the comparator's output and the kit's own buffers. The array's full-scale shortfall is trimmed out with the rest of the gain error.
