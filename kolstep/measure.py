@@ -85,10 +85,7 @@ def settle_time(time, current, t_edge, final, lsb, min_after=500e-9, tail=100e-9
 
 
 def sample_at(time, values, instants):
-    time = _finite("time", time)
-    values = _finite("values", values)
-    if time.size != values.size:
-        raise MeasureError(f"{time.size} times but {values.size} values")
+    time, values = _paired(time, values)
     instants = np.asarray(instants, dtype=float)
     if instants.min() < time[0] or instants.max() > time[-1]:
         raise MeasureError(f"sample instants {instants.min():g}..{instants.max():g} lie outside the run {time[0]:g}..{time[-1]:g}")
@@ -114,30 +111,6 @@ def write_levels(time, current, levels, dc, lsb):
         error = (value - dc[code]) / lsb
         results.append({"code": code, "time": t_end, "current": float(value), "error_lsb": float(error), "missed": abs(error) > 1.0})
     return results
-
-
-def fall_time(time, current, t_start, high, low, fraction_high=0.9, fraction_low=0.1):
-    """90% to 10% fall time of a step from high to low, searched from t_start."""
-    time = _finite("time", time)
-    current = _finite("current", current)
-    if not high > low:
-        raise MeasureError("fall step is not downwards")
-    span = high - low
-    after = time >= t_start
-    t, i = time[after], current[after]
-    if t.size < 3:
-        raise MeasureError("no samples after the falling edge")
-
-    def crossing(level):
-        below = np.nonzero(i <= level)[0]
-        if below.size == 0:
-            raise MeasureError(f"current never falls to {level:g}")
-        k = below[0]
-        if k == 0:
-            return t[0]
-        return t[k - 1] + (t[k] - t[k - 1]) * (i[k - 1] - level) / (i[k - 1] - i[k])
-
-    return float(crossing(low + fraction_low * span) - crossing(low + fraction_high * span))
 
 
 def _paired(time, values):

@@ -114,22 +114,19 @@ def dc_loop(codes, output):
     return lines
 
 
-def chain_prelude(dut, model):
-    """The transistor netlists that signoff names (model None), or the model card at the corner's rails."""
-    if model is not None:
-        return [f".param vdd={dut['vdd']}", f".param vddio={dut['vddio']}", model]
-    return [
-        f".include {os.environ['SIGNOFF_HEADER']}",
-        f".include {os.environ['SIGNOFF_NETLIST']}",
-        f".include {dut['kit']}",
-        f".include {ROOT}/spice/kolstep_core.spice",
-        f".include {ROOT}/benches/tb_buffers.spice",
-    ]
-
-
-def sequence_deck(title, bench, dut, codes, stop, name, model=None):
-    """A code sequence into a SET cell, on the transistors (model None) or on the model card."""
-    lines = [title] + chain_prelude(dut, model) + [
+def chain_head(dut, model):
+    """The transistor netlists that signoff names (model None), or the model card, with the bench cell and rails."""
+    if model is None:
+        netlists = [
+            f".include {os.environ['SIGNOFF_HEADER']}",
+            f".include {os.environ['SIGNOFF_NETLIST']}",
+            f".include {dut['kit']}",
+            f".include {ROOT}/spice/kolstep_core.spice",
+            f".include {ROOT}/benches/tb_buffers.spice",
+        ]
+    else:
+        netlists = [f".param vdd={dut['vdd']}", f".param vddio={dut['vddio']}", model]
+    return netlists + [
         f".include {ROOT}/benches/pcm_cell.spice",
         "",
         ".options method=gear maxord=2",
@@ -137,31 +134,35 @@ def sequence_deck(title, bench, dut, codes, stop, name, model=None):
         "vvdd vdd 0 {vdd}",
         "vvddio vddio 0 {vddio}",
         "vtb vdd_tb 0 {vdd}",
+        "vtlow tlow 0 0",
+        "vthigh thigh 0 {vdd}",
         "",
-    ] + pwl_lines(bench)
-    if model is None:
-        lines += [
-            "xcode vdd_tb b6s b5s b4s b3s b2s b1s b0s b6 b5 b4 b3 b2 b1 b0 tb_code_buffers",
-            "vtrimcode tlow 0 0",
-            "vtrimhigh thigh 0 {vdd}",
-            "xtrimcode vdd_tb tlow thigh thigh thigh tlow tlow t4 t3 t2 t1 t0 half tb_trim_buffers",
-            "",
-            "iiref 0 iref 10u",
-            "rsource iref 0 1g",
-            "vtrim vtrim 0 1.2",
-            "vwr wr_ens 0 {vdd}",
-            "xbwr wr_ens 0 0 vdd_tb vdd_tb wr_en sky130_fd_sc_hd__buf_2",
-            "xdut vdd vddio 0 iref iout vtrim b6 b5 b4 b3 b2 b1 b0 t4 t3 t2 t1 t0 half wr_en cmp kolstep_core",
-            "ccmp cmp 0 5f",
-        ]
-    else:
-        lines += [
-            "vtlow tlow 0 0",
-            "vthigh thigh 0 {vdd}",
-            "vwr wr_en 0 {vdd}",
+    ]
+
+
+def chain_dut(model, enable):
+    """The core at trim code 14 through kit buffers, or the model, with wr_en from the source enable."""
+    if model is not None:
+        return [
+            f"vwr wr_en 0 {enable}",
             "n1 vddio 0 iout b6s b5s b4s b3s b2s b1s b0s tlow thigh thigh thigh tlow tlow wr_en kolstep_fit",
         ]
-    lines += [
+    return [
+        "xcode vdd_tb b6s b5s b4s b3s b2s b1s b0s b6 b5 b4 b3 b2 b1 b0 tb_code_buffers",
+        "xtrimcode vdd_tb tlow thigh thigh thigh tlow tlow t4 t3 t2 t1 t0 half tb_trim_buffers",
+        "iiref 0 iref 10u",
+        "rsource iref 0 1g",
+        "vtrim vtrim 0 1.2",
+        f"vwr wr_ens 0 {enable}",
+        "xbwr wr_ens 0 0 vdd_tb vdd_tb wr_en sky130_fd_sc_hd__buf_2",
+        "xdut vdd vddio 0 iref iout vtrim b6 b5 b4 b3 b2 b1 b0 t4 t3 t2 t1 t0 half wr_en cmp kolstep_core",
+        "ccmp cmp 0 5f",
+    ]
+
+
+def sequence_deck(title, bench, dut, codes, stop, name, model=None):
+    """A code sequence into a SET cell, on the transistors (model None) or on the model card."""
+    lines = [title] + chain_head(dut, model) + pwl_lines(bench) + chain_dut(model, "{vdd}") + [
         "",
         "vsense iout out 0",
         "xcell out 0 pcm_cell reset=0",
@@ -192,37 +193,7 @@ def pulse_deck(title, dut, name, model=None):
     vdd = dut["vdd"]
     enable = f"pwl(0 0 {PULSE_RISE:g} 0 {PULSE_RISE + 0.1e-9:g} {{vdd}} {PULSE_FALL:g} {{vdd}} {PULSE_FALL + 0.1e-9:g} 0)"
     codes = [f"v{bit} {bit}s 0 dc {level:g}" for bit, level in code_levels(PULSE_CODES[0], vdd).items()]
-    lines = [title] + chain_prelude(dut, model)
-    lines += [
-        f".include {ROOT}/benches/pcm_cell.spice",
-        "",
-        ".options method=gear maxord=2",
-        "",
-        "vvdd vdd 0 {vdd}",
-        "vvddio vddio 0 {vddio}",
-        "vtb vdd_tb 0 {vdd}",
-        "vtlow tlow 0 0",
-        "vthigh thigh 0 {vdd}",
-        "",
-    ] + codes
-    if model is None:
-        lines += [
-            "xcode vdd_tb b6s b5s b4s b3s b2s b1s b0s b6 b5 b4 b3 b2 b1 b0 tb_code_buffers",
-            "xtrimcode vdd_tb tlow thigh thigh thigh tlow tlow t4 t3 t2 t1 t0 half tb_trim_buffers",
-            "iiref 0 iref 10u",
-            "rsource iref 0 1g",
-            "vtrim vtrim 0 1.2",
-            f"vwr wr_ens 0 {enable}",
-            "xbwr wr_ens 0 0 vdd_tb vdd_tb wr_en sky130_fd_sc_hd__buf_2",
-            "xdut vdd vddio 0 iref iout vtrim b6 b5 b4 b3 b2 b1 b0 t4 t3 t2 t1 t0 half wr_en cmp kolstep_core",
-            "ccmp cmp 0 5f",
-        ]
-    else:
-        lines += [
-            f"vwr wr_en 0 {enable}",
-            "n1 vddio 0 iout b6s b5s b4s b3s b2s b1s b0s tlow thigh thigh thigh tlow tlow wr_en kolstep_fit",
-        ]
-    lines += [
+    lines = [title] + chain_head(dut, model) + codes + chain_dut(model, enable) + [
         "",
         "xcell iout 0 pcm_cell reset=0",
         "",

@@ -66,18 +66,11 @@ def dc_of(dc, code):
 
 
 def edge_time(time, bit, nominal, direction, window=50e-9):
-    """50% crossing of a code bit within a window after its nominal edge."""
+    """50% crossing of a logic signal within a window after its nominal edge."""
     level = 0.5 * bit.max()
     if not level > 0.3:
-        raise MeasureError("code bit never rises")
-    inside = np.nonzero((time >= nominal - 1e-9) & (time <= nominal + window))[0]
-    if inside.size < 2:
-        raise MeasureError(f"no samples near the edge at {1e9 * nominal:.0f} ns")
-    for k in inside[:-1]:
-        a, b = bit[k] - level, bit[k + 1] - level
-        if (direction > 0 and a < 0 <= b) or (direction < 0 and a > 0 >= b):
-            return time[k] + (time[k + 1] - time[k]) * a / (a - b)
-    raise MeasureError(f"no {'rising' if direction > 0 else 'falling'} bit edge within {1e9 * window:.0f} ns of {1e9 * nominal:.0f} ns")
+        raise MeasureError("logic signal never rises")
+    return measure.crossing(time, bit, level, direction, nominal - 1e-9, nominal + window)
 
 
 # name, bit column, direction, nominal edge, new code, end of window
@@ -123,7 +116,7 @@ def write(folder):
     figure("levels_missed", sum(r["missed"] for r in results))
     figure("levels_checked", len(results))
     figure("worst_level_error_lsb", max(abs(r["error_lsb"]) for r in results))
-    figure("reset_fall_ns", 1e9 * measure.fall_time(time, current, t_fall, dc_of(dc, 127), dc_of(dc, 0)))
+    figure("reset_fall_ns", 1e9 * measure.transition_time(time, current, t_fall, dc_of(dc, 127), dc_of(dc, 0)))
 
 
 # fast write: rising wr_en of each pulse and its code, then the SET staircase with wr_en high
@@ -144,7 +137,7 @@ BITLINE_LOW = 0.1
 
 def wr_en_edge(time, wr_en, nominal, direction):
     """50% crossing of wr_en near its nominal edge; the kit buffer adds well under 10 ns."""
-    return measure.crossing(time, wr_en, 0.5 * wr_en.max(), direction, nominal - 2e-9, nominal + 10e-9)
+    return edge_time(time, wr_en, nominal, direction, window=10e-9)
 
 
 def edge_count(wr_en, direction):

@@ -138,6 +138,12 @@ def need(figures, name, bench, corner, problems):
     return value
 
 
+def need_all(figures, prefix, names, bench, corner, problems):
+    """The figures prefix_name for every name, or None when any is missing."""
+    values = [need(figures, f"{prefix}_{n}", bench, corner, problems) for n in names]
+    return None if None in values else values
+
+
 def collect(runs, report):
     problems = []
     findings = []
@@ -150,9 +156,9 @@ def collect(runs, report):
         for case in CASES:
             for corner in CORNERS:
                 figures = runs_read[("loop_gain", corner)]
-                names = ["ua", "t0_db", "t0_deg", "crossings", "fc_khz", "pm_deg"]
-                values = [need(figures, f"{loop}_{case}_{n}", "loop_gain", corner, problems) for n in names]
-                if None in values:
+                values = need_all(figures, f"{loop}_{case}", ("ua", "t0_db", "t0_deg", "crossings", "fc_khz", "pm_deg"),
+                                  "loop_gain", corner, problems)
+                if values is None:
                     continue
                 current, gain, phase, crossings, fc, pm = values
                 if crossings != 1:
@@ -182,9 +188,9 @@ def collect(runs, report):
             if figures.get("cases_checked") != len(cases):
                 problems.append(f"{bench} at {corner}: {figures.get('cases_checked')} cases checked, {len(cases)} expected")
             for case in cases:
-                values = [need(figures, f"{case}_{n}", bench, corner, problems)
-                          for n in ("states", "unstable", "state_low_v", "state_high_v")]
-                if None in values:
+                values = need_all(figures, case, ("states", "unstable", "state_low_v", "state_high_v"),
+                                  bench, corner, problems)
+                if values is None:
                     continue
                 states, unstable, low, high = values
                 kind = EXPECTED_STATES[case]
@@ -204,9 +210,9 @@ def collect(runs, report):
                 latch_rows.append((bench, case, corner, states, unstable, low, high, window, trips))
             for edge in ("rise", "fall"):
                 for name in nets:
-                    values = [need(figures, f"{name}_{edge}_{n}", bench, corner, problems)
-                              for n in ("swing_v", "crossings", "overshoot_mv", "settle_ns")]
-                    if None in values:
+                    values = need_all(figures, f"{name}_{edge}", ("swing_v", "crossings", "overshoot_mv", "settle_ns"),
+                                      bench, corner, problems)
+                    if values is None:
                         continue
                     swing, crossings, overshoot, settle = values
                     if crossings != 1 or abs(swing) < 0.8 * rail:
