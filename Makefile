@@ -31,16 +31,27 @@ build/rtl/kolstep_trim_sar.vvp: rtl/kolstep_trim_sar.sv rtl/kolstep_trim_sar_cos
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -s kolstep_trim_sar_cosim -o $@ $^
 
-# drawn array; the GDS stays under build, the PNG of it is committed
-.PHONY: layout array-png
+# drawn array and output stage; the GDS files stay under build, their PNGs are committed
+.PHONY: layout array-png output-png
 
-layout: build/gds/kolstep_array.gds
+layout: build/gds/kolstep_array.gds build/gds/kolstep_output.gds
 
-build/gds/kolstep_array.gds: layout/kolstep_array.py layout/devices.tcl spice/kolstep_array.spice spice/kolstep_ladder.spice spice/kolstep_cascode.spice | $(VENV)/.done
+build/gds/kolstep_array.gds: layout/kolstep_array.py layout/common.py layout/devices.tcl spice/kolstep_array.spice spice/kolstep_ladder.spice spice/kolstep_cascode.spice | $(VENV)/.done
 	$(PYTHON) layout/kolstep_array.py --out $@
+
+build/gds/kolstep_output.gds: layout/kolstep_output.py layout/common.py layout/devices.tcl spice/kolstep_output.spice spice/kolstep_mirror.spice spice/kolstep_clamp.spice | $(VENV)/.done
+	$(PYTHON) layout/kolstep_output.py --out $@
 
 array-png: layout
 	$(PYTHON_EXE) layout/array_png.py build/gds/kolstep_array.gds doc/kolstep_array.png
+
+output-png: layout
+	$(PYTHON_EXE) layout/array_png.py build/gds/kolstep_output.gds doc/kolstep_output.png --width 640
+
+# drawn cells as drawn, the other blocks from the kit generators' device footprints
+.PHONY: area
+area: layout
+	$(PYTHON) scripts/area.py
 
 va: build/va/kolstep.osdi
 

@@ -1,4 +1,4 @@
-* kolstep bit-line clamp, current left with wr_en low, leakage and added capacitance
+* kolstep bit-line clamp, current left with wr_en low, leakage and added capacitance at the output stage's pins
 .include $ROOT/spice/kolstep_core.spice
 .include $ROOT/benches/tb_buffers.spice
 
@@ -30,13 +30,37 @@ ccmp cmp 0 5f
 vsense iout out 0
 rload out 0 2.2k
 
-* clamp alone with wr_en high, output held at 1.8 V and at mid range
+* The output stage may be simulated as a flat extraction, so the clamp's leakage and capacitance
+* are taken at the stage's pins with wr_en high and no input current. The mirror alone comes from
+* its schematic, which ngspice takes once where the stage's schematic already holds it.
+.include $ROOT/spice/kolstep_mirror.spice
+
 vwrhigh wr_highs 0 {vdd}
 xbwrhigh wr_highs 0 0 vdd_tb vdd_tb wr_high sky130_fd_sc_hd__buf_2
-xleak vdd vddio 0 wr_high leak kolstep_clamp
+
+* leakage: the stage with its output at 1.8 V and at 0 V
+xleak vdd vddio 0 leak_in leak_imir wr_high leak kolstep_output
+ileakmir leak_imir 0 10u
+rleakmir leak_imir 0 1meg
+cleakin leak_in 0 100f
 vleak leak 0 1.8
-xcap vdd vddio 0 wr_high capnode kolstep_clamp
+xleak0 vdd vddio 0 leak0_in leak0_imir wr_high leak0 kolstep_output
+ileak0mir leak0_imir 0 10u
+rleak0mir leak0_imir 0 1meg
+cleak0in leak0_in 0 100f
+vleak0 leak0 0 0
+
+* capacitance at 0.9 V: the stage, and the mirror alone
+xcap vdd vddio 0 cap_in cap_imir wr_high capnode kolstep_output
+icapmir cap_imir 0 10u
+rcapmir cap_imir 0 1meg
+ccapin cap_in 0 100f
 vcap capnode 0 dc 0.9 ac 1
+xcapm vddio 0 capm_in capm_imir capmnode kolstep_mirror
+icapmmir capm_imir 0 10u
+rcapmmir capm_imir 0 1meg
+ccapmin capm_in 0 100f
+vcapm capmnode 0 dc 0.9 ac 1
 
 .control
 set num_threads=1
@@ -62,18 +86,28 @@ alter vcode dc = 0
 op
 set zero_plot = $curplot
 
-* clamp alone at 0.9 V
+* stage and mirror at 0.9 V
 ac lin 1 1meg 1meg
 set ac_plot = $curplot
 
 let fs = {$high_plot}.vsense#branch
 let off = {$low_plot}.vsense#branch
 let zero = {$zero_plot}.vsense#branch
-let leak = -{$high_plot}.vleak#branch
 let lsb = (fs - zero) / 127
 let off_lsb = off / lsb
+
+* The pin current falls from 0 V to 1.8 V by the clamp's leakage and by what the mirror's own
+* output conductance at zero input loses, so the drop bounds the clamp's leakage from above.
+let sourced_1v8 = {$high_plot}.vleak#branch
+let sourced_0v = {$high_plot}.vleak0#branch
+let leak = sourced_0v - sourced_1v8
 let leak_lsb = leak / lsb
-let cap_pf = 1e12 * abs(imag({$ac_plot}.vcap#branch)) / (2 * pi * 1e6)
+let stage_zero_na = 1e9 * sourced_1v8
+
+* clamp's share: the stage's pin capacitance less that of the mirror alone
+let stage_cap_pf = 1e12 * imag(-{$ac_plot}.vcap#branch) / (2 * pi * 1e6)
+let mirror_cap_pf = 1e12 * imag(-{$ac_plot}.vcapm#branch) / (2 * pi * 1e6)
+let cap_pf = stage_cap_pf - mirror_cap_pf
 let fs_ua = 1e6 * fs
 let off_ua = 1e6 * off
 let leak_na = 1e9 * leak
@@ -85,6 +119,9 @@ echo "cap_pf = $&cap_pf"
 echo "fs_ua = $&fs_ua"
 echo "off_ua = $&off_ua"
 echo "leak_na = $&leak_na"
+echo "stage_zero_na = $&stage_zero_na"
+echo "stage_cap_pf = $&stage_cap_pf"
+echo "mirror_cap_pf = $&mirror_cap_pf"
 echo "points_checked = $&points"
 .endc
 .end

@@ -40,7 +40,7 @@ cload out 0 2p
 set num_threads=1
 
 * nets of the clamp's thin-oxide devices
-set thin = ( vdd wr_en xdut.xclamp.wr_en_f xdut.xclamp.wr_en_b )
+set thin = ( vdd wr_en xdut.xoutput.wr_en_f xdut.xoutput.wr_en_b )
 save v(out) v(vddio)
 foreach n $thin
   save v($n)

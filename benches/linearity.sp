@@ -49,8 +49,7 @@ xdrivers vdd 0 b6 b5 b4 b3 b2 b1 b0 t4 t3 t2 t1 t0 half
 + bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn6 bn5 bn4 bn3 bn2 bn1 bn0
 + tp4 tp3 tp2 tp1 tp0 tn4 tn3 tn2 tn1 tn0 hp hn kolstep_drivers
 xarray vdd vddio 0 ir icas gp6 gp5 gp4 gp3 gp2 gp1 gp0 gn6 gn5 gn4 gn3 gn2 gn1 gn0 iop kolstep_array
-xmirror vddio 0 iop imir iout kolstep_mirror
-xclamp vdd vddio 0 wr_en iout kolstep_clamp
+xoutput vdd vddio 0 iop imir wr_en iout kolstep_output
 xcomparator vdd vddio 0 icmp iout vtrim cmp kolstep_comparator
 cw_ir ir 0 15f
 cw_iop iop 0 20f

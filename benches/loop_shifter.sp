@@ -5,6 +5,9 @@ kolstep clamp level shifter, its stable states, trip points and edges
 * shift_off is a single-valued function of it, and each crossing of that transfer with the
 * diagonal is a state: falling through it, stable; rising, not.
 .include $ROOT/build/loops/kolstep_clamp_open.spice
+* The clamp's schematic is included directly, since its inner nets are probed here and the
+* output stage that holds it may be simulated as a flat extraction.
+.include $ROOT/spice/kolstep_clamp.spice
 .options method=gear
 
 vvdd vdd 0 {vdd}
@@ -15,21 +18,21 @@ vtb vdd_tb 0 {vdd}
 vwropen wr_open 0 0
 vu u 0 0
 viopen iout_open 0 0
-xopen vdd vddio 0 wr_open iout_open shift_open up_open u up_open kolstep_clamp_open
+xopen vdd vddio 0 wr_open iout_open wr_open_f wr_open_b shift_open up_open u up_open kolstep_clamp_open
 
 * opened loop with both pull-downs off: vdd down and the power-up pull-down held off
 vuhold u_hold 0 0
-xhold vdd vddio 0 0 0 shift_hold up_hold u_hold 0 kolstep_clamp_open
+xhold vdd vddio 0 0 0 wr_hold_f wr_hold_b shift_hold up_hold u_hold 0 kolstep_clamp_open
 
 * closed loop, for the trip points
 vwrclosed wr_closed 0 0
 viclosed iout_closed 0 0
-xclosed vdd vddio 0 wr_closed iout_closed shift_closed up_closed shift_closed up_closed kolstep_clamp_open
+xclosed vdd vddio 0 wr_closed iout_closed wr_closed_f wr_closed_b shift_closed up_closed shift_closed up_closed kolstep_clamp_open
 
-* the clamp as signoff supplies it, wr_en through a kit buffer, code 127 into a SET cell
+* the clamp's schematic, wr_en through a kit buffer, code 127 into a SET cell
 vwr wr_ens 0 dc 0 pwl(0 0 20n 0 20.1n {vdd} 60n {vdd} 60.1n 0)
 xbwr wr_ens 0 0 vdd_tb vdd_tb wr_en sky130_fd_sc_hd__buf_2
-xdut vdd vddio 0 wr_en iout kolstep_clamp
+xdut vdd vddio 0 wr_en iout wr_en_f wr_en_b kolstep_clamp
 iout vddio iout 400u
 rcell iout 0 2.2k
 ccell iout 0 2p

@@ -1,8 +1,13 @@
-kolstep mirror, gain, output resistance, saturation margin and settling
+kolstep output stage, mirror gain, output resistance and settling at the pins with wr_en high
 
 .param ifrom=3.78u ito=1.89u
 
+vvdd vdd 0 {vdd}
 vvddio vddio 0 {vddio}
+
+* write enable held high, so the clamp stays off
+vwr wr_ens 0 {vdd}
+xbwr wr_ens 0 0 vdd vdd wr_en sky130_fd_sc_hd__buf_2
 
 * imir bias sink
 iimir imir 0 dc 10u
@@ -16,7 +21,9 @@ csrc src 0 200f
 viin iin iinx 0
 cwire iin 0 100f
 
-xdut vddio 0 iin imir iout kolstep_mirror
+* The output stage may be simulated as a flat extraction with renumbered devices, so it is
+* reached only at its pins. Its device margins are taken on the mirror's schematic in mirror_margins.
+xdut vdd vddio 0 iin imir wr_en iout kolstep_output
 
 * output: a voltage source for dc, 2.2 kOhm and 2 pF for the transients
 vsense iout load 0
@@ -32,7 +39,7 @@ aprobe [vddio] [vddio_d] mirror_probe
 
 .control
 set num_threads=1
-save i(viin) i(vsense) v(iin) v(vddio) v(xdut.dout)
+save i(viin) i(vsense) v(iin) v(wr_en)
 
 * gain at full scale and at code 12
 dc iin 1.89u 20.2u 18.31u
@@ -41,10 +48,12 @@ let gain = gain_all[1]
 let gain_small = gain_all[0]
 let vin_fs = v(iin)[1]
 let vin_small = v(iin)[0]
+let wr_en_v = v(wr_en)[1]
 echo "gain = $&gain"
 echo "gain_small = $&gain_small"
 echo "iin_fs_v = $&vin_fs"
 echo "iin_small_v = $&vin_small"
+echo "wr_en_v = $&wr_en_v"
 
 * output at code 0, the keep-alive copy less its sinks
 alter iin dc = 0
@@ -63,21 +72,6 @@ let fs_change_pct = 100*(vecmax(iout) - vecmin(iout))/iout[0]
 let rout_mohm = 0.2/(iout[80] - iout[100])/1e6
 echo "fs_change_pct = $&fs_change_pct"
 echo "rout_mohm = $&rout_mohm"
-
-* saturation margin at 400 uA out, output at 1.8 V
-alter vset dc = 1.8
-op
-let sat_min = 10
-foreach dev xmin xcin xmout1 xmout2 xmout3 xmout4 xmout5 xmout6 xmout7 xmout8 xmout9 xmout10 xmout11 xmout12 xmout13 xmout14 xmout15 xmout16 xmout17 xmout18 xmout19 xmout20 xcout1 xcout2 xcout3 xcout4 xcout5 xcout6 xcout7 xcout8 xcout9 xcout10 xcout11 xcout12 xcout13 xcout14 xcout15 xcout16 xcout17 xcout18 xcout19 xcout20
-  let margin = abs(@m.xdut.{$dev}.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.{$dev}.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-  if margin < sat_min
-    let sat_min = margin
-  end
-end
-let sat_margin_min_mv = 1000*sat_min
-echo "sat_margin_min_mv = $&sat_margin_min_mv"
-let headroom_v = v(vddio) - v(xdut.dout) + abs(@m.xdut.xcout1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-echo "headroom_v = $&headroom_v"
 
 * gate node capacitance at 1.89 uA in, from its admittance
 alter iin dc = 1.89u

@@ -53,7 +53,7 @@ end
 foreach n xb6 xb5 xb4 xb3 xb2 xb1 xb0 xt4 xt3 xt2 xt1 xt0 xhalf
   set thin = ( $thin xdut.xdrivers.{$n}.ina xdut.xdrivers.{$n}.inb xdut.xdrivers.{$n}.ind )
 end
-set thin = ( $thin xdut.xclamp.wr_en_f xdut.xclamp.wr_en_b )
+set thin = ( $thin xdut.xoutput.wr_en_f xdut.xoutput.wr_en_b )
 foreach n x xb
   set thin = ( $thin xdut.xcomparator.$n )
 end

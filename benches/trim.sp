@@ -70,7 +70,7 @@ end
 foreach n xb6 xb5 xb4 xb3 xb2 xb1 xb0 xt4 xt3 xt2 xt1 xt0 xhalf
   set thin = ( $thin xdut.xcore.xdrivers.{$n}.ina xdut.xcore.xdrivers.{$n}.inb xdut.xcore.xdrivers.{$n}.ind )
 end
-set thin = ( $thin xdut.xcore.xclamp.wr_en_f xdut.xcore.xclamp.wr_en_b )
+set thin = ( $thin xdut.xcore.xoutput.wr_en_f xdut.xcore.xoutput.wr_en_b )
 foreach n x xb
   set thin = ( $thin xdut.xcore.xcomparator.$n )
 end

@@ -95,8 +95,8 @@ The plan was reviewed before any circuit was drawn, against the specification an
    * - 17
      - A model fault that only lowers the output resistance moves full scale by 0.08%, which the model row at 0.5% can't catch.
      - model fault vacuous
-     - The second circuit fault is an output mirror with 19 output units, caught by a project row on the model's own full scale at trim code 14 and the nominal reference (390.4 to 416.8 uA).
-     - The faults check on the project row ``model_fs_own``. In a copy at tt the fitted gain was 18.97 and the model's full scale 380.8 uA.
+     - The second circuit fault was an output mirror with 19 output units, caught by a project row on the model's own full scale at trim code 14 and the nominal reference (390.4 to 416.8 uA). With the output stage drawn, it moved to the trim DAC, which stays schematic: two of the 46 reference-side units removed.
+     - The faults check on the project row ``model_fs_own``. With the mirror fault, in a copy at tt, the fitted gain was 18.97 and the model's full scale 380.8 uA. With the trim DAC fault, the faults check of ``signoff run signoff/kolstep.toml`` gave 419.0 to 420.5 uA over the three corners.
    * - 18
      - The kit's nfet_01v8 already sets ``delvto`` to its corner shift and mismatch draw. Overwriting it with a gradient term moves every unit by about 5% at ss_cold, and the gradient figure then judges the lost corner shift.
      - gradient figure wrong
@@ -121,7 +121,7 @@ The plan was reviewed before any circuit was drawn, against the specification an
      - A clamp sized to exactly 17 Ohm of channel leaves 1.19 LSB in a 2.2 kOhm cell at ff_hot once its diffusion contacts and metal (about 4 Ohm) are counted, while a capacitance-only extraction reports 0.97 LSB and passes.
      - real miss passes
      - The channel is held to 13 Ohm at ss, 105 C with the gate at 3.0 V. It is 11.6 Ohm there (24 fingers of W 11, L 0.5). A row on the series resistance of contacts and metal read from the drawing, held to 4 Ohm, comes with the drawn output stage.
-     - The project row ``clamp_off`` at every corner (0.41 to 0.53 LSB) and at the crossing corners (0.654 LSB at ss, 105 C, 1.62 V and 3.0 V). The series-resistance row is not built yet, since the output stage is not drawn, and the drawn stage stands in ``signoff/pending``.
+     - The project row ``clamp_off`` at every corner (0.41 to 0.53 LSB) and at the crossing corners (0.654 LSB at ss, 105 C, 1.62 V and 3.0 V). The project row ``clamp_series`` of ``signoff run signoff/kolstep_output.toml`` reads 2.963 Ohm of contacts and metal from the drawing, against 4 Ohm, and ``clamp_off`` runs on the extracted stage (0.41 to 0.53 LSB).
    * - 23
      - At ss, -40 C with vdd 1.62 V and vddio 3.6 V the level shifter's pull-down must overpower a cross-coupled PMOS about 1.4 times stronger than at ss_cold, so a shifter with less margin never flips and ``wr_en`` does nothing.
      - can block the mode
@@ -135,13 +135,13 @@ The plan was reviewed before any circuit was drawn, against the specification an
    * - 25
      - The drawn array fills 0.151 of its box with small units, while the undrawn area is almost all trim DAC and bias units of L 20, so estimating it with the array's fill factor swings the macro's area by about three times.
      - wrong figure
-     - Each undrawn device is to be estimated from the kit generator's footprint at its own W and L, times a routing overhead measured on the drawn cells.
-     - Not built yet. It comes with the drawn output stage, whose second drawn cell gives the overhead.
+     - Each undrawn device is estimated from the kit generator's footprint at its own W, L and finger count, times a routing overhead measured on the drawn cells (2.66 for the array, 1.97 for the output stage, 2.12 for both).
+     - ``make area`` and the area tables of the README and the datasheet: 170800 um2 for the analog core, of which 23160 um2 drawn.
    * - 26
      - Once ``kolstep_output`` is the listed cell, the mirror bench and the model's mirror fit still instantiate ``kolstep_mirror`` and probe its devices by name, so every mirror row and ``model_fs`` fail.
      - blocks the mirror rows
      - As for the array: figures at the pins of ``kolstep_output`` with ``wr_en`` high, the VDS - VDSAT rows on a deck that includes ``kolstep_mirror.spice`` directly, and the model fit from ``kolstep_output``.
-     - Not built yet. It comes with the drawn output stage.
+     - ``signoff run signoff/kolstep.toml`` with the output stage extracted: the mirror rows, ``model_fs`` and ``model_fs_own`` met at every corner, ``mirror_headroom`` and ``mirror_saturation`` on the schematic deck ``mirror_margins``, and ``output_gain`` of ``signoff run signoff/kolstep_output.toml`` (20.009 to 20.015) on the drawn cell alone.
    * - 27
      - Code 127 into a RESET cell puts the output at ``vddio``. When the next step finds a SET cell, the current peaks at 840 to 940 uA and stays above 110% of its level for 145 to 190 ns while the bit line discharges through the cell.
      - disturb after a RESET

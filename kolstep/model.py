@@ -38,7 +38,8 @@ FITTED = ["ir_gain", "kstep", "khalf", "w6", "w5", "w4", "w3", "w2", "w1", "w0",
 CELL_OHM = 2.2e3
 CELL_FARAD = 2e-12
 
-# clamp alone: held on at full scale, and released into the bench cell
+# output stage with no input current: clamp held on at full scale, released into the bench cell,
+# and held off into a second cell
 CLAMP_CURRENT = 400e-6
 CLAMP_RELEASE = 10e-9
 CLAMP_CLOSE = 40e-9
@@ -51,6 +52,7 @@ PULSE_FALL = 70e-9
 PULSE_STOP = 120e-9
 PULSE_EDGES = ["rise", "delay_on", "fall", "delay_off"]
 CELL_CURRENT = "@r.xcell.rcell[i]"
+IDLE_CURRENT = "@r.xidlecell.rcell[i]"
 
 
 class SimulationError(Exception):
@@ -211,82 +213,96 @@ def pulse_deck(title, dut, name, model=None):
     return "\n".join(lines) + "\n"
 
 
+def stage(name, enable, output):
+    """kolstep_output at its pins with the mirror's cascode bias sink and no input current."""
+    return [
+        f"x{name} vdd vddio 0 {name}_in {name}_imir {enable} {output} kolstep_output",
+        f"i{name}mir {name}_imir 0 dc 10u",
+        f"r{name}mir {name}_imir 0 1meg",
+        f"c{name}in {name}_in 0 100f",
+    ]
+
+
 def clamp_deck():
     enable = f"pwl(0 0 {CLAMP_RELEASE:g} 0 {CLAMP_RELEASE + 0.1e-9:g} {{vdd}} {CLAMP_CLOSE:g} {{vdd}} {CLAMP_CLOSE + 0.1e-9:g} 0)"
-    return "\n".join(block_head("kolstep model fit, clamp alone") + [
+    return "\n".join(block_head("kolstep model fit, output stage with the clamp on and released") + [
         f".include {ROOT}/benches/pcm_cell.spice",
         ".options method=gear maxord=2",
         "",
         "* held on at full scale",
         "vlow wr_lows 0 0",
         "xblow wr_lows 0 0 vdd vdd wr_low sky130_fd_sc_hd__buf_2",
-        "xon vdd vddio 0 wr_low clamped kolstep_clamp",
+    ] + stage("on", "wr_low", "clamped") + [
         f"ion 0 clamped {CLAMP_CURRENT:g}",
         "",
-        "* released into the bench cell with no current, so that the cell sees only the clamp's own charge",
+        "* released into the bench cell, so that the cell sees the clamp's own charge and the mirror's idle output",
         f"vwr wr_ens 0 {enable}",
         "xbwr wr_ens 0 0 vdd vdd wr_en sky130_fd_sc_hd__buf_2",
-        "xkick vdd vddio 0 wr_en iout kolstep_clamp",
+    ] + stage("kick", "wr_en", "iout") + [
         "xcell iout 0 pcm_cell reset=0",
         "",
-        f".save v(clamped) {CELL_CURRENT}",
+        "* held off, for the mirror's idle output alone",
+        "vhigh wr_highs 0 {vdd}",
+        "xbhigh wr_highs 0 0 vdd vdd wr_high sky130_fd_sc_hd__buf_2",
+    ] + stage("idle", "wr_high", "idle") + [
+        "xidlecell idle 0 pcm_cell reset=0",
+        "",
+        f".save v(clamped) {CELL_CURRENT} {IDLE_CURRENT}",
         "",
         ".control",
         "set num_threads=1",
         f"tran 0.1n {CLAMP_STOP:g}",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata clamp.txt v(clamped) {CELL_CURRENT}",
+        f"wrdata clamp.txt v(clamped) {CELL_CURRENT} {IDLE_CURRENT}",
         ".endc",
         ".end",
     ]) + "\n"
 
 
 def mirror_deck(vddio):
-    return f"""kolstep model fit, output mirror
-.include {os.environ['SIGNOFF_HEADER']}
-.include {os.environ['SIGNOFF_NETLIST']}
-
-vvddio vddio 0 {{vddio}}
-
-iimir imir 0 dc 10u
-rimir imir 0 1meg
-
-* stand-in for the array's op cascode
-vgcas gcas 0 1.5
-xcas iinx gcas src 0 sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-iin src 0 dc {MIRROR_FULL_SCALE}
-csrc src 0 200f
-viin iin iinx 0
-cwire iin 0 100f
-
-xdut vddio 0 iin imir iout kolstep_mirror
-
-vsense iout load 0
-rload load set 1
-vset set 0 {VFIT}
-
-.control
-set num_threads=1
-set width=400
-set numdgt=12
-
-* input sweep, output at {VFIT} V
-dc iin 0 24u 0.2u
-let iin_a = i(viin)
-let iout_a = i(vsense)
-let iin_v = v(iin)
-print iin_a iout_a iin_v > mirror_in.txt
-
-* output sweep at full scale
-alter iin dc = {MIRROR_FULL_SCALE}
-dc vset 0 {vddio:.4f} 0.01
-let vout = v(set)
-let iout_a = i(vsense)
-print vout iout_a > mirror_out.txt
-.endc
-.end
-"""
+    return "\n".join(block_head("kolstep model fit, output stage with wr_en high") + [
+        "vwr wr_ens 0 {vdd}",
+        "xbwr wr_ens 0 0 vdd vdd wr_en sky130_fd_sc_hd__buf_2",
+        "",
+        "iimir imir 0 dc 10u",
+        "rimir imir 0 1meg",
+        "",
+        "* stand-in for the array's op cascode",
+        "vgcas gcas 0 1.5",
+        "xcas iinx gcas src 0 sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58",
+        f"iin src 0 dc {MIRROR_FULL_SCALE}",
+        "csrc src 0 200f",
+        "viin iin iinx 0",
+        "cwire iin 0 100f",
+        "",
+        "xdut vdd vddio 0 iin imir wr_en iout kolstep_output",
+        "",
+        "vsense iout load 0",
+        "rload load set 1",
+        f"vset set 0 {VFIT}",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set width=400",
+        "set numdgt=12",
+        "",
+        f"* input sweep, output at {VFIT} V",
+        "dc iin 0 24u 0.2u",
+        "let iin_a = i(viin)",
+        "let iout_a = i(vsense)",
+        "let iin_v = v(iin)",
+        "print iin_a iout_a iin_v > mirror_in.txt",
+        "",
+        "* output sweep at full scale",
+        f"alter iin dc = {MIRROR_FULL_SCALE}",
+        f"dc vset 0 {vddio:.4f} 0.01",
+        "let vout = v(set)",
+        "let iout_a = i(vsense)",
+        "print vout iout_a > mirror_out.txt",
+        ".endc",
+        ".end",
+    ]) + "\n"
 
 
 def bit_sources(name, control, count, vdd):
@@ -521,19 +537,27 @@ def judge_pulse(folder, name, code):
 
 
 def fit_clamp(folder):
-    wave = read_wrdata(folder / "clamp.txt", ["v(clamped)", CELL_CURRENT])
-    time, held, cell = wave["_scale"], wave["v(clamped)"], wave[CELL_CURRENT]
+    wave = read_wrdata(folder / "clamp.txt", ["v(clamped)", CELL_CURRENT, IDLE_CURRENT])
+    time, held, cell, idle = wave["_scale"], wave["v(clamped)"], wave[CELL_CURRENT], wave[IDLE_CURRENT]
     if time[-1] < CLAMP_STOP - 1e-9:
         raise MeasureError(f"clamp run ends at {1e9 * time[-1]:.1f} ns")
-    voltage = float(held[time > CLAMP_STOP - 5e-9].mean())
+    late = time > CLAMP_STOP - 5e-9
+    voltage = float(held[late].mean())
     if not 0 < voltage < 0.1:
         raise MeasureError(f"clamp holds {1e3 * voltage:.1f} mV at {1e6 * CLAMP_CURRENT:.0f} uA, so it is not on")
+    # the held clamp also takes the mirror's idle output
+    idle_current = float(idle[late].mean())
+    if not abs(idle_current) < 0.01 * CLAMP_CURRENT:
+        raise MeasureError(f"the stage sources {1e6 * idle_current:.2f} uA with no input current")
     released = (time >= CLAMP_RELEASE - 1e-9) & (time <= CLAMP_CLOSE - 1e-9)
     if np.count_nonzero(released) < 20:
         raise MeasureError("too few samples after the clamp's release")
-    charge = float(np.trapezoid(cell[released], time[released]))
+    # The mirror's own nodes on iout share the kick, which at tt read 17.2 fC here against 11.3 fC on the
+    # clamp's schematic alone, both with the schematics' estimated wire loads.
+    charge = float(np.trapezoid(cell[released] - idle[released], time[released]))
     # the model's clamp lets go at half its drive, so only the lower half of the swing reaches the cell
-    return {"gclamp": CLAMP_CURRENT / voltage, "qkick": -2 * charge, "clamp_mv": 1e3 * voltage}
+    return {"gclamp": (CLAMP_CURRENT + idle_current) / voltage, "qkick": -2 * charge, "clamp_mv": 1e3 * voltage,
+            "idle_na": 1e9 * idle_current}
 
 
 def fit_pulse(edges, clamp, step):
@@ -626,7 +650,7 @@ def bench():
         arrays[code] = fit_array(folder, f"array_{code}")
     array = arrays[TRIM]
 
-    # large steps, write sequence and pulses of the chain, and the clamp alone
+    # large steps, write sequence and pulses of the chain, and the output stage with the clamp on
     dut = {"kit": kit, "vdd": vdd, "vddio": vddio}
     run(folder, "steps", sequence_deck("kolstep model fit, chain steps 0 to 127 and 127 to 0", "settling.sp", dut, [0, 127], STEP_STOP, "steps"))
     steps = fit_steps(folder)
@@ -693,6 +717,7 @@ def bench():
         figure(f"fit_{name}", parameters[name])
     figure("fit_array_residual_lsb", array["residual_lsb"])
     figure("clamp_mv", clamp["clamp_mv"])
+    figure("stage_idle_na", clamp["idle_na"])
     for (code, _), difference in zip(WRITE_LEVELS, differences):
         figure(f"level_{code}_diff_lsb", difference)
     for name, value in details:

@@ -1,14 +1,13 @@
 #!/usr/bin/env python3
 import argparse
-import os
 import pathlib
-import shutil
 import statistics
-import subprocess
 
 import gdstk
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
+from common import (MCON, MET1, MET2, MET3, MET4, ROOT, VIA1, VIA2, VIA3, box, draw_devices,
+                    flatten, print_area, property_path, read_subckts, rect, set_path, snap,
+                    via1)
 
 # device cells, drawn by the kit's generators
 DEVICES = {
@@ -151,15 +150,9 @@ GATE_TRUNK = 0.0
 
 # layers
 TAP, PSDM = (65, 44), (94, 20)
-MCON = (67, 44)
-MET1, VIA1 = (68, 20), (68, 44)
-MET2, VIA2 = (69, 20), (69, 44)
-MET3, VIA3 = (70, 20), (70, 44)
-MET4 = (71, 20)
 PIN, LABEL = 16, 5
 
 # wiring rules used here, in um
-PAD1 = 0.32        # met1 around a via1 or an mcon
 STUB = 0.26        # met2 stub width
 VIA2_PAD = (0.28, 0.37)
 TRACK = 0.34       # met3 track width
@@ -171,93 +164,13 @@ TRUNK = 0.4        # met4 trunk width
 TRUNK_PITCH = 0.8
 BAND_MARGIN = 0.36
 EDGE = 1.2         # room for the vss rails and the port pins
-GRID = 0.005
-
-
-def snap(value):
-    return round(round(value / GRID) * GRID, 4)
-
-
-def rect(cell, layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
-                             (snap(max(x0, x1)), snap(max(y0, y1))),
-                             layer=layer[0], datatype=layer[1]))
-
-
-def box(cell, layer, x, y, width, height):
-    rect(cell, layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-
-
-# schematic
-
-def read_subckts(path, subckts):
-    lines = []
-    for raw in path.read_text().splitlines():
-        raw = raw.split(";")[0].rstrip()
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    current = None
-    for line in lines:
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        key = words[0].lower()
-        if key == ".include":
-            read_subckts(path.parent / words[1].strip("\"'"), subckts)
-        elif key == ".subckt":
-            current = subckts.setdefault(words[1], {"ports": words[2:], "items": []})
-        elif key == ".ends":
-            current = None
-        elif current is not None and key[0] in "xcrvi":
-            current["items"].append(words)
-    return subckts
-
-
-def flatten(subckts, name, prefix="", nets=None):
-    nets = nets or {}
-    devices = {}
-    for words in subckts[name]["items"]:
-        instance = words[0].lower()
-        if instance[0] != "x":
-            raise SystemExit(f"{name}: element {words[0]} can't be drawn")
-        pins = [w for w in words[1:] if "=" not in w]
-        params = dict(w.lower().split("=", 1) for w in words[1:] if "=" in w)
-        model = pins.pop()
-        mapped = [nets.get(n, f"{prefix}{n}") for n in pins]
-        path = f"{prefix}{instance}"
-        if model in subckts:
-            inner = dict(zip(subckts[model]["ports"], mapped))
-            devices.update(flatten(subckts, model, path + ".", inner))
-        else:
-            drain, gate, source, body = mapped
-            devices[path] = {"model": model, "w": float(params["w"]), "l": float(params["l"]),
-                             "d": drain, "g": gate, "s": source, "b": body}
-    return devices
-
-
 # device cells
 
-def draw_devices(folder):
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    spec = " ".join(f"{name} {model} {w} {l} {int(name not in SHARED_RING)}"
-                    for name, (model, w, l) in DEVICES.items())
-    rcfile = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.magicrc"
-    env = dict(os.environ, KOLSTEP_DEVICES=spec)
-    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile),
-                    str(ROOT / "layout/devices.tcl")],
-                   cwd=folder, env=env, check=True,
-                   stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
-    cells = {}
-    for name in DEVICES:
-        library = gdstk.read_gds(str(folder / f"{name}.gds"))
-        (cell,) = library.top_level()
-        cell.name = f"kolstep_nfet_{name}"
-        cells[name] = (cell, measure(cell))
-    return cells
+def device_cells(folder):
+    specs = {name: (model, {"w": w, "l": l, "gtc": int(name not in SHARED_RING)})
+             for name, (model, w, l) in DEVICES.items()}
+    cells = draw_devices(folder, specs, "kolstep_nfet_")
+    return {name: (cell, measure(cell)) for name, cell in cells.items()}
 
 
 def measure(cell):
@@ -320,12 +233,14 @@ def place(cells, schematic):
             if entry is None:
                 raise SystemExit(f"{path} is not in the schematic")
             model, w, l = DEVICES[kind]
-            if (entry["model"], entry["w"], entry["l"]) != (model, w, l):
-                raise SystemExit(f"{path} is {entry['model']} w={entry['w']} l={entry['l']}, "
+            params = entry["params"]
+            if (entry["model"], params["w"], params["l"]) != (model, w, l):
+                raise SystemExit(f"{path} is {entry['model']} w={params['w']} l={params['l']}, "
                                  f"drawn as {kind}")
-            if entry["b"] != "vss":
-                raise SystemExit(f"{path}: body on {entry['b']}")
-            device.nets = {key: entry[key] for key in "dgs"}
+            nets = dict(zip("dgsb", entry["nets"]))
+            if nets["b"] != "vss":
+                raise SystemExit(f"{path}: body on {nets['b']}")
+            device.nets = {key: nets[key] for key in "dgs"}
         devices.append(device)
     missing = sorted(set(schematic) - seen)
     if missing:
@@ -357,12 +272,6 @@ def place(cells, schematic):
 class Pin:
     def __init__(self, net, x, y, row):
         self.net, self.x, self.y, self.row = net, snap(x), snap(y), row
-
-
-def via1(cell, x, y, pad_x=PAD1, pad_y=PAD1):
-    box(cell, MET1, x, y, pad_x, pad_y)
-    box(cell, VIA1, x, y, 0.15, 0.15)
-    box(cell, MET2, x, y, STUB, 0.32)
 
 
 def side_pins(top, members, y, row):
@@ -646,12 +555,6 @@ def label(top, ends):
 
 # reading back
 
-def property_path(reference):
-    # GDS pads a string of odd length with a NUL byte
-    value = reference.get_gds_property(1)
-    return value.rstrip("\0") if value is not None else None
-
-
 def moment(top):
     centres = {}
     for reference in top.references:
@@ -669,7 +572,7 @@ def build(out):
         raise SystemExit("the ports differ from the schematic's")
     schematic = flatten(subckts, "kolstep_array", "", {p: p for p in PORTS})
 
-    cells = draw_devices(ROOT / "build/layout/devices")
+    cells = device_cells(ROOT / "build/layout/devices")
     devices, rows = place(cells, schematic)
 
     library = gdstk.Library("kolstep", unit=1e-6, precision=1e-9)
@@ -679,7 +582,7 @@ def build(out):
     library.add(top)
     for device in devices:
         reference = gdstk.Reference(cells[device.kind][0], (device.x, device.y))
-        reference.set_gds_property(1, device.path)
+        set_path(reference, device.path)
         top.add(reference)
 
     pins = local_metal(top, devices, rows)
@@ -706,9 +609,8 @@ def main():
     if None in paths or sorted(named) != sorted(schematic):
         raise SystemExit("the device paths do not read back from the GDS")
     mx, my = moment(array)
-    (x0, y0), (x1, y1) = array.bounding_box()
     print(f"devices {len(named)}, dummies {len(paths) - len(named)}, paths read back {len(paths)}")
-    print(f"size {x1 - x0:.2f} x {y1 - y0:.2f} um, area {(x1 - x0) * (y1 - y0):.0f} um2")
+    print_area(array)
     print(f"first moment about the input diode: x {mx:.3f} LSB um, y {my:.3f} LSB um")
     print(f"wrote {out}")
 

@@ -1,4 +1,5 @@
-.subckt kolstep_clamp vdd vddio vss wr_en iout
+* wr_en_f and wr_en_b are ports only so that the output stage names them at its own level
+.subckt kolstep_clamp vdd vddio vss wr_en iout wr_en_f wr_en_b
 
 * input load and filter
 * A fast edge on wr_en kicked the inverter's output 28 mV beyond the rails through its gate-drain
@@ -36,16 +37,17 @@ xd2n gate drive vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=1 ad=3.48 as=
 * gate held up with vddio
 * In a fast vddio ramp the driver's nodes stay near vss until the latch resolves at about 1 V, then
 * the gate jumps and its overlap kicks up to 2.3 LSB into the cell. The capacitor makes the gate
-* follow vddio from the start. Bottom plate on vddio, over the clamp row.
+* follow vddio from the start. Bottom plate on vddio, beside the clamp row.
 xcg gate vddio sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ 0.81 pF, kick 0.2 LSB or less for a 2 us ramp
 
-* clamp, one row of 24 fingers of W 11 with shared diffusion
-* Each instance runs source, drain and so on to a source, with three drain stripes on iout. A
-* source stripe where two instances meet counts half in each.
-xc1 iout gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=66 l=0.5 nf=6 ad=9.57 as=11.16 pd=67.74 ps=79.03  $ W 264: 11.6 Ohm at ss, 105 C, 3.0 V gate, 10 mV, against 13
-xc2 iout gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=66 l=0.5 nf=6 ad=9.57 as=9.57 pd=67.74 ps=67.74
-xc3 iout gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=66 l=0.5 nf=6 ad=9.57 as=9.57 pd=67.74 ps=67.74
-xc4 iout gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=66 l=0.5 nf=6 ad=9.57 as=11.16 pd=67.74 ps=79.03
+* clamp, one row of four instances of 6 fingers of W 11
+* Each instance runs source, drain and so on to a source, with three drain stripes on iout and
+* four source stripes of its own. Instances that share a ring break the 0.7 um spacing of the
+* thick-oxide implant, so every instance has its own ring.
+xc1 iout gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=66 l=0.5 nf=6 ad=9.57 as=12.76 pd=67.74 ps=90.32  $ W 264: 11.6 Ohm at ss, 105 C, 3.0 V gate, 10 mV, against 13
+xc2 iout gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=66 l=0.5 nf=6 ad=9.57 as=12.76 pd=67.74 ps=90.32
+xc3 iout gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=66 l=0.5 nf=6 ad=9.57 as=12.76 pd=67.74 ps=90.32
+xc4 iout gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=66 l=0.5 nf=6 ad=9.57 as=12.76 pd=67.74 ps=90.32
 
 * kick compensation
 * When the gate falls below threshold its overlap pulls about 0.14 pC out of the bit line, which a
@@ -54,11 +56,5 @@ xc4 iout gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=66 l=0.5 nf=6 ad=9.57 as=11
 xbp gate_b gate vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbn gate_b gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdummy iout gate_b iout vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74  $ code 12 delay on 5.0 to 6.1 ns, against 8.9 to 9.2 without
-
-* estimated wire load
-cw_iout iout vss 30f  $ drain straps and the wide bus to the pin
-cw_gate gate vss 20f  $ poly and met1 along the row
-cw_drive drive vss 5f
-cw_gate_b gate_b vss 5f
 
 .ends kolstep_clamp

@@ -10,9 +10,7 @@ xdrivers vdd vss b6 b5 b4 b3 b2 b1 b0 t4 t3 t2 t1 t0 half
 
 xarray vdd vddio vss ir icas bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn6 bn5 bn4 bn3 bn2 bn1 bn0 iop kolstep_array
 
-xmirror vddio vss iop imir iout kolstep_mirror
-
-xclamp vdd vddio vss wr_en iout kolstep_clamp
+xoutput vdd vddio vss iop imir wr_en iout kolstep_output
 
 xcomparator vdd vddio vss icmp iout vtrim cmp kolstep_comparator
 

@@ -76,10 +76,4 @@ xnkout18 dout nka vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0
 xnkout19 dout nka vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnkout20 dout nka vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* estimated wire load
-cw_iin iin vddio 20f
-cw_imir imir vddio 10f
-cw_dout dout vss 20f
-cw_iout iout vss 20f
-
 .ends kolstep_mirror

@@ -25,3 +25,79 @@ def test_linearity_deck_wires_the_core():
         if expected.startswith("xarray "):
             expected = re.sub(r"\bb([pn])(\d)\b", r"g\1\2", expected)
         assert expected in deck, f"linearity deck lacks: {expected}"
+
+
+def subcircuits():
+    """Port lists of the subcircuits under spice/, by name."""
+    ports = {}
+    for path in (ROOT / "spice").glob("*.spice"):
+        for line in statements(path.read_text()):
+            fields = line.split()
+            if fields[0].lower() == ".subckt":
+                ports[fields[1]] = fields[2:]
+    return ports
+
+
+def instances(lines, cell):
+    """Instance names and nodes of cell in a list of statements."""
+    found = []
+    for line in lines:
+        fields = [f for f in line.split("$")[0].split() if "=" not in f]
+        if fields and fields[0].lower().startswith("x") and fields[-1] == cell:
+            found.append((fields[0], fields[1:-1]))
+    return found
+
+
+DECKS = sorted((ROOT / "benches").glob("*.sp"))
+
+
+def test_instances_of_project_cells_have_every_port():
+    ports = subcircuits()
+    assert {"kolstep_output", "kolstep_mirror", "kolstep_clamp", "kolstep_core"} <= set(ports)
+    sources = DECKS + sorted((ROOT / "spice").glob("*.spice"))
+    checked = 0
+    for path in sources:
+        lines = statements(path.read_text())
+        for cell, cell_ports in ports.items():
+            for name, nodes in instances(lines, cell):
+                assert len(nodes) == len(cell_ports), f"{path.name}: {name} has {len(nodes)} nodes, {cell} {len(cell_ports)} ports"
+                checked += 1
+    assert checked > 20
+
+
+def test_output_stage_is_reached_at_its_pins_and_named_nets():
+    ports = subcircuits()
+    core = statements((ROOT / "spice" / "kolstep_core.spice").read_text())
+    assert [name for name, _ in instances(core, "kolstep_output")] == ["xoutput"]
+    reached = 0
+    for path in DECKS:
+        text = path.read_text()
+        lines = statements(text)
+        names = [name for name, _ in instances(lines, "kolstep_output")]
+        if re.search(r"kolstep_core\.spice|kolstep\.spice", text):
+            names.append("xoutput")
+            assert not re.search(r"\bx(mirror|clamp)\.", text), f"{path.name} names a block of the core that the output stage now holds"
+        for name in names:
+            for inner in re.findall(rf"\b{name}\.([\w.{{}}$]+)", text, re.I):
+                assert inner in ("wr_en_f", "wr_en_b"), f"{path.name} probes {name}.{inner} inside the output stage"
+                reached += 1
+    assert reached >= 10
+    assert set(ports["kolstep_output"]) == {"vdd", "vddio", "vss", "iin", "imir", "wr_en", "iout"}
+
+
+def test_unlisted_blocks_are_included_where_instantiated():
+    for path in DECKS:
+        text = path.read_text()
+        lines = statements(text)
+        for cell in ("kolstep_mirror", "kolstep_clamp", "kolstep_ladder", "kolstep_cascode"):
+            if instances(lines, cell):
+                assert f"$ROOT/spice/{cell}.spice" in text, f"{path.name} instantiates {cell} without including its schematic"
+
+
+def test_mirror_bench_needs_the_output_stage_alone():
+    text = (ROOT / "benches" / "mirror.sp").read_text()
+    lines = statements(text)
+    assert [nodes for _, nodes in instances(lines, "kolstep_output")] == [["vdd", "vddio", "0", "iin", "imir", "wr_en", "iout"]]
+    assert ".include" not in text
+    assert "@m." not in text and "xdut." not in text
+    assert "sky130_fd_sc_hd__buf_2" in text

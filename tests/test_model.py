@@ -167,12 +167,13 @@ def write_columns(path, time, columns):
     path.write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
 
 
-def clamp_wave(path, held, charge, stop=model.CLAMP_STOP):
+def clamp_wave(path, held, charge, stop=model.CLAMP_STOP, idle=0.0):
     time = np.arange(0, stop, 0.05e-9)
     after = time - (model.CLAMP_RELEASE + 1e-9)
-    # the release kick as an exponential of known area
-    cell = np.where(after > 0, -charge / 2e-9 * np.exp(-np.clip(after, 0, None) / 2e-9), 0.0)
-    write_columns(path, time, {"v(clamped)": np.full(time.size, held), model.CELL_CURRENT: cell})
+    # the release kick as an exponential of known area, on top of the mirror's idle output once released
+    cell = np.where(after > 0, -charge / 2e-9 * np.exp(-np.clip(after, 0, None) / 2e-9) + idle, 0.0)
+    write_columns(path, time, {"v(clamped)": np.full(time.size, held), model.CELL_CURRENT: cell,
+                               model.IDLE_CURRENT: np.full(time.size, idle)})
 
 
 def test_clamp_conductance_and_charge(tmp_path):
@@ -180,6 +181,20 @@ def test_clamp_conductance_and_charge(tmp_path):
     fit = model.fit_clamp(tmp_path)
     assert fit["gclamp"] == pytest.approx(model.CLAMP_CURRENT / 3.2e-3, rel=1e-9)
     assert fit["qkick"] == pytest.approx(0.46e-12, rel=1e-3)
+
+
+def test_clamp_takes_the_mirror_idle_output(tmp_path):
+    clamp_wave(tmp_path / "clamp.txt", 3.2e-3, 0.23e-12, idle=0.1e-6)
+    fit = model.fit_clamp(tmp_path)
+    assert fit["gclamp"] == pytest.approx((model.CLAMP_CURRENT + 0.1e-6) / 3.2e-3, rel=1e-9)
+    assert fit["qkick"] == pytest.approx(0.46e-12, rel=1e-3)
+    assert fit["idle_na"] == pytest.approx(100, rel=1e-9)
+
+
+def test_stage_sourcing_with_no_input_fails(tmp_path):
+    clamp_wave(tmp_path / "clamp.txt", 3.2e-3, 0.23e-12, idle=20e-6)
+    with pytest.raises(MeasureError):
+        model.fit_clamp(tmp_path)
 
 
 def test_clamp_that_is_not_on_fails(tmp_path):
@@ -269,3 +284,16 @@ def test_record_windows():
         assert model.RECORD_START + k * model.STEP < start and end < model.RECORD_START + (k + 1) * model.STEP
     (start, end), = model.set_windows(model.SET_CODES)
     assert end == pytest.approx(model.RECORD_START + len(model.SET_CODES) * model.STEP)
+
+
+@pytest.mark.parametrize("deck", ["mirror", "clamp"])
+def test_fit_decks_reach_the_output_stage_at_its_pins(monkeypatch, deck):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    text = model.mirror_deck(3.3) if deck == "mirror" else model.clamp_deck()
+    stages = [line for line in text.splitlines() if line.startswith("x") and line.split()[-1] == "kolstep_output"]
+    assert stages and all(len(line.split()) == 9 for line in stages)
+    assert "kolstep_mirror" not in text and "kolstep_clamp" not in text
+    assert "@m." not in text
+    enables = {line.split()[6] for line in stages}
+    assert enables == ({"wr_en"} if deck == "mirror" else {"wr_low", "wr_en", "wr_high"})

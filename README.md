@@ -24,12 +24,13 @@ iref ─► bias ─► trim DAC ─► W-2W ladder ─► NMOS cascodes ─► 
 | Switch drivers | `kolstep_drivers` | `spice/kolstep_drivers.spice` | vdd |
 | Cascoded PMOS output mirror, gain 20 | `kolstep_mirror` | `spice/kolstep_mirror.spice` | vddio |
 | Bit-line clamp with its driver and level shifter | `kolstep_clamp` | `spice/kolstep_clamp.spice` | vddio, vdd |
+| Output stage (mirror and clamp), drawn | `kolstep_output` | `spice/kolstep_output.spice`, `layout/kolstep_output.py` | vdd, vddio |
 | Two-stage trim comparator with down-shifter | `kolstep_comparator` | `spice/kolstep_comparator.spice` | vddio, vdd |
 | Analog core (wiring) | `kolstep_core` | `spice/kolstep_core.spice` | |
 | Trim SAR | `kolstep_trim_sar` | `rtl/kolstep_trim_sar.sv` | vdd |
 | Macro (core and SAR) | `kolstep` | `spice/kolstep.spice` | |
 
-The unit array is the one drawn block. Every bench that includes the core simulates the Magic extraction of its layout (capacitance only), and the other blocks are simulated from their schematics. The SAR runs in the macro netlist as an Icarus co-simulation of the RTL (`rtl/kolstep_trim_sar_cosim.sv` gives it the single input and output vectors that ngspice needs), with kit standard cells on its outputs.
+The unit array and the output stage are drawn. Every bench that includes the core simulates the Magic extractions of their layouts (capacitance only), and the other blocks are simulated from their schematics. The SAR runs in the macro netlist as an Icarus co-simulation of the RTL (`rtl/kolstep_trim_sar_cosim.sv` gives it the single input and output vectors that ngspice needs), with kit standard cells on its outputs.
 
 ## Ports
 
@@ -91,6 +92,37 @@ The unit array is drawn by `layout/kolstep_array.py` from one placement table, w
 | First moment of the legs about the input diode | 0.000 LSB um in x and in y |
 
 The figures are from `signoff run signoff/kolstep_array.toml` and from the drawing's own read-back. The thick-oxide row leaves two empty corners, so the bounding box is about twice the ladder rows' area. The row on the moment holds it within 1190 LSB um, which keeps the full-scale shift under a 10 mV/mm threshold gradient below 0.038 LSB.
+
+### Output stage
+
+The output mirror and the bit-line clamp are drawn as one cell, `kolstep_output`, by `layout/kolstep_output.py` in the same way, with the helpers that both scripts share in `layout/common.py`. The 21 mirror units (W 26, L 5) form a common centroid of 3 rows by 7 columns with the input unit at the centre and a dummy at both ends of every row, so the first moment of the 20 output units about the input unit is zero in x and in y. The 21 cascodes sit in one row below the units in the same column order, with every other device turned so that no `iout` strip faces a `dout` strip, and the 21 keep-alive sinks have a row of their own. The clamp's four instances of six fingers sit at the bottom edge between the logic band and the `iout` and `vss` pins, on met3 buses with 3 um met4 straps to the pins, and the MIM capacitors sit beside it so that no met3 runs over them. The inverter's nets `wr_en_f` and `wr_en_b` are labelled, so that benches can read the thin-oxide voltages on the extraction.
+
+![Drawn output stage](doc/kolstep_output.png)
+
+| Figure | Value |
+|---|---|
+| Drawn area | 94.98 by 176.64 um (16777 um2) |
+| Devices | 92, and 10 dummies |
+| Wiring capacitance | 1630 fF in all, 141 fF of it on `iout` |
+| Gain at 20.2 uA in, output at 0.9 V, `wr_en` high | 20.009 to 20.015 over the three corners |
+| First moment of the output units about the input unit | 0.000 um in x and in y |
+| Series resistance of the clamp path, `iout` pin to `vss` pin | 2.963 Ohm (1.580 Ohm on the `iout` side, 1.384 Ohm on the `vss` side) |
+
+The figures are from `signoff run signoff/kolstep_output.toml`. The series resistance is counted from the drawing by `scripts/clamp_path.py` (384 licons on the drains and 512 on the sources, mcon and via cuts, and the metal squares along each stripe and strap) at the kit's high-end sheet and contact values, because a capacitance-only extraction does not see it. It is held to 4 Ohm, which with the 13 Ohm of channel keeps the clamp under the 17 Ohm that leaves 1 LSB in a 2.2 kOhm cell. The moment is held within 500 um, which keeps the gain shift under a 10 mV/mm threshold gradient below 0.1%. The planted layout fault moves the input unit to a corner and reads -588 um.
+
+### Area of the macro
+
+| Block | Devices | Area (um2) | Basis |
+|---|---|---|---|
+| Unit array `kolstep_array` | 62 | 6383 | drawn |
+| Output stage `kolstep_output` | 92 | 16777 | drawn |
+| Bias generator `kolstep_bias` | 41 | 35206 | estimated |
+| Trim DAC `kolstep_trim` | 181 | 103887 | estimated |
+| Switch drivers `kolstep_drivers` | 195 | 6754 | estimated |
+| Trim comparator `kolstep_comparator` | 15 | 1793 | estimated |
+| Analog core | 586 | 170800 | 23160 drawn, 147640 estimated |
+
+`make area` (`scripts/area.py`) draws every device of the blocks still schematic with the kit's Magic generator at its own W, L and finger count, guard ring included, and sums the bounding boxes. That sum is multiplied by the routing overhead of the two drawn cells, their drawn area over the bounding boxes of their placed devices (2.66 for the array, 1.97 for the output stage, 2.12 for both together). With either cell's own overhead the estimate lies between 137129 and 184885 um2. The trim DAC, with its 160 units of W 11 and L 20, takes 70% of the estimated area. The SAR logic and the wiring between blocks are not counted.
 
 ## Results
 
@@ -170,8 +202,11 @@ The project needs the `signoff` command installed on the machine, with ngspice 4
 | `make test` | the measurement tests (pytest) |
 | `make loops` | the loop gain and phase margin of the linear loops and the states of the latches at three corners, in `build/reports/loops.md` |
 | `make` | the gm/ID tables under `build/tables`, the compiled SAR for co-simulation, the compiled Verilog-A model `build/va/kolstep.osdi` and the array's GDS |
-| `make layout` | `build/gds/kolstep_array.gds` from `layout/kolstep_array.py` |
+| `make layout` | `build/gds/kolstep_array.gds` and `build/gds/kolstep_output.gds` from `layout/kolstep_array.py` and `layout/kolstep_output.py` |
+| `make output-png`, `make array-png` | the PNGs of the two drawings under `doc/` |
+| `make area` | the area table by block, drawn and estimated |
 | `signoff run signoff/kolstep_array.toml` | DRC, LVS and extraction of the drawn array, its DNL, its placement moment and the layout fault |
+| `signoff run signoff/kolstep_output.toml` | DRC, LVS and extraction of the drawn output stage, its gain, its placement moment, the series resistance of the clamp path and the layout fault |
 | `make array-png` | `doc/kolstep_array.png` from the GDS |
 | `make crossings` | each block's shortest bench at the crossing corners of `signoff/crossings/kolstep_crossings.toml`, collected in `build/reports/crossings.md` |
 | `make array-gradient` | the array's DNL under a threshold gradient laid over the drawn positions |
@@ -194,17 +229,17 @@ Sizes cite points of the gm/ID tables that `scripts/gmid_tables.py` writes from 
 | `power` | `benches/power.sp`, code 127 into 2.2 kOhm | `total_mw` |
 | `write` | `benches/write.sp`, RESET then SET staircase into `pcm_cell` through the code alone | `levels_missed`, `levels_checked`, `reset_fall_ns` |
 | `reset_pulse` | `benches/reset_pulse.sp`, the fast write mode into `pcm_cell`: a pulse at code 127, a stepped RESET of 50 ns pulses at 96, 112 and 127, a preset down to 12 and a pulse there, and a SET staircase ending with `wr_en` falling; `reset_cell=1` runs a pulse into a RESET cell | rise, fall and both delays of the current in the cell's resistor, its error 40 ns into each pulse, the current left with `wr_en` low, `bitline_low_ns` |
-| `clamp` | `benches/clamp.sp`, code 127 with `wr_en` low into 2.2 kOhm, and the clamp alone | `off_lsb`, `leak_lsb`, `cap_pf` |
+| `clamp` | `benches/clamp.sp`, code 127 with `wr_en` low into 2.2 kOhm, and the output stage at its pins with `wr_en` high and no input current, beside the mirror's schematic | `off_lsb`, `leak_lsb`, `cap_pf`, `stage_cap_pf` |
 | `clamp_ramp` | `benches/clamp_ramp.sp`, vddio and then vdd ramped with `wr_en` low | `ramp_max_lsb`, `ramp_thin_vmax_v` |
 | `model` | `kolstep/model.py`, block runs at the corner, the fit of the 21 parameters of `va/kolstep.va` (the clamp's conductance, time constants, release charge and the pin capacitance among them), then the model and the chain at full scale, over the write sequence and over two pulses | `fs_error_pct`, `fs_model_ua`, `write_diff_lsb`, `pulse_edge_diff_ns`, `pulse_plateau_diff_lsb` |
 | `trim_logic` | `kolstep/trim_logic.py`, the SAR in d_cosim around the model, 45 cases with expected codes from the model's currents | `failures`, `checks_run` |
 | `trim_reset` | `tests/trim_reset_tb.sv` in Icarus, outputs sampled under reset with the other inputs unknown | `unknown_outputs`, `outputs_sampled` |
 | `trim_flow` | `scripts/trim_flow.py`, the kit's OpenROAD flow from `flow/config.mk` and `flow/constraint.sdc` | `drc_violations`, `setup_slack_ns`, `hold_slack_ns` |
 
-Block benches (`trim_dac`, `trim_dac_compliance`, `bias_op`, `array_dc`, `array_margins`, `unit_pair`, `drivers`, `mirror`, `comparator`) and `thin_ramp` carry the project's own rows from the budgets. `array_dc` reads the array only at its pins and at the named nets `op` and `om`, so it runs on the extraction, and `array_margins` includes the ladder and cascode cells directly to read their VDS - VDSAT on the schematic. The measurements are in `kolstep/measure.py`, with the posts in `kolstep/posts.py`. `settle_ns` runs from the 50% point of the code edge to the last instant at which the current lies more than 1 LSB from the DC current of the new code, and reads 0 when the current never leaves that band. One LSB is the run's own (I(127) - I(0)) / 127. Every post fails on a short, missing or garbled record. The test inputs in `tests/cases` are written by `tests/cases/make_cases.py`.
+Block benches (`trim_dac`, `trim_dac_compliance`, `bias_op`, `array_dc`, `array_margins`, `unit_pair`, `drivers`, `mirror`, `mirror_margins`, `comparator`) and `thin_ramp` carry the project's own rows from the budgets. `array_dc` reads the array only at its pins and at the named nets `op` and `om`, so it runs on the extraction, and `array_margins` includes the ladder and cascode cells directly to read their VDS - VDSAT on the schematic. In the same way `mirror` takes the gain, output resistance, gate capacitance and settling at the pins of `kolstep_output` with `wr_en` high, and `mirror_margins` includes `kolstep_mirror.spice` directly for the VDS - VDSAT and headroom of the mirror's devices on the schematic. The clamp's leakage is the fall of the stage's pin current from 0 V to 1.8 V with no input current, which bounds it from above, and the capacitance that the clamp adds is the stage's pin capacitance less that of the mirror's schematic, which counts the drawn wiring of `iout` to the clamp. The measurements are in `kolstep/measure.py`, with the posts in `kolstep/posts.py`. `settle_ns` runs from the 50% point of the code edge to the last instant at which the current lies more than 1 LSB from the DC current of the new code, and reads 0 when the current never leaves that band. One LSB is the run's own (I(127) - I(0)) / 127. Every post fails on a short, missing or garbled record. The test inputs in `tests/cases` are written by `tests/cases/make_cases.py`.
 
 The bench cell `pcm_cell` (`benches/pcm_cell.spice`) is 2.2 kOhm when SET and 1 MOhm when RESET, with 2 pF of bit line. RESET pulses are applied to a SET cell.
 
-Five planted faults are applied to copies by signoff. `tests/faults/trim_bit_swap.patch` swaps the gate drives of the bit 3 switch pair in the trim DAC and must fail `trim_dac_dnl_low`. `tests/faults/mirror_19_units.patch` leaves the output mirror with 19 output units, which the model bench's fit carries into the model, and must fail the model's own full-scale row. `tests/faults/rounding_slip.patch` inverts the rounding trial of the SAR and must fail `trim_logic`. `tests/faults/leg6_off_centre.patch` places leg 6 three columns from the input diode and must fail the array's moment row. `tests/faults/clamp_narrow.patch` draws the clamp ten times too narrow and must fail the clamp's off-current row.
+Six planted faults are applied to copies by signoff. The two circuit faults patch blocks that stay schematic in every bench, since a patch to a drawn block's schematic is not simulated. `tests/faults/trim_bit_swap.patch` swaps the gate drives of the bit 3 switch pair in the trim DAC and must fail `trim_dac_dnl_low`. `tests/faults/trim_reference_short.patch` removes two of the 46 reference-side units of the trim DAC, which the model bench's fit carries into the model, and must fail the model's own full-scale row. `tests/faults/rounding_slip.patch` inverts the rounding trial of the SAR and must fail `trim_logic`. Three faults patch the layout scripts and are rebuilt with `make layout`: `tests/faults/leg6_off_centre.patch` places leg 6 three columns from the input diode and must fail the array's moment row, `tests/faults/input_unit_corner.patch` moves the mirror's input unit to a corner of its array and must fail the output stage's moment row, and `tests/faults/clamp_tenth.patch` draws the clamp with 2 of its 24 fingers and must fail the clamp's off-current row.
 
 The design review is kept in `doc/design_review.rst`, and the failures met during the design in `doc/design_notes.md`. The datasheet is `doc/datasheet.md`, and the tester's trim procedure is `doc/trim_procedure.md`.

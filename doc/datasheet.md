@@ -56,13 +56,15 @@ iref ─► bias ─► trim DAC ─► W-2W ladder ─► NMOS cascodes ─► 
 
 ## Electrical characteristics
 
-Every figure below is simulated in ngspice with the SKY130 models. The corners are tt (1.8 V, 3.3 V, 27 C), ss_cold (1.62 V, 3.0 V, -40 C) and ff_hot (1.98 V, 3.6 V, 105 C). Min and max are taken over the three corners, and typical is tt, unless the condition says otherwise. Mismatch figures use fixed seeds at tt. Every bench that includes the analog core simulates the unit array from the Magic extraction of its layout (capacitance only), with every other block from its schematic, and block benches simulate their block's schematic alone. The Run column names the run that made each figure.
+Every figure below is simulated in ngspice with the SKY130 models. The corners are tt (1.8 V, 3.3 V, 27 C), ss_cold (1.62 V, 3.0 V, -40 C) and ff_hot (1.98 V, 3.6 V, 105 C). Min and max are taken over the three corners, and typical is tt, unless the condition says otherwise. Mismatch figures use fixed seeds at tt. Every bench that includes the analog core simulates the unit array and the output stage from the Magic extractions of their layouts (capacitance only), with every other block from its schematic. Block benches simulate their block alone, the drawn blocks from their extractions at their pins and every other block from its schematic. The Run column names the run that made each figure.
 
 | Run | Command | Netlist |
 |---|---|---|
-| S | `signoff run signoff/kolstep.toml`, the sign-off run of the README's results, figures under `build/signoff/kolstep/spec` | core benches and the model bench: extracted array, other blocks schematic. Block benches: the block's schematic. Logic benches: RTL and the routed standard cells |
+| S | `signoff run signoff/kolstep.toml`, the sign-off run of the README's results, figures under `build/signoff/kolstep/spec` | core benches and the model bench: extracted array and output stage, other blocks schematic. Block benches: `array_dc`, `mirror` and `clamp` on the extractions, `array_margins` and `mirror_margins` and the other blocks on their schematics. Logic benches: RTL and the routed standard cells |
 | A | `signoff run signoff/kolstep_array.toml` | drawn array |
-| P | `make plots`, one `signoff sim` run per corner and setting in `build/plots/NAME`, where NAME follows the P | extracted array, other blocks schematic |
+| O | `signoff run signoff/kolstep_output.toml` | drawn output stage |
+| area | `make area` | drawn cells and the kit generator's device footprints |
+| P | `make plots`, one `signoff sim` run per corner and setting in `build/plots/NAME`, where NAME follows the P | extracted array and output stage, other blocks schematic |
 
 ### Transfer characteristics
 
@@ -183,15 +185,29 @@ The supply currents are the averaged powers of the last 1 us divided by the rail
 
 ### Area
 
-Only the unit array (ladder, switch pairs, input and level diodes and the four thick-oxide cascodes) is drawn. The other blocks have no layout yet, so the area of the whole macro is not known.
+The unit array and the output stage are drawn. The other blocks are estimated from the kit generator's footprint of each device at its own W, L and finger count, times the routing overhead measured on the two drawn cells (2.12, their drawn area over their devices' footprints).
+
+| Block | Area (um2) | Basis | Run |
+|---|---|---|---|
+| Unit array | 6383 (126.15 by 50.60 um) | drawn | A |
+| Output stage | 16777 (94.98 by 176.64 um) | drawn | O |
+| Bias generator | 35206 | estimated | area |
+| Trim DAC | 103887 | estimated | area |
+| Switch drivers | 6754 | estimated | area |
+| Trim comparator | 1793 | estimated | area |
+| Analog core | 170800 | 23160 drawn, 147640 estimated (137129 to 184885 with either cell's own overhead) | area |
+
+The SAR logic and the wiring between blocks are not included.
 
 | Parameter | Value | Run |
 |---|---|---|
-| Drawn array | 126.15 by 50.60 um (6383 um2) | A |
-| Devices | 62, and 10 dummies | A |
 | Area ratio r, equation (2) of "W-2W Current Steering DAC for Programming Phase Change Memory", N = 7 | 44.1, or 28.1 with the compensation stacks counted | A |
+| Output mirror units, input unit at the centre of 3 by 7 | first moment of the output units 0 um in x and y | O |
+| Series resistance of the clamp path, contacts and metal | 2.963 Ohm | O |
 
 ![Drawn unit array](kolstep_array.png)
+
+![Drawn output stage](kolstep_output.png)
 
 ### Behavioural model
 

@@ -121,6 +121,43 @@ The series pairs are mirrored through the diode, the whole stack units fill the 
 
 The thick-oxide row leaves two empty corners of about 50 by 21 um, so the bounding box is about twice the ladder rows' own 126.15 by 26.21 um. The ladder holds 25 units, 15 half units and 17 switches, 882.6 um2 of gate, so the fill factor is 0.138 over the bounding box and 0.267 over the ladder rows. The switch factor from the drawing is alpha = 27 / 0.3 = 90. Equation (2) of "W-2W Current Steering DAC for Programming Phase Change Memory" (section II) gives r = 44.1 at N = 7 with 3N - 1 = 20 units, or 28.1 when the 11.5 unit areas of the compensation stacks are added to that count. The equation counts N(2^N - 1) units for the conventional array. Against a plain binary array of 127 units and 14 switches, the drawn ladder (32.5 unit areas with the diode and the stacks) is 3.89 times smaller, or 6.30 times without the stacks.
 
+## Drawn output stage
+
+`layout/kolstep_output.py` draws `kolstep_output` (the mirror and the clamp) from one placement table with the kit's generators, in bands from the bottom: the clamp row, the logic band (driver, shifter, inverter, the filter resistor and the MIM capacitors beside the clamp), the cascode row, the keep-alive sink row (devices turned by 90 degrees so that 21 fit) and the three unit rows of the common centroid (9 cells each with a dummy at both ends). The wire loads of the two schematics were removed, since LVS refuses ideal elements and the extraction now supplies the wiring.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| LVS: wells of the units and cascodes floating | the dummies' ties had no via1, so the shared rings never reached vddio | a via1 on each dummy's tie |
+| DRC hvntm.2 | thick-oxide NMOS sharing a ring keep only 0.68 um between their tip implants, since Magic grows hvntm back with a 0.185 um block around p taps | each clamp instance has its own ring, abutted at the cell edge with psdm across the joint |
+| DRC m2.4, m2.5 | via pads drawn at unsnapped centres beside snapped met2 stubs, and the 0.005 um offset broke the via1 enclosure | every pin snapped before its via is drawn |
+| DRC m3.3cd | met3 wider than 3 um (the clamp buses) needs 0.4 um of space, and the gate anchor pad lay 0.325 um away | bus edge pulled back |
+| DRC via1, m2 enclosure after the half-length stripes | via1 cuts placed off the grid | cut positions snapped |
+| the clamp fault's drawing | the wide straps covered the gate anchor of a small clamp | straps sized within the buses, gate anchors outside the outer rings |
+
+The benches reach the stage only at its pins and at `wr_en_f` and `wr_en_b`, which are ports of the clamp's subcircuit for that reason. The clamp bench's leakage and capacitance moved from the clamp alone to the stage with no input current. At tt, from the schematics without wire loads, the stage's pin capacitance is 0.348 pF and the mirror's own 0.146 pF, so the clamp's share reads 0.198 pF, against 0.228 pF for the clamp alone with its old wire load. The leakage now includes the mirror's own output conductance at zero input (4.2 nA at tt against 0.14 nA for the clamp alone).
+
+With the first drawing the fast write mode lost margin (`signoff sim signoff/kolstep.toml reset_pulse`, extracted array and output stage): the rise went from 13.1 to 13.3 ns on the schematics to 14.1 to 14.5 ns, the plateau error 40 ns into a pulse from 0.34 to 0.97 LSB at ff_hot, and the turn-on and turn-off delays grew by about 1 and 1.5 to 2 ns. The stage's pin capacitance at tt was 0.598 pF. Five changes to the drawing were tried, and four are kept:
+
+1. The 3 um `iout` strap stops at its bus and a narrow riser clear of the vss bus carries the current up to the cascodes, and in the cascode band `iout` takes the track nearest the pins with vddio between it and `dout` and `imir`. `iout` wiring 189 to 178 fF, rise 14.51 ns at ss_cold, plateau 0.91 LSB at ff_hot.
+2. The met2 of each clamp stripe covers only the half under its own bus, so that `iout` and vss met2 never run side by side (`iout` to vss 68 to 45 fF). The far half carries its current on met1, which the series-resistance count now includes (2.755 to 2.957 Ohm). Rise 14.40 ns, plateau 0.89 LSB.
+3. Every other cascode is turned, so that no `iout` strip faces a `dout` strip (`iout` to `dout` 35 to 23 fF). Rise 14.40 ns, plateau 0.86 LSB.
+4. A supply track between `dout` and `iin` in the unit and sink bands was dropped, because that coupling lies inside the unit devices (63.6 to 62.7 fF).
+5. The clamp's gate drivers moved next to the gate capacitor (gate net 101 to 95 fF, drive net 23 to 17 fF). Rise 14.41 ns at ss_cold, plateau 0.86 LSB at ff_hot, pin capacitance 0.550 pF at tt, series resistance 2.963 Ohm. This is the drawing as it stands.
+
+A Magic extraction of each kit device alone shows that most of what is left lies inside the devices: 16.3 of the 19.9 fF from `iout` to `imir` is the 20 cascodes' own drain-to-gate coupling (0.81 fF each), 17 of the 22.7 fF to `dout` and about 26 of the 45.5 fF to vss are inside the cascodes and the clamp. The extraction also gives the kick dummy, whose source and drain are both `iout`, the whole net's n diffusion on one terminal (52.78 um2 and 373.86 um), so `iout` carries 185 um2 of junction against the drawn 140 um2. A hand run with that terminal set to its finger's share (7.25 um2, 51.45 um) gave 0.344 pF for the clamp's share at tt and a plateau of 0.65 LSB at ss_cold and 0.81 LSB at ff_hot. The row `clamp_capacitance` stays in `signoff/pending`.
+
+Hand runs of the `reset_pulse` deck at tt on the first extraction, each with some of its coupling capacitors taken out, show where the pulse loses its shape:
+
+| Change to the extracted netlist | Rise (ns) | Plateau (LSB) |
+|---|---|---|
+| none | 14.23 | -0.88 |
+| `imir` to `iout` (20 fF) removed | 13.72 | -0.66 |
+| every wiring capacitor on `iin` removed | 14.14 | -0.71 |
+| every wiring capacitor on `imir` and `iin` removed | 13.81 | -0.42 |
+| 2 pF added from `imir` to vddio | 12.77 | -0.83 |
+
+The bit line's swing kicks the output cascodes' gate bias, which slows the rise, and through `dout` it kicks the 4.9 pF mirror gate, whose recovery over about 60 ns sets the plateau. A bypass capacitor on `imir` would take back most of the rise, but the plateau needs less coupling into `iin`. Neither is built yet.
+
 ## Placement moment and gradient
 
 The rows `array_moment_x` and `array_moment_y` of `signoff/kolstep_array.toml` read the device positions back from the drawn GDS (`scripts/array_positions.py`) and print the legs' first moment about the input diode. The command also checks that the extracted netlist holds as many devices as the drawing places. A linear threshold gradient g moves the full scale by (gm/ID) g M in LSB, so at the units' gm/ID of 3.2 per volt and a gradient of 10 mV/mm, a moment of 1190 LSB um moves it by 0.038 LSB, a tenth of the `array_fs_ratio` window. The drawing has 0.000 LSB um in both directions. The planted fault `tests/faults/leg6_off_centre.patch` swaps leg 6 with the series unit three columns out, which gives 2194.6 LSB um in x and fails the row.
@@ -260,7 +297,7 @@ W 20 costs 13 to 18 mV of the larger margins at tt, ss_cold and ff_cold and rais
 
 `make model-plots` plays a RESET pulse and a SET staircase through the model (`doc/kolstep_model.png`) and writes the long linearity records at trim codes 0, 7, 14, 21 and 31 (`build/reports/model_records.md`). The model follows the chain's INL within 0.05 LSB where both were run (0.478 against 0.498 LSB at tt and trim 0). At ff_hot the model puts the INL at 0.94 LSB and the highest DNL at +1.68 LSB at trim code 0. The chain itself shows +1.25 LSB of DNL at the 63 to 64 carry at ff_hot and trim 14. No row holds a positive DNL, and the INL row holds tt only.
 
-The planted fault `tests/faults/mirror_19_units.patch` removes one output unit of the mirror. In a copy of the tree at tt the fit gave a gain of 18.969 and the model's own full scale 380.80 uA, which fails `model_fs_own`, while `model_fs` stayed met because the chain carries the same fault.
+The planted fault first removed one output unit of the mirror (a fitted gain of 18.969 and a model full scale of 380.80 uA at tt). Once the output stage was drawn, that patch no longer reached a simulated netlist, so the fault moved to the trim DAC, which stays schematic. `tests/faults/trim_reference_short.patch` removes two of its 46 reference-side units. In a copy of the tree at tt the fitted reference gain rose from 1.018 to 1.063 and the model's own full scale to 419.95 uA, which fails `model_fs_own` (401.70 uA without the patch), while `model_fs` stays met because the chain carries the same fault.
 
 ## Trim logic
 
@@ -297,7 +334,7 @@ The clamp figures below are from `signoff sim signoff/kolstep.toml clamp` and `c
 | Largest cell current during the rail ramp, vddio first | 0.460 LSB | 0.408 LSB | 0.529 LSB | 1 LSB |
 | Cell current with vddio up and vdd still down | 0.208 LSB | 0.148 LSB | 0.222 LSB | |
 
-The largest power-up current is the clamped current that stays once vdd is up. The channel is 11.6 Ohm at ss, 105 C with a 3.0 V gate and 10 mV across it, for the 13 Ohm of the architecture. The planted fault, four clamp instances of W 6.6 instead of 66, leaves 4.68, 4.25 and 5.26 LSB at tt, ss_cold and ff_hot in a patched copy.
+The largest power-up current is the clamped current that stays once vdd is up. The channel is 11.6 Ohm at ss, 105 C with a 3.0 V gate and 10 mV across it, for the 13 Ohm of the architecture. The planted fault was first four clamp instances of W 6.6 instead of 66 in the schematic (4.68, 4.25 and 5.26 LSB at tt, ss_cold and ff_hot in a patched copy). With the output stage drawn it patches the layout script instead, which draws 2 of the 24 fingers, and the faults check of `signoff run signoff/kolstep.toml` found 4.81 to 6.15 LSB over the three corners.
 
 ## Fast write pulses
 
