@@ -12,13 +12,13 @@ vtb vdd_tb 0 {vdd}
 iiref 0 iref 10u
 rsource iref 0 1g
 
-vb6 b6s 0 dc 0 pwl(0 0 1.5u 0 1.5001u {vdd} 3.0u {vdd} 3.0001u 0 6.5u 0 6.5001u {vdd} 8.0u {vdd} 8.0001u 0)
-vb5 b5s 0 dc 0 pwl(0 0 1.5u 0 1.5001u {vdd} 3.0u {vdd} 3.0001u 0 4.5u 0 4.5001u {vdd} 6.5u {vdd} 6.5001u 0)
-vb4 b4s 0 dc 0 pwl(0 0 1.5u 0 1.5001u {vdd} 3.0u {vdd} 3.0001u 0 4.5u 0 4.5001u {vdd} 6.5u {vdd} 6.5001u 0 8.0u 0 8.0001u {vdd} 9.5u {vdd} 9.5001u 0)
-vb3 b3s 0 dc 0 pwl(0 0 1.5u 0 1.5001u {vdd} 3.0u {vdd} 3.0001u 0 4.5u 0 4.5001u {vdd} 6.5u {vdd} 6.5001u 0 8.0u 0 8.0001u {vdd})
-vb2 b2s 0 dc 0 pwl(0 0 1.5u 0 1.5001u {vdd} 3.0u {vdd} 3.0001u 0 4.5u 0 4.5001u {vdd} 6.5u {vdd} 6.5001u 0 9.5u 0 9.5001u {vdd})
-vb1 b1s 0 dc 0 pwl(0 0 1.5u 0 1.5001u {vdd} 3.0u {vdd} 3.0001u 0 4.5u 0 4.5001u {vdd} 6.5u {vdd} 6.5001u 0)
-vb0 b0s 0 dc 0 pwl(0 0 1.5u 0 1.5001u {vdd} 3.0u {vdd} 3.0001u 0 4.5u 0 4.5001u {vdd} 6.5u {vdd} 6.5001u 0)
+vb6 b6s 0 dc 0 pwl(0 0 1.5u 0 1.5001u {vdd} 3.0u {vdd} 3.0001u 0 7.5u 0 7.5001u {vdd} 9.0u {vdd} 9.0001u 0)
+vb5 b5s 0 dc 0 pwl(0 0 1.5u 0 1.5001u {vdd} 3.0u {vdd} 3.0001u 0 5.5u 0 5.5001u {vdd} 7.5u {vdd} 7.5001u 0)
+vb4 b4s 0 dc 0 pwl(0 0 1.5u 0 1.5001u {vdd} 3.0u {vdd} 3.0001u 0 5.5u 0 5.5001u {vdd} 7.5u {vdd} 7.5001u 0 9.0u 0 9.0001u {vdd} 10.5u {vdd} 10.5001u 0)
+vb3 b3s 0 dc 0 pwl(0 0 1.5u 0 1.5001u {vdd} 3.0u {vdd} 3.0001u 0 5.5u 0 5.5001u {vdd} 7.5u {vdd} 7.5001u 0 9.0u 0 9.0001u {vdd})
+vb2 b2s 0 dc 0 pwl(0 0 1.5u 0 1.5001u {vdd} 3.0u {vdd} 3.0001u 0 5.5u 0 5.5001u {vdd} 7.5u {vdd} 7.5001u 0 10.5u 0 10.5001u {vdd})
+vb1 b1s 0 dc 0 pwl(0 0 1.5u 0 1.5001u {vdd} 3.0u {vdd} 3.0001u 0 5.5u 0 5.5001u {vdd} 7.5u {vdd} 7.5001u 0)
+vb0 b0s 0 dc 0 pwl(0 0 1.5u 0 1.5001u {vdd} 3.0u {vdd} 3.0001u 0 5.5u 0 5.5001u {vdd} 7.5u {vdd} 7.5001u 0)
 xcode vdd_tb b6s b5s b4s b3s b2s b1s b0s b6 b5 b4 b3 b2 b1 b0 tb_code_buffers
 vtrimcode tlow 0 0
 vtrimhigh thigh 0 {vdd}
@@ -78,7 +78,7 @@ alter vb2 dc = 0
 alter vb1 dc = 0
 alter vb0 dc = 0
 
-tran 0.5n 11u
+tran 0.5n 12u
 set wr_singlescale
 set wr_vecnames
 wrdata settling.txt i(vsense) v(b6) v(b4)

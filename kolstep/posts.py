@@ -76,9 +76,9 @@ def edge_time(time, bit, nominal, direction, window=50e-9):
 # name, bit column, direction, nominal edge, new code, end of window
 SETTLING_EDGES = [
     ("settle_0_127_ns", "v(b6)", 1, 1.5e-6, 127, 3.0e-6),
-    ("settle_127_0_ns", "v(b6)", -1, 3.0e-6, 0, 4.5e-6),
-    ("settle_ns", "v(b6)", 1, 6.5e-6, 64, 8.0e-6),
-    ("settle_24_12_ns", "v(b4)", -1, 9.5e-6, 12, 11.0e-6),
+    ("settle_127_0_ns", "v(b6)", -1, 3.0e-6, 0, 5.5e-6),
+    ("settle_ns", "v(b6)", 1, 7.5e-6, 64, 9.0e-6),
+    ("settle_24_12_ns", "v(b4)", -1, 10.5e-6, 12, 12.0e-6),
 ]
 
 

@@ -151,3 +151,51 @@ def print_area(cell):
     print(f"{cell.name}: size {x1 - x0:.2f} x {y1 - y0:.2f} um, area {area:.0f} um2")
     print(f"{cell.name}: {len(boxes)} devices, footprint {footprint:.0f} um2, "
           f"routing overhead {area / footprint:.2f}")
+
+
+# met3 tracks
+
+def pack_tracks(segments, tracks, space, label):
+    """Give each segment the lowest track that is free from its left end, left ends first."""
+    ends = []
+    for segment in sorted(segments, key=lambda s: (s["left"], s["net"])):
+        for index, end in enumerate(ends):
+            if segment["left"] >= end + space:
+                ends[index] = segment["right"]
+                break
+        else:
+            index = len(ends)
+            ends.append(segment["right"])
+        if index >= len(tracks):
+            raise SystemExit(f"{label} needs more than {len(tracks)} tracks")
+        segment["y"] = tracks[index]
+    print(f"{label}: {len(ends)} of {len(tracks)} tracks")
+
+
+# reading back
+
+def read_back(gds, name, expected):
+    """The drawn cell, once every placed device's instance path is read back as placed."""
+    library = gdstk.read_gds(str(gds))
+    (cell,) = [c for c in library.cells if c.name == name]
+    paths = [property_path(r) for r in cell.references]
+    named = [p for p in paths if p != "dummy"]
+    if None in paths or sorted(named) != sorted(expected):
+        raise SystemExit("the device paths do not read back from the GDS")
+    print(f"devices {len(named)}, dummies {len(paths) - len(named)}, paths read back {len(paths)}")
+    return cell
+
+
+def extracted_count(netlist_path, top, wanted):
+    """Devices of the top subcircuit of an extracted netlist whose fields pass wanted."""
+    count = None
+    with open(netlist_path) as handle:
+        for line in handle:
+            fields = line.split()
+            if fields[:2] == [".subckt", top]:
+                count = 0
+            elif count is not None and fields[:1] == [".ends"]:
+                return count
+            elif count is not None and wanted(fields):
+                count += 1
+    raise SystemExit(f"{netlist_path}: no complete subcircuit {top}")

@@ -6,8 +6,8 @@ import statistics
 import gdstk
 
 from common import (MCON, MET1, MET2, MET3, MET4, ROOT, VIA1, VIA2, VIA3, box, draw_devices,
-                    flatten, print_area, property_path, read_subckts, rect, set_path, snap,
-                    via1)
+                    flatten, pack_tracks, print_area, property_path, read_back, read_subckts,
+                    rect, set_path, snap, via1)
 
 # device cells, drawn by the kit's generators
 DEVICES = {
@@ -474,19 +474,7 @@ def assign_tracks(nets, trunks, order, bands):
 
     # left edge first
     for row in order:
-        ends = []
-        for segment in sorted(segments[row], key=lambda s: (s["left"], s["net"])):
-            for index, end in enumerate(ends):
-                if segment["left"] >= end + TRACK_SPACE:
-                    ends[index] = segment["right"]
-                    break
-            else:
-                index = len(ends)
-                ends.append(segment["right"])
-            if index >= len(bands[row]):
-                raise SystemExit(f"row {row} needs more than {len(bands[row])} tracks")
-            segment["y"] = bands[row][index]
-        print(f"row {row}: {len(ends)} of {len(bands[row])} tracks")
+        pack_tracks(segments[row], bands[row], TRACK_SPACE, f"row {row}")
     return segments
 
 
@@ -602,14 +590,8 @@ def main():
     out = pathlib.Path(parser.parse_args().out)
     schematic, _ = build(out)
 
-    library = gdstk.read_gds(str(out))
-    (array,) = [c for c in library.cells if c.name == "kolstep_array"]
-    paths = [property_path(r) for r in array.references]
-    named = [p for p in paths if p != "dummy"]
-    if None in paths or sorted(named) != sorted(schematic):
-        raise SystemExit("the device paths do not read back from the GDS")
+    array = read_back(out, "kolstep_array", schematic)
     mx, my = moment(array)
-    print(f"devices {len(named)}, dummies {len(paths) - len(named)}, paths read back {len(paths)}")
     print_area(array)
     print(f"first moment about the input diode: x {mx:.3f} LSB um, y {my:.3f} LSB um")
     print(f"wrote {out}")

@@ -7,8 +7,8 @@ import statistics
 import gdstk
 
 from common import (MCON, MET1, MET2, MET3, MET4, ROOT, VIA1, VIA2, VIA3, box, draw_devices,
-                    flatten, print_area, property_path, read_subckts, rect, set_path, snap, via1,
-                    via2, via3)
+                    flatten, pack_tracks, print_area, property_path, read_back, read_subckts,
+                    rect, set_path, snap, via1, via2, via3)
 
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
@@ -795,19 +795,7 @@ def route(top, pins, bands, anchors, keepouts, straps, edges):
                 segment["y"] = tracks[name][listed.index(segment["net"])]
             print(f"band {name}: {len(listed)} of {len(tracks[name])} tracks, in a fixed order")
             continue
-        ends = []
-        for segment in sorted(segments[name], key=lambda s: (s["left"], s["net"])):
-            for index, end in enumerate(ends):
-                if segment["left"] >= end + TRACK_SPACE:
-                    ends[index] = segment["right"]
-                    break
-            else:
-                index = len(ends)
-                ends.append(segment["right"])
-            if index >= len(tracks[name]):
-                raise SystemExit(f"band {name} needs more than {len(tracks[name])} tracks")
-            segment["y"] = tracks[name][index]
-        print(f"band {name}: {len(ends)} of {len(tracks[name])} tracks")
+        pack_tracks(segments[name], tracks[name], TRACK_SPACE, f"band {name}")
 
     for name in order:
         for segment in segments[name]:
@@ -911,14 +899,8 @@ def main():
     out = pathlib.Path(parser.parse_args().out)
     placed = build(out)
 
-    library = gdstk.read_gds(str(out))
-    (output,) = [c for c in library.cells if c.name == "kolstep_output"]
-    paths = [property_path(r) for r in output.references]
-    named = [p for p in paths if p != "dummy"]
-    if None in paths or sorted(named) != sorted(placed):
-        raise SystemExit("the device paths do not read back from the GDS")
+    output = read_back(out, "kolstep_output", placed)
     mx, my = moment(output)
-    print(f"devices {len(named)}, dummies {len(paths) - len(named)}, paths read back {len(paths)}")
     print_area(output)
     print(f"first moment of the output units about the input unit: x {mx:.3f} um, y {my:.3f} um")
     print(f"wrote {out}")

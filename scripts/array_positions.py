@@ -5,6 +5,9 @@ import sys
 
 import gdstk
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "layout"))
+from common import extracted_count  # noqa: E402
+
 DEVICE_PROPERTY = 1
 
 # binary weights of the ladder legs in LSB
@@ -59,17 +62,8 @@ def leg_moment(positions):
 
 def extracted_devices(netlist_path, top="kolstep_array"):
     """Kit devices in the top subcircuit of an extracted netlist."""
-    count = None
-    with open(netlist_path) as handle:
-        for line in handle:
-            fields = line.split()
-            if fields[:2] == [".subckt", top]:
-                count = 0
-            elif count is not None and fields[:1] == [".ends"]:
-                return count
-            elif count is not None and any(f.startswith("sky130_fd_pr__") for f in fields[1:]):
-                count += 1
-    raise SystemExit(f"{netlist_path}: no complete subcircuit {top}")
+    return extracted_count(netlist_path, top,
+                           lambda fields: any(f.startswith("sky130_fd_pr__") for f in fields[1:]))
 
 
 def main():

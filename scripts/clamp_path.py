@@ -23,6 +23,9 @@ import sys
 
 import gdstk
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "layout"))
+from common import extracted_count  # noqa: E402
+
 TOP = "kolstep_output"
 CLAMPS = [f"xclamp.xc{k}" for k in range(1, 5)]
 DEVICE_PROPERTY = 1
@@ -159,18 +162,9 @@ def fingers(clamps, shapes):
 
 def extracted_fingers(netlist_path):
     """Kit nfets of the clamp's finger size in the top subcircuit of an extracted netlist."""
-    count = None
-    with open(netlist_path) as handle:
-        for line in handle:
-            fields = line.split()
-            if fields[:2] == [".subckt", TOP]:
-                count = 0
-            elif count is not None and fields[:1] == [".ends"]:
-                return count
-            elif (count is not None and "sky130_fd_pr__nfet_g5v0d10v5" in fields
-                  and "w=11" in fields and "l=0.5" in fields):
-                count += 1
-    raise SystemExit(f"{netlist_path}: no complete subcircuit {TOP}")
+    return extracted_count(netlist_path, TOP,
+                           lambda fields: "sky130_fd_pr__nfet_g5v0d10v5" in fields
+                           and "w=11" in fields and "l=0.5" in fields)
 
 
 def main():

@@ -5,6 +5,9 @@ import sys
 
 import gdstk
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "layout"))
+from common import extracted_count  # noqa: E402
+
 DEVICE_PROPERTY = 1
 TOP = "kolstep_output"
 UNIT_CELL = "kolstep_output_unit"
@@ -52,18 +55,9 @@ def unit_moment(positions):
 
 def extracted_units(netlist_path):
     """Kit pfets of the mirror unit's size in the top subcircuit of an extracted netlist."""
-    count = None
-    with open(netlist_path) as handle:
-        for line in handle:
-            fields = line.split()
-            if fields[:2] == [".subckt", TOP]:
-                count = 0
-            elif count is not None and fields[:1] == [".ends"]:
-                return count
-            elif (count is not None and "sky130_fd_pr__pfet_g5v0d10v5" in fields
-                  and "w=26" in fields and "l=5" in fields):
-                count += 1
-    raise SystemExit(f"{netlist_path}: no complete subcircuit {TOP}")
+    return extracted_count(netlist_path, TOP,
+                           lambda fields: "sky130_fd_pr__pfet_g5v0d10v5" in fields
+                           and "w=26" in fields and "l=5" in fields)
 
 
 def main():

@@ -124,26 +124,27 @@ def bit_wave(time, edges, vdd=1.8, rise=1e-9):
 
 def settling_cases():
     dc = {0: ZERO, 12: ZERO + 12 * LSB, 63: ZERO + 63 * LSB, 64: ZERO + 64 * LSB, 127: ZERO + 127 * LSB}
-    time = grid(11e-6, [(t - 10e-9, 600e-9) for t in (1.5e-6, 3.0e-6, 6.5e-6, 9.5e-6)] + [(10.85e-6, 0.15e-6)])
-    edges = [(0.0, 0), (1.5e-6, 127), (3.0e-6, 0), (4.5e-6, 63), (6.5e-6, 64), (8.0e-6, 24), (9.5e-6, 12)]
+    # fine samples a quarter step off the edges, so that none lies exactly on a 50% point
+    time = grid(12e-6, [(t - 9.75e-9, 600e-9) for t in (1.5e-6, 3.0e-6, 7.5e-6, 10.5e-6)] + [(11.85e-6, 0.15e-6)])
+    edges = [(0.0, 0), (1.5e-6, 127), (3.0e-6, 0), (5.5e-6, 63), (7.5e-6, 64), (9.0e-6, 24), (10.5e-6, 12)]
     dc_full = dc | {24: ZERO + 24 * LSB}
     current = step_wave(time, edges, dc_full)
     # the 63 to 64 step of the waveform is replaced by the case's own
-    after = time >= 6.5e-6
+    after = time >= 7.5e-6
     final = dc[64]
-    b6 = bit_wave(time, [(1.5e-6, 1), (3.0e-6, 0), (6.5e-6, 1), (8.0e-6, 0)])
-    b4 = bit_wave(time, [(1.5e-6, 1), (3.0e-6, 0), (4.5e-6, 1), (6.5e-6, 0), (8.0e-6, 1), (9.5e-6, 0)])
-    window = after & (time < 8.0e-6)
+    b6 = bit_wave(time, [(1.5e-6, 1), (3.0e-6, 0), (7.5e-6, 1), (9.0e-6, 0)])
+    b4 = bit_wave(time, [(1.5e-6, 1), (3.0e-6, 0), (5.5e-6, 1), (7.5e-6, 0), (9.0e-6, 1), (10.5e-6, 0)])
+    window = after & (time < 9.0e-6)
     for name, start_lsb, tau in (("settling_small_step", -0.5, 50e-9), ("settling_three_lsb", -3.0, 50e-9)):
         wave = current.copy()
-        wave[window] = final + start_lsb * LSB * np.exp(-(time[window] - 6.5e-6) / tau)
+        wave[window] = final + start_lsb * LSB * np.exp(-(time[window] - 7.5e-6) / tau)
         folder = case(name)
         codes = np.array([0.0, 12, 64, 127, 63])
         print_table(folder / "settling_dc.txt", {"codes_dc": codes, "idc": np.array([dc[int(c)] for c in codes])})
         wrdata(folder / "settling.txt", time, {"i(vsense)": wave, "v(b6)": b6, "v(b4)": b4})
     folder = case("settling_cut")
     shutil.copy(HERE / "settling_three_lsb" / "settling_dc.txt", folder)
-    cut = time < 6.8e-6
+    cut = time < 7.8e-6
     wrdata(folder / "settling.txt", time[cut], {"i(vsense)": current[cut], "v(b6)": b6[cut], "v(b4)": b4[cut]})
 
 

@@ -15,7 +15,7 @@ iref ─► bias ─► trim DAC ─► W-2W ladder ─► NMOS cascodes ─► 
 ## Features
 
 - 7-bit W-2W current-steering DAC, 0 to 400 uA at an LSB of 3.15 uA
-- Fast write mode: pulses gated by `wr_en` rise in 13 ns and fall in under 0.3 ns in the cell
+- Fast write mode: pulses gated by `wr_en` rise in 14.0 to 14.4 ns and fall in under 0.31 ns in the cell
 - DNL above -0.9 LSB at every code, corner and mismatch sample simulated
 - Output compliance from 0 to 1.8 V with a 3.0 V output rail
 - 5-bit trim of the full scale from 0.85 to 1.18 of nominal, with a half-step rounding trial
@@ -118,18 +118,19 @@ The controller sets the code with `wr_en` low, while the clamp holds `iout` near
 |---|---|---|---|---|---|---|
 | Preset time, rising code | code 0 to 127, to 1 LSB | 356 | 401 | 444 | ns | S settling |
 | Preset time, falling code | code 127 to 0, to 1 LSB | 776 | 889 | 1014 | ns | S settling |
-| Rise, 10% to 90% | slowest of five pulses | 13.1 | 13.1 | 13.3 | ns | S reset_pulse |
-| Fall, 90% to 10% | slowest of six edges | 0.24 | 0.24 | 0.27 | ns | S reset_pulse |
-| Delay, `wr_en` rising to current | longest of five | 5.91 | 6.01 | 6.55 | ns | S reset_pulse |
-| Delay, `wr_en` falling to current | longest of six | 1.81 | 2.23 | 3.09 | ns | S reset_pulse |
-| Plateau error, 40 ns into the pulse | largest magnitude | 0.14 | 0.23 | 0.34 | LSB | S reset_pulse |
-| Current left with `wr_en` low | largest, from 20 ns after each falling edge | 0.41 | 0.46 | 0.53 | LSB | S reset_pulse |
-| Bit line back below 0.1 V | RESET cell (1 MOhm), code 127 | 2.16 | 2.58 | 3.44 | ns | S reset_pulse |
-| Clamp current with `wr_en` high | ff_hot, output at 1.8 V |  | | 0.0066 | LSB | S clamp |
-| Capacitance added to `iout` | output at 0.9 V | 0.226 | 0.228 | 0.230 | pF | S clamp |
+| Rise, 10% to 90% | slowest of five pulses | 13.98 | 14.12 | 14.41 | ns | S reset_pulse |
+| Fall, 90% to 10% | slowest of six edges | 0.26 | 0.26 | 0.30 | ns | S reset_pulse |
+| Delay, `wr_en` rising to current | longest of five | 6.62 | 7.02 | 7.80 | ns | S reset_pulse |
+| Delay, `wr_en` falling to current | longest of six | 3.07 | 3.75 | 5.14 | ns | S reset_pulse |
+| Plateau error, 40 ns into the pulse | largest magnitude | 0.72 | 0.75 | 0.86 | LSB | S reset_pulse |
+| Current left with `wr_en` low | largest, from 20 ns after each falling edge | 0.41 | 0.47 | 0.54 | LSB | S reset_pulse |
+| Bit line back below 0.1 V | RESET cell (1 MOhm), code 127 | 3.45 | 4.13 | 5.51 | ns | S reset_pulse |
+| Clamp current with `wr_en` high | ff_hot, fall of the stage's pin current from 0 V to 1.8 V with no input current |  | | 0.0081 | LSB | S clamp |
+| Capacitance added to `iout` | output at 0.9 V, drawn stage less the mirror's schematic (limit 0.3 pF, missed) | 0.390 | 0.400 | 0.408 | pF | S clamp |
+| Pin capacitance of the output stage | output at 0.9 V, `wr_en` high, no input current |  | 0.550 | | pF | S clamp |
 | Input capacitance of `wr_en` and `code[6:0]` | MIM capacitor at the pin | 65 | 76 | 87 | fF | kit capacitor corners |
 
-The rise follows the bit line's own time constant, 2.2 kOhm and 2 pF with the clamp's 0.23 pF, since the mirror keeps its current throughout. The fall is the clamp turning on. The preset time depends on the direction of the code change, because a falling code waits for the mirror's gate to charge up, and a lower code should be set up to the 127 to 0 figure ahead of its pulse. The plot shows the pulses at tt into a SET cell and the return of the bit line of a RESET cell.
+The rise follows the bit line's own time constant, 2.2 kOhm and 2 pF with the output stage's 0.55 pF, since the mirror keeps its current throughout. The bit line's swing also kicks the output cascodes' gate bias and, through the mirror's output node, its 4.9 pF gate, which recovers over about 60 ns and sets the plateau error. The fall is the clamp turning on. The preset time depends on the direction of the code change, because a falling code waits for the mirror's gate to charge up, and a lower code should be set up to the 127 to 0 figure ahead of its pulse. The plot shows the pulses at tt into a SET cell and the return of the bit line of a RESET cell.
 
 ![Fast write pulses into a SET cell and a RESET cell](kolstep_reset_pulse.png)
 

@@ -59,6 +59,8 @@ The cascode gate sits higher than the 1.5 V of the plan because `op` was placed 
 - In the linearity sweep every code step of the whole core needs dynamic gmin stepping, about 1.5 s a code at tt. Replacing the output mirror by a source removed it, and so did removing the mirror's keep-alive sinks, whose cancellation collapses the node ahead of the output cascodes when the sinks take more than the copy. Sweeping the codes in Gray order, so that one switch pair moves at each step, did not remove it. The sweep is kept, and its time is counted in CI.
 - The step from code 127 to 0 settles to 1 LSB in 889 ns at tt (`settling`), against the 500 ns of the project row. The mirror gate is pulled up only by the keep-alive and the decaying diode current once the input falls to zero.
 - The compliance bench first printed a negative change, because it took the output current with the wrong sign from its voltage source. The current is now read as it flows into the source.
+- With the output stage drawn, the step from 127 to 0 at ff_hot was still 0.50 LSB from its final current at the end of its 1.5 us window, so the post stopped with no figure for any of the bench's rows (CI on commit a785cc2). The window after that step is now 2.5 us, and the later steps and the end of the run move by 1 us.
+- The settling test cases sampled the code bits exactly on their 50% points, so a crossing at the new edge times was missed by rounding. Their fine samples now lie a quarter step off the edges.
 
 ## Attempts on the step from full scale to idle
 
