@@ -151,7 +151,7 @@ The plan was reviewed before any circuit was drawn, against the specification an
      - CI took 171 CPU minutes, half of it in linearity runs whose every point fell into gmin stepping. A later machine with 2 cores would take about 90 minutes against CI's limit, and each new bench adds to it.
      - CI may not land
      - The linearity sweep drives the array's switch gates with ideal copies of the code and carries an event-driven instance, so that each point starts from the last solution. The compliance, array and mirror sweeps carry the same instance. ``.ci/run`` prints its CPU time.
-     - The project rows ``linearity_gmin`` and ``linearity_drive_error``, and the CPU time that ``.ci/run`` prints, quoted in the README. CI took 92.0 CPU minutes and 19.7 minutes on 8 cores on commit 36015cd. At ss_cold 108 of the 128 points still step, and that row stands in ``signoff/pending``.
+     - The project rows ``linearity_gmin`` and ``linearity_drive_error``, and the CPU time that ``.ci/run`` prints, quoted in the README. CI took 97.9 CPU minutes and 22.5 minutes on 8 cores on commit 3f28bfc, with both drawn cells extracted. At ss_cold 69 of the 128 points still step, and that row stands in ``signoff/pending``.
    * - 29
      - Sized at ff_hot (about 2100 Ohm um, W near 170 um), the clamp has about 20 Ohm of channel at ss, 105 C with a 3.0 V gate, a corner that the ranges allow, and leaves 1.35 LSB in a 2.2 kOhm cell.
      - miss at a crossing

@@ -864,7 +864,7 @@ def records(report, picture, cards):
     axes[2].grid(True, alpha=0.3)
     figure_.tight_layout(rect=(0, 0.03, 1, 1))
     figure_.text(0.01, 0.005, "make model-plots: kolstep_model fitted by signoff sim signoff/kolstep.toml model "
-                 "at tt, ss_cold and ff_hot (extracted array, other blocks schematic)", fontsize=7)
+                 "at tt, ss_cold and ff_hot (extracted array and output stage, other blocks schematic)", fontsize=7)
     figure_.savefig(picture, dpi=100)
 
 

@@ -102,16 +102,26 @@ def run_folder(run, out):
     return folders[0]
 
 
+DRAWN = {"kolstep_array": "array", "kolstep_output": "output stage"}
+
+
 def netlist_of(folder):
-    """Which netlist of the array the run simulated, from the cells that signoff gave it."""
+    """Which netlists of the drawn cells the run simulated, from the cells that signoff gave it."""
     cells = folder / "cells.spice"
     if not cells.is_file():
         raise MeasureError(f"{cells}: missing")
-    heads = [line for line in cells.read_text().splitlines() if line.startswith("* kolstep_array")]
-    if len(heads) != 1:
-        raise MeasureError(f"{cells}: {len(heads)} headers of kolstep_array, one expected")
-    array = "extracted array" if "extracted" in heads[0] else "schematic array"
-    return f"{array}, other blocks schematic"
+    lines = cells.read_text().splitlines()
+    extracted, schematic = [], []
+    for cell, name in DRAWN.items():
+        heads = [line for line in lines if line.split()[:2] in (["*", cell], ["*", cell + ","])]
+        if len(heads) != 1:
+            raise MeasureError(f"{cells}: {len(heads)} headers of {cell}, one expected")
+        (extracted if "extracted" in heads[0] else schematic).append(name)
+    parts = []
+    if extracted:
+        parts.append("extracted " + " and ".join(extracted))
+    parts.append("schematic " + " and ".join(schematic + ["other blocks"]))
+    return ", ".join(parts)
 
 
 def figures_of(folder):

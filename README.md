@@ -59,7 +59,7 @@ The tester holds `code` at 127, loads `iout` with a 3.0 kOhm precision resistor,
 
 Through the code alone the output follows the mirror's 4.9 pF gate, so full scale is reached about 450 ns after a code edge and the current falls from 90% to 10% in about 240 ns. The fast write mode separates the amplitude from the pulse. The controller sets the code with `wr_en` low, while the clamp, a thick-oxide NMOS of W 264 from `iout` to `vss`, takes the mirror's current near 0 V. It then raises `wr_en` for the pulse width and drops it again. The mirror never moves, so the cell current rises with the bit line's own time constant and falls as fast as the clamp's gate turns on. With `wr_en` held high the macro behaves as without the mode.
 
-The preset time depends on the direction of the code change. A higher code settles in about 500 ns, and a lower one takes up to the settling time from 127 to 0 (about 1.0 us at ff_hot). A stepped RESET is a series of such pulses at rising codes, and a SET staircase runs with `wr_en` high and ends with `wr_en` falling. The clamp's gate is driven from `vddio` through a level shifter, and a vdd-sense branch turns the clamp on while `vdd` is still down, so the bit line stays near 0 V through power-up. The figures of the pulses at each corner are in the results below, and their timing table is in the datasheet.
+The preset time depends on the direction of the code change. A higher code settles in about 500 ns, and a lower one takes up to the settling time from 127 to 0 (about 1.1 us at ff_hot). A stepped RESET is a series of such pulses at rising codes, and a SET staircase runs with `wr_en` high and ends with `wr_en` falling. The clamp's gate is driven from `vddio` through a level shifter, and a vdd-sense branch turns the clamp on while `vdd` is still down, so the bit line stays near 0 V through power-up. The figures of the pulses at each corner are in the results below, and their timing table is in the datasheet.
 
 ## Feedback loops
 
@@ -126,22 +126,22 @@ The figures are from `signoff run signoff/kolstep_output.toml`. The series resis
 
 ## Results
 
-The figures below are from `signoff run signoff/kolstep.toml` in `.ci/run` on a clean clone of commit 36015cd, with the unit array simulated from the Magic extraction of its layout and every other block from its schematic (signoff's own table labels these rows "on the schematic", since the other blocks have no layout). Corners are tt (1.8 V, 3.3 V, 27 C), ss_cold (1.62 V, 3.0 V, -40 C) and ff_hot (1.98 V, 3.6 V, 105 C), and mismatch runs use fixed seeds at tt.
+The figures below are from `signoff run signoff/kolstep.toml` in `.ci/run` on a clean clone of commit 3f28bfc, with the unit array and the output stage simulated from the Magic extractions of their layouts and every other block from its schematic (signoff's own table labels these rows "on the schematic", since the other blocks have no layout). Corners are tt (1.8 V, 3.3 V, 27 C), ss_cold (1.62 V, 3.0 V, -40 C) and ff_hot (1.98 V, 3.6 V, 105 C), and mismatch runs use fixed seeds at tt.
 
 | Row | Limit | Worst | Where | Range | Status |
 |---|---|---|---|---|---|
 | DNL, every corner | -0.9 LSB or more | -0.102 LSB | ff_hot | -0.102 to -0.055 | met |
-| DNL, 20 mismatch samples | -0.9 LSB or more | -0.256 LSB | tt | -0.256 to -0.051 | met |
+| DNL, 20 mismatch samples | -0.9 LSB or more | -0.289 LSB | tt | -0.289 to -0.038 | met |
 | INL (endpoint), trim codes 0, 14 and 31 | 1.0 LSB or less | 0.498 LSB | tt, trim 0 | 0.253 to 0.498 | met |
-| INL, 20 mismatch samples (stretch) | 0.5 LSB or less | 0.789 LSB | tt | 0.373 to 0.789 | missed, stretch |
+| INL, 20 mismatch samples (stretch) | 0.5 LSB or less | 0.756 LSB | tt | 0.264 to 0.756 | missed, stretch |
 | Full scale after the trim search, reference 0.85, 1.0 and 1.15 | 392 to 408 uA | 397.6 uA | tt, 1.15 | 397.6 to 401.8 | met |
-| Full scale after the trim search, 10 mismatch samples at each reference | 392 to 408 uA | 397.0 uA | tt | 397.0 to 403.6 | met |
+| Full scale after the trim search, 10 mismatch samples at each reference | 392 to 408 uA | 397.7 uA | tt | 397.7 to 402.6 | met |
 | Full-scale change, output 0 to 1.8 V, vddio 3.0 V | 1% or less | 0.169% | ss_cold | | met |
-| Settling 63 to 64 into 2.2 kOhm and 2 pF | 300 ns or less (150 ns stretch) | 60.8 ns | ff_hot | 3.9 to 60.8 | met |
+| Settling 63 to 64 into 2.2 kOhm and 2 pF | 300 ns or less (150 ns stretch) | 64.5 ns | ff_hot | 4.1 to 64.5 | met |
 | Total power at code 127 | 3 mW or less | 1.675 mW | tt | | met |
 | Write levels missed, typical | 0 | 0 of 9 | tt | | met |
-| Write levels missed, every corner | 0 | 0 of 9 | every corner | worst level 0.61 LSB off (ff_hot) | met |
-| Model full scale against the transistors | 0.5% or less | 0.052% | ff_hot | 0.032 to 0.052 | met |
+| Write levels missed, every corner | 0 | 0 of 9 | every corner | worst level 0.69 LSB off (ff_hot) | met |
+| Model full scale against the transistors | 0.5% or less | 0.055% | ff_hot | 0.032 to 0.055 | met |
 | Trim logic bench around the model, 45 cases | 0 failures | 0 of 309 checks | | | met |
 | Outputs unknown after reset | 0 | 0 of 63 samples | | | met |
 | Trim logic flow: violations, setup and hold slack at slow and fast | 0, 0 ns, 0 ns | 0, 793.7 ns, 0.120 ns | | | met |
@@ -150,45 +150,49 @@ The figures below are from `signoff run signoff/kolstep.toml` in `.ci/run` on a 
 |---|---|---|---|---|
 | Untrimmed full scale at trim code 14 | 390.4 to 416.8 uA | 400.9 uA | ff_hot | met (400.9 to 402.3) |
 | Model's own full scale at trim code 14 | 390.4 to 416.8 uA | 400.7 uA | ff_hot | met (400.7 to 402.3) |
-| Largest write-level difference, model against transistors | 0.5 LSB or less | 0.435 LSB | ff_hot | met |
+| Largest write-level difference, model against transistors | 0.5 LSB or less | 0.483 LSB | ff_hot | met |
 | Comparator offset, 3 sigma of 10 samples | 10 mV or less | 7.6 mV | tt | met |
 | Trim DAC DNL, half leg included | +0.2 to -0.5 step | +0.021, -0.025 step | ss_cold | met |
 | Trim DAC headroom, code 31, reference 15% low | 0 mV or more | 60.4 mV | ss_cold | met |
 | Trim DAC with ir held at 1.291 V, code 31 and half, reference 15% high | 0 mV or more | 63.4 mV | ff_hot | met |
 | Trim DAC with ir held at 1.35 V, code 31 and half, reference 15% high | 0 mV or more | 46.5 mV | ss_cold | met |
-| Settling 0 to 127 | 500 ns or less | 443.6 ns | ff_hot | met |
-| Settling 127 to 0 | 500 ns or less | 1014 ns | ff_hot | missed, pending |
-| Settling 24 to 12 | 500 ns or less | 408.1 ns | ff_hot | met |
+| Settling 0 to 127 | 500 ns or less | 458.1 ns | ff_hot | met |
+| Settling 127 to 0 | 500 ns or less | 1072 ns | ff_hot | missed, pending |
+| Settling 24 to 12 | 500 ns or less | 426.2 ns | ff_hot | met |
 | Array full scale over 127/64 I_R | 0.997 to 1.003 | 0.989 | ff_hot | missed, pending |
 | Array DNL, array alone | -0.5 LSB or more | -0.106 LSB | ff_hot | met |
 | Ladder leg and cascode VDS - VDSAT (schematic ladder and cascodes) | 0 mV or more | 148 mV, 162 mV | ff_hot, ss_cold | met |
 | Ladder unit pair sigma, 20 samples | 0.43% or less | 0.386% | tt | met |
+| Output stage gain at 20.2 uA in, output at 0.9 V, `wr_en` high (extracted stage) | 19.96 to 20.04 | 20.015 | ff_hot | met (20.009 to 20.015) |
+| Output stage resistance at 400 uA (extracted stage) | 0.45 MOhm or more | 4.41 MOhm | ss_cold | met (4.41 to 7.57) |
+| Output stage settling, 24 to 12 and from idle (extracted stage) | 500 ns or less | 423 ns, 466 ns | ff_hot | met |
+| Mirror headroom and VDS - VDSAT at 400 uA, output at 1.8 V (schematic mirror) | 1.1 V or less, 0 mV or more | 0.908 V, 85.9 mV | ff_hot, ss_cold | met |
 | Largest thin-oxide voltage, bias, comparator and core with vddio first | 1.98 V or less | 1.98 V | ff_hot | met |
 | Largest thin-oxide voltage over the write sequence | 1.98 V or less | 1.995 V | ff_hot | missed, pending |
 | Largest thin-oxide voltage over the trim search | 1.98 V or less | 2.018 V | ff_hot, 0.85 | missed, pending |
-| Largest thin-oxide voltage over the fast write pulses, SET and RESET cell | 1.98 V or less | 1.993 V, 2.006 V | ff_hot | missed, pending |
+| Largest thin-oxide voltage over the fast write pulses, SET and RESET cell | 1.98 V or less | 2.012 V, 2.012 V | ff_hot | missed, pending |
 | Bias start-up from vddio, and trim DAC reference from vdd, to 1% | 5 us, 20 us or less | 2.57 us, 13.3 us | ss_cold | met (2.40 to 2.57, 11.2 to 13.3) |
-| Linearity sweep: drivers against the ideal gates, gmin steppings | 5 mV, 2 or less | 0.545 mV, 108 | ff_hot, ss_cold | steppings missed at ss_cold, pending (2 at tt and ff_hot) |
+| Linearity sweep: drivers against the ideal gates, gmin steppings | 5 mV, 2 or less | 0.545 mV, 69 | ff_hot, ss_cold | steppings missed at ss_cold, pending (1 to 2 at tt and ff_hot) |
 
 | Fast write row | Limit | Worst | Where | Range | Status |
 |---|---|---|---|---|---|
-| Cell current 10% to 90% after `wr_en` rises | 15 ns or less | 13.3 ns | ss_cold | 13.1 to 13.3 | met |
-| Cell current 90% to 10% after `wr_en` falls | 5 ns or less | 0.27 ns | ff_hot | 0.24 to 0.27 | met |
-| Delay from `wr_en` rising, 50% to 50% | 10 ns or less | 6.55 ns | ss_cold | 5.91 to 6.55 | met |
-| Delay from `wr_en` falling, 50% to 50% | 10 ns or less | 3.09 ns | ss_cold | 1.81 to 3.09 | met |
-| Cell current 40 ns into a 50 ns pulse against DC | 1 LSB or less | 0.34 LSB | ff_hot | 0.14 to 0.34 | met |
-| Current left with `wr_en` low | 1 LSB or less | 0.53 LSB | ff_hot | 0.41 to 0.53 | met |
-| Bit line of a RESET cell back below 0.1 V | 10 ns or less | 3.44 ns | ss_cold | 2.16 to 3.44 | met |
+| Cell current 10% to 90% after `wr_en` rises | 15 ns or less | 14.41 ns | ss_cold | 13.98 to 14.41 | met |
+| Cell current 90% to 10% after `wr_en` falls | 5 ns or less | 0.30 ns | ff_hot | 0.26 to 0.30 | met |
+| Delay from `wr_en` rising, 50% to 50% | 10 ns or less | 7.80 ns | ss_cold | 6.62 to 7.80 | met |
+| Delay from `wr_en` falling, 50% to 50% | 10 ns or less | 5.14 ns | ss_cold | 3.07 to 5.14 | met |
+| Cell current 40 ns into a 50 ns pulse against DC | 1 LSB or less | 0.86 LSB | ff_hot | 0.72 to 0.86 | met |
+| Current left with `wr_en` low | 1 LSB or less | 0.54 LSB | ff_hot | 0.41 to 0.54 | met |
+| Bit line of a RESET cell back below 0.1 V | 10 ns or less | 5.51 ns | ss_cold | 3.45 to 5.51 | met |
 | SET staircase levels missed with `wr_en` high | 0 | 0 of 8 | every corner | | met |
 | Clamp on, code 127 into 2.2 kOhm | 1 LSB or less | 0.53 LSB | ff_hot | 0.41 to 0.53 | met |
-| Clamp leakage, output at 1.8 V | 0.1 LSB or less | 0.0066 LSB | ff_hot | | met |
-| Capacitance the clamp adds to `iout` | 0.3 pF or less | 0.230 pF | ss_cold | 0.226 to 0.230 | met |
+| Clamp leakage, output at 1.8 V, bounded by the stage's pin current | 0.1 LSB or less | 0.0081 LSB | ff_hot | | met |
+| Capacitance the clamp adds to `iout`, drawn stage less the mirror's schematic | 0.3 pF or less | 0.408 pF | ss_cold | 0.390 to 0.408 | missed, pending |
 | Cell current while vddio and then vdd ramp, `wr_en` low | 1 LSB or less | 0.53 LSB | ff_hot | 0.41 to 0.53 | met |
 | Largest thin-oxide voltage of the clamp during the ramp | 1.98 V or less | 1.98 V | ff_hot | | met |
-| Model pulse edges and delays against the transistors | 2 ns or less | 1.34 ns | ss_cold | 0.43 to 1.34 | met |
-| Model plateau against the transistors | 0.5 LSB or less | 0.14 LSB | ss_cold | 0.04 to 0.14 | met |
+| Model pulse edges and delays against the transistors | 2 ns or less | 1.95 ns | ss_cold | 0.74 to 1.95 | met |
+| Model plateau against the transistors | 0.5 LSB or less | 0.44 LSB | ff_hot | 0.25 to 0.44 | met |
 
-The thin-oxide misses are switching overshoot at logic edges for under 1 ns, on the switch gates, the comparator's output and the kit's own buffers, and three attempts on them are recorded in the design notes. The 20 mismatch samples of the linearity sweep are other draws than before the fast write mode, since the new capacitors and resistors take their own draws from the same seeded stream. The trim search chose codes 30, 14 and 1 at tt for the reference 15% low, nominal and 15% high. The drawn array's own configuration, `signoff/kolstep_array.toml`, passes DRC, LVS, extraction, its DNL row (-0.057, -0.098 and -0.106 LSB at tt, ss_cold and ff_hot) and its moment rows, and its planted layout fault is caught. That whole CI run, both configurations included, took 1180 s (19.7 minutes) on 8 cores and 92.0 CPU minutes, as `.ci/run` prints them, against 30 minutes and 150 CPU minutes. The crossing corners and the threshold gradient run outside CI, and their figures are in `doc/design_notes.md`.
+The thin-oxide misses are switching overshoot at logic edges for under 1 ns, on the switch gates, the comparator's output and the kit's own buffers, and three attempts on them are recorded in the design notes. The 20 mismatch samples of the linearity sweep are other draws than before the fast write mode and the drawn output stage, since new and renumbered devices take their own draws from the same seeded stream. The trim search chose codes 30, 14 and 1 at tt for the reference 15% low, nominal and 15% high. The drawn array's own configuration, `signoff/kolstep_array.toml`, passes DRC, LVS, extraction, its DNL row (-0.057, -0.098 and -0.106 LSB at tt, ss_cold and ff_hot) and its moment rows, and its planted layout fault is caught. The drawn output stage's configuration, `signoff/kolstep_output.toml`, passes DRC, LVS, extraction, its gain row (20.009 to 20.015), its moment, unit-count and clamp-path rows, and its planted layout fault is caught. The six planted faults of the three configurations are all caught. That whole CI run, the three configurations included, took 1352 s (22.5 minutes) on 8 cores and 97.9 CPU minutes, as `.ci/run` prints them, against 30 minutes and 150 CPU minutes. The crossing corners and the threshold gradient run outside CI, and their figures are in `doc/design_notes.md`; the crossings were last run with the output stage from its schematic.
 
 Rows that are not met are listed with their best figures and causes in `signoff/pending`, which CI prints. The verdict of `signoff/kolstep.toml` is therefore SIGNOFF OPEN, not a sign-off.
 

@@ -21,7 +21,7 @@ iref ─► bias ─► trim DAC ─► W-2W ladder ─► NMOS cascodes ─► 
 - 5-bit trim of the full scale from 0.85 to 1.18 of nominal, with a half-step rounding trial
 - Trim search of 12 clock periods at 1 MHz against an on-chip comparator, with the code stored off the macro and loaded back through `trim_load`
 - 1.7 mW at full scale, typical
-- Unit array drawn as one block of 126.15 by 50.60 um
+- Unit array (126.15 by 50.60 um) and output stage (94.98 by 176.64 um) drawn, analog core about 0.17 mm2 with the other blocks estimated
 
 ## Pins
 
@@ -90,8 +90,8 @@ The DNL peaks at the major carries, highest at code 64 and at ff_hot, because th
 | Parameter | Condition | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
 | Full-scale change, output 0 to 1.8 V | code 127, trim 14 | 0.104 | 0.121 | 0.169 | % | P compliance_tt, compliance_ss_cold, compliance_ff_hot |
-| Output resistance of the mirror | 400 uA, output at 0.9 V | 4.41 | 6.52 | 8.11 | MOhm | S mirror, mirror schematic alone |
-| Mirror gain | 20.2 uA in, output at 0.9 V | 20.008 | 20.011 | 20.015 | | S mirror, mirror schematic alone |
+| Output resistance of the output stage | 400 uA, output at 0.9 V, `wr_en` high | 4.41 | 6.51 | 7.57 | MOhm | S mirror, extracted output stage |
+| Output stage gain | 20.2 uA in, output at 0.9 V, `wr_en` high | 20.009 | 20.011 | 20.015 | | S mirror, extracted output stage |
 
 The full-scale change is largest at ss_cold, whose 3.0 V rail leaves the least headroom.
 
@@ -101,12 +101,12 @@ Code steps are applied through kit buffers into 2.2 kOhm and 2 pF. Settling runs
 
 | Parameter | Condition | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
-| Settling, code 63 to 64 | | 3.9 | 18.1 | 60.8 | ns | S settling |
-| Settling, code 0 to 127 | | 356 | 401 | 444 | ns | S settling |
-| Settling, code 127 to 0 | | 776 | 889 | 1014 | ns | S settling |
-| Settling, code 24 to 12 | | 322 | 363 | 408 | ns | S settling |
-| RESET fall, 90% to 10% | code 127 to 0 into a SET cell | 212 | 237 | 262 | ns | S write, P write_tt |
-| Write level error, worst of nine | end of each 500 ns step | | 0.43 | 0.61 | LSB | S write, P write_tt |
+| Settling, code 63 to 64 | | 4.1 | 20.7 | 64.5 | ns | S settling |
+| Settling, code 0 to 127 | | 367 | 414 | 458 | ns | S settling |
+| Settling, code 127 to 0 | | 819 | 939 | 1072 | ns | S settling |
+| Settling, code 24 to 12 | | 336 | 379 | 426 | ns | S settling |
+| RESET fall, 90% to 10% | code 127 to 0 into a SET cell | 220 | 247 | 273 | ns | S write |
+| Write level error, worst of nine | end of each 500 ns step | | 0.49 | 0.69 | LSB | S write |
 
 The write sequence is 1 us at code 0, a RESET pulse at code 127 for 500 ns into a SET cell (2.2 kOhm and 2 pF), 500 ns at code 0, and a SET staircase of codes 96, 84, 72, 60, 48, 36, 24 and 12 at 500 ns a step. Each of the nine levels is judged against the DC current of its code, and no level missed by more than 1 LSB at any corner.
 
@@ -116,8 +116,8 @@ The controller sets the code with `wr_en` low, while the clamp holds `iout` near
 
 | Parameter | Condition | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
-| Preset time, rising code | code 0 to 127, to 1 LSB | 356 | 401 | 444 | ns | S settling |
-| Preset time, falling code | code 127 to 0, to 1 LSB | 776 | 889 | 1014 | ns | S settling |
+| Preset time, rising code | code 0 to 127, to 1 LSB | 367 | 414 | 458 | ns | S settling |
+| Preset time, falling code | code 127 to 0, to 1 LSB | 819 | 939 | 1072 | ns | S settling |
 | Rise, 10% to 90% | slowest of five pulses | 13.98 | 14.12 | 14.41 | ns | S reset_pulse |
 | Fall, 90% to 10% | slowest of six edges | 0.26 | 0.26 | 0.30 | ns | S reset_pulse |
 | Delay, `wr_en` rising to current | longest of five | 6.62 | 7.02 | 7.80 | ns | S reset_pulse |
@@ -216,11 +216,11 @@ The SAR logic and the wiring between blocks are not included.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
-| Full-scale error, model against transistors | code 127, trim 14, 10 uA, 2.2 kOhm | 0.032 | 0.047 | 0.052 | % | S model |
+| Full-scale error, model against transistors | code 127, trim 14, 10 uA, 2.2 kOhm | 0.032 | 0.047 | 0.055 | % | S model |
 | Model's own full scale | same | 400.7 | 401.7 | 402.3 | uA | S model |
-| Largest write-level difference, model against transistors | nine judged levels | 0.179 | 0.293 | 0.435 | LSB | S model |
-| Largest edge or delay difference, model against transistors | 50 ns pulses at codes 127 and 12 | 0.43 | 0.52 | 1.34 | ns | S model |
-| Largest plateau difference, model against transistors | 40 ns into the same pulses | 0.038 | 0.038 | 0.138 | LSB | S model |
+| Largest write-level difference, model against transistors | nine judged levels | 0.208 | 0.330 | 0.483 | LSB | S model |
+| Largest edge or delay difference, model against transistors | 50 ns pulses at codes 127 and 12 | 0.74 | 0.86 | 1.95 | ns | S model |
+| Largest plateau difference, model against transistors | 40 ns into the same pulses | 0.246 | 0.333 | 0.442 | LSB | S model |
 
 ![Model playing a RESET pulse and a SET staircase](kolstep_model.png)
 
@@ -246,11 +246,12 @@ The following figures miss the project's own limits and stand in the pending lis
 
 | Parameter | Figure | Limit | Run |
 |---|---|---|---|
-| Settling, code 127 to 0 | 1014 ns at ff_hot | 500 ns | S settling |
+| Settling, code 127 to 0 | 1072 ns at ff_hot | 500 ns | S settling |
 | Largest thin-oxide voltage over the write sequence | 1.995 V at ff_hot | 1.98 V | S write |
 | Largest thin-oxide voltage over the trim search | 2.018 V at ff_hot | 1.98 V | S trim |
-| Largest thin-oxide voltage over the fast write pulses | 1.993 V (SET cell), 2.006 V (RESET cell) at ff_hot | 1.98 V | S reset_pulse |
+| Largest thin-oxide voltage over the fast write pulses | 2.012 V (SET and RESET cell) at ff_hot | 1.98 V | S reset_pulse |
 | Array full scale over 127/64 I_R | 0.989 at ff_hot | 0.997 to 1.003 | S array_dc, extracted array |
-| INL under mismatch (stretch) | 0.789 LSB | 0.5 LSB | S linearity |
+| Capacitance that the clamp adds to `iout`, drawn stage less the mirror's schematic | 0.408 pF at ss_cold | 0.3 pF | S clamp |
+| INL under mismatch (stretch) | 0.756 LSB | 0.5 LSB | S linearity |
 
-The step from full scale to idle is slow because the 4.9 pF mirror gate is pulled up only by the decaying diode current and a keep-alive once the input stops. The thin-oxide excursions are switching overshoot at logic edges, under 1 ns, on the switch gates, the comparator's output and the kit's own buffers. The array's full-scale shortfall is trimmed out with the rest of the gain error.
+The step from full scale to idle is slow because the 4.9 pF mirror gate is pulled up only by the decaying diode current and a keep-alive once the input stops. The thin-oxide excursions are switching overshoot at logic edges, under 1 ns, on the switch gates, the comparator's output and the kit's own buffers. The array's full-scale shortfall is trimmed out with the rest of the gain error. The clamp's added capacitance counts all of the drawn `iout` wiring, much of it coupling inside the kit's cascode and clamp devices, and about 0.06 pF that the extraction gives the clamp's kick dummy on top of its drawn diffusion. The rise that it slows is still met at every corner.

@@ -390,4 +390,4 @@ Attempts at ss_cold, counted as steppings over the 128 codes (the first point's 
 | Node damping, with and without the raised Newton limit | 60, 96 | | |
 | Output mirror replaced by a source (a check, not a fix) | 11 | | |
 
-The steppings at ss_cold come from the output mirror's low-voltage cascode input at -40 C, as the last row shows. The input filters that the drivers took later for the thin-oxide overshoot raised the count at ss_cold to 108 and the run to about 220 s, while tt and ff_hot still step at the first point alone. With that, CI on a clean clone of commit 36015cd took 92.0 CPU minutes and 1180 s on 8 cores, as `.ci/run` prints them. They cost CPU time, not accuracy: the DNL and INL at ss_cold are those of the earlier sweep. The row stays open at ss_cold.
+The steppings at ss_cold come from the output mirror's low-voltage cascode input at -40 C, as the last row shows. The input filters that the drivers took later for the thin-oxide overshoot raised the count at ss_cold to 108 and the run to about 220 s, while tt and ff_hot still step at the first point alone. With that, CI on a clean clone of commit 36015cd took 92.0 CPU minutes and 1180 s on 8 cores, as `.ci/run` prints them. With the output stage drawn the count at ss_cold is 69, and CI on a clean clone of commit 3f28bfc took 97.9 CPU minutes and 1352 s. They cost CPU time, not accuracy: the DNL and INL at ss_cold are those of the earlier sweep. The row stays open at ss_cold.
