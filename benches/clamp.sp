@@ -38,28 +38,30 @@ rload out 0 2.2k
 vwrhigh wr_highs 0 {vdd}
 xbwrhigh wr_highs 0 0 vdd_tb vdd_tb wr_high sky130_fd_sc_hd__buf_2
 
+* the stage with no input current and its cascode bias sink, and the mirror alone likewise
+.subckt idle_stage vdd vddio wr out
+xdut vdd vddio 0 in imir wr out kolstep_output
+iimir imir 0 10u
+rimir imir 0 1meg
+cin in 0 100f
+.ends idle_stage
+.subckt idle_mirror vddio out
+xdut vddio 0 in imir out kolstep_mirror
+iimir imir 0 10u
+rimir imir 0 1meg
+cin in 0 100f
+.ends idle_mirror
+
 * leakage: the stage with its output at 1.8 V and at 0 V
-xleak vdd vddio 0 leak_in leak_imir wr_high leak kolstep_output
-ileakmir leak_imir 0 10u
-rleakmir leak_imir 0 1meg
-cleakin leak_in 0 100f
+xleak vdd vddio wr_high leak idle_stage
 vleak leak 0 1.8
-xleak0 vdd vddio 0 leak0_in leak0_imir wr_high leak0 kolstep_output
-ileak0mir leak0_imir 0 10u
-rleak0mir leak0_imir 0 1meg
-cleak0in leak0_in 0 100f
+xleak0 vdd vddio wr_high leak0 idle_stage
 vleak0 leak0 0 0
 
 * capacitance at 0.9 V: the stage, and the mirror alone
-xcap vdd vddio 0 cap_in cap_imir wr_high capnode kolstep_output
-icapmir cap_imir 0 10u
-rcapmir cap_imir 0 1meg
-ccapin cap_in 0 100f
+xcap vdd vddio wr_high capnode idle_stage
 vcap capnode 0 dc 0.9 ac 1
-xcapm vddio 0 capm_in capm_imir capmnode kolstep_mirror
-icapmmir capm_imir 0 10u
-rcapmmir capm_imir 0 1meg
-ccapmin capm_in 0 100f
+xcapm vddio capmnode idle_mirror
 vcapm capmnode 0 dc 0.9 ac 1
 
 .control

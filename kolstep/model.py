@@ -552,8 +552,7 @@ def fit_clamp(folder):
     released = (time >= CLAMP_RELEASE - 1e-9) & (time <= CLAMP_CLOSE - 1e-9)
     if np.count_nonzero(released) < 20:
         raise MeasureError("too few samples after the clamp's release")
-    # The mirror's own nodes on iout share the kick, which at tt read 17.2 fC here against 11.3 fC on the
-    # clamp's schematic alone, both with the schematics' estimated wire loads.
+    # the mirror's own nodes on iout share the kick, so the idle stage's current is taken out first
     charge = float(np.trapezoid(cell[released] - idle[released], time[released]))
     # the model's clamp lets go at half its drive, so only the lower half of the swing reaches the cell
     return {"gclamp": (CLAMP_CURRENT + idle_current) / voltage, "qkick": -2 * charge, "clamp_mv": 1e3 * voltage,

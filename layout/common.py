@@ -174,6 +174,42 @@ def pack_tracks(segments, tracks, space, label):
 
 # reading back
 
+def top_cell(gds, name):
+    library = gdstk.read_gds(str(gds))
+    cells = {cell.name: cell for cell in library.cells}
+    if name not in cells:
+        raise SystemExit(f"{gds}: no cell {name}")
+    return cells[name]
+
+
+def centres(cell, kinds=None):
+    """Centre of each placed device by instance path, dummies left out, optionally of some device cells only."""
+    found = {}
+    for reference in cell.references:
+        if kinds is not None and reference.cell.name not in kinds:
+            continue
+        path = property_path(reference)
+        if path is None:
+            raise SystemExit(f"{cell.name}: a placed device carries no instance path")
+        if path == "dummy":
+            continue
+        if path in found:
+            raise SystemExit(f"{cell.name}: device {path} placed twice")
+        (x0, y0), (x1, y1) = reference.bounding_box()
+        found[path] = ((x0 + x1) / 2, (y0 + y1) / 2)
+    return found
+
+
+def first_moment(found, centre, weights):
+    """First moment in x and y of the weighted devices about the centre device."""
+    missing = [path for path in [centre, *weights] if path not in found]
+    if missing:
+        raise SystemExit("devices missing from the layout: " + " ".join(missing))
+    cx, cy = found[centre]
+    return (sum(w * (found[p][0] - cx) for p, w in weights.items()),
+            sum(w * (found[p][1] - cy) for p, w in weights.items()))
+
+
 def read_back(gds, name, expected):
     """The drawn cell, once every placed device's instance path is read back as placed."""
     library = gdstk.read_gds(str(gds))

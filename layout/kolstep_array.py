@@ -5,9 +5,9 @@ import statistics
 
 import gdstk
 
-from common import (MCON, MET1, MET2, MET3, MET4, ROOT, VIA1, VIA2, VIA3, box, draw_devices,
-                    flatten, pack_tracks, print_area, property_path, read_back, read_subckts,
-                    rect, set_path, snap, via1)
+from common import (MCON, MET1, MET2, MET3, MET4, ROOT, VIA2, VIA3, box, centres,
+                    draw_devices, first_moment, flatten, pack_tracks, print_area, read_back,
+                    read_subckts, rect, set_path, snap, via1)
 
 # device cells, drawn by the kit's generators
 DEVICES = {
@@ -543,17 +543,6 @@ def label(top, ends):
 
 # reading back
 
-def moment(top):
-    centres = {}
-    for reference in top.references:
-        (x0, y0), (x1, y1) = reference.bounding_box()
-        centres[property_path(reference)] = ((x0 + x1) / 2, (y0 + y1) / 2)
-    cx, cy = centres[CENTRE]
-    mx = sum(w * (centres[p][0] - cx) for p, w in WEIGHTS.items())
-    my = sum(w * (centres[p][1] - cy) for p, w in WEIGHTS.items())
-    return mx, my
-
-
 def build(out):
     subckts = read_subckts(ROOT / "spice/kolstep_array.spice", {})
     if subckts["kolstep_array"]["ports"] != PORTS:
@@ -591,7 +580,7 @@ def main():
     schematic, _ = build(out)
 
     array = read_back(out, "kolstep_array", schematic)
-    mx, my = moment(array)
+    mx, my = first_moment(centres(array), CENTRE, WEIGHTS)
     print_area(array)
     print(f"first moment about the input diode: x {mx:.3f} LSB um, y {my:.3f} LSB um")
     print(f"wrote {out}")

@@ -6,9 +6,9 @@ import statistics
 
 import gdstk
 
-from common import (MCON, MET1, MET2, MET3, MET4, ROOT, VIA1, VIA2, VIA3, box, draw_devices,
-                    flatten, pack_tracks, print_area, property_path, read_back, read_subckts,
-                    rect, set_path, snap, via1, via2, via3)
+from common import (MCON, MET1, MET2, MET3, MET4, ROOT, VIA1, VIA2, VIA3, box, centres,
+                    draw_devices, first_moment, flatten, pack_tracks, print_area, read_back,
+                    read_subckts, rect, set_path, snap, via1, via2, via3)
 
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
@@ -884,15 +884,6 @@ def build(out):
     return [d.path for d in devices if not d.dummy]
 
 
-def moment(top):
-    centres = {}
-    for reference in top.references:
-        (x0, y0), (x1, y1) = reference.bounding_box()
-        centres[property_path(reference)] = ((x0 + x1) / 2, (y0 + y1) / 2)
-    cx, cy = centres[INPUT]
-    return (sum(centres[p][0] - cx for p in OUTPUTS), sum(centres[p][1] - cy for p in OUTPUTS))
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default=str(ROOT / "build/gds/kolstep_output.gds"))
@@ -900,7 +891,7 @@ def main():
     placed = build(out)
 
     output = read_back(out, "kolstep_output", placed)
-    mx, my = moment(output)
+    mx, my = first_moment(centres(output), INPUT, dict.fromkeys(OUTPUTS, 1))
     print_area(output)
     print(f"first moment of the output units about the input unit: x {mx:.3f} um, y {my:.3f} um")
     print(f"wrote {out}")

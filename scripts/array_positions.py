@@ -3,12 +3,8 @@
 import os
 import sys
 
-import gdstk
-
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "layout"))
-from common import extracted_count  # noqa: E402
-
-DEVICE_PROPERTY = 1
+from common import centres, extracted_count, first_moment, top_cell  # noqa: E402
 
 # binary weights of the ladder legs in LSB
 LEG_WEIGHTS = {
@@ -24,40 +20,14 @@ LEG_WEIGHTS = {
 DIODE = "xladder.xdiode"
 
 
-def top_cell(gds_path, top="kolstep_array"):
-    library = gdstk.read_gds(gds_path)
-    cells = {cell.name: cell for cell in library.cells}
-    if top not in cells:
-        raise SystemExit(f"{gds_path}: no cell {top}")
-    return cells[top]
-
-
 def read_positions(gds_path, top="kolstep_array"):
     """Return {instance path: (x, y)} in um, the centre of each placed device."""
-    positions = {}
-    for reference in top_cell(gds_path, top).references:
-        name = reference.get_gds_property(DEVICE_PROPERTY)
-        # GDS pads a string of odd length with a NUL
-        if name is not None:
-            name = name.rstrip("\0")
-        if name is None or name == "dummy":
-            continue
-        if name in positions:
-            raise SystemExit(f"{gds_path}: device {name} placed twice")
-        (x0, y0), (x1, y1) = reference.bounding_box()
-        positions[name] = ((x0 + x1) / 2, (y0 + y1) / 2)
-    return positions
+    return centres(top_cell(gds_path, top))
 
 
 def leg_moment(positions):
     """First moment of the legs' weights about the input diode, in LSB um."""
-    missing = [name for name in [DIODE, *LEG_WEIGHTS] if name not in positions]
-    if missing:
-        raise SystemExit("devices missing from the layout: " + " ".join(missing))
-    xd, yd = positions[DIODE]
-    mx = sum(w * (positions[n][0] - xd) for n, w in LEG_WEIGHTS.items())
-    my = sum(w * (positions[n][1] - yd) for n, w in LEG_WEIGHTS.items())
-    return mx, my
+    return first_moment(positions, DIODE, LEG_WEIGHTS)
 
 
 def extracted_devices(netlist_path, top="kolstep_array"):
@@ -78,7 +48,7 @@ def main():
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not netlist:
         raise SystemExit("SIGNOFF_NETLIST is not set")
-    placed = len(top_cell(gds).references)
+    placed = len(top_cell(gds, "kolstep_array").references)
     extracted = extracted_devices(netlist)
     if extracted != placed:
         raise SystemExit(f"{netlist}: {extracted} devices extracted, {placed} placed in {gds}")

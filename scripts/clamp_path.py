@@ -21,14 +21,11 @@ mOhm per square and mOhm per cut: licon on thick-oxide n diffusion (mvndc) 28000
 import os
 import sys
 
-import gdstk
-
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "layout"))
-from common import extracted_count  # noqa: E402
+from common import extracted_count, property_path, top_cell  # noqa: E402
 
 TOP = "kolstep_output"
 CLAMPS = [f"xclamp.xc{k}" for k in range(1, 5)]
-DEVICE_PROPERTY = 1
 
 DIFF, POLY, LICON, LI, MCON = (65, 20), (66, 20), (66, 44), (67, 20), (67, 44)
 MET1, VIA1, MET2, VIA2 = (68, 20), (68, 44), (69, 20), (69, 44)
@@ -48,15 +45,10 @@ def overlap(a, b):
 
 
 def read(gds_path):
-    library = gdstk.read_gds(gds_path)
-    cells = {cell.name: cell for cell in library.cells}
-    if TOP not in cells:
-        raise SystemExit(f"{gds_path}: no cell {TOP}")
-    top = cells[TOP]
+    top = top_cell(gds_path, TOP)
     clamps = []
     for reference in top.references:
-        name = reference.get_gds_property(DEVICE_PROPERTY)
-        if name is not None and name.rstrip("\0") in CLAMPS:
+        if property_path(reference) in CLAMPS:
             (x0, y0), (x1, y1) = reference.bounding_box()
             clamps.append((x0, y0, x1, y1))
     if len(clamps) != len(CLAMPS):
