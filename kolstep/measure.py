@@ -213,3 +213,19 @@ def time_below(time, values, level, t_from, tail=20e-9):
     k = np.nonzero(v >= level)[0][-1]
     t_cross = t[k] + (t[k + 1] - t[k]) * (v[k] - level) / (v[k] - v[k + 1])
     return float(t_cross - t_from)
+
+
+def against_rc(time, values, final, tau, t_from, instant):
+    """Values at an instant and a first-order rise from zero to final at that instant.
+
+    The rise, of time constant tau, is placed so that its 50% point falls on the first
+    upward crossing of final / 2 by the values after t_from. Returns both and that crossing.
+    """
+    if not final > 0 or not math.isfinite(final):
+        raise MeasureError(f"final value {final:g} is not positive")
+    if not tau > 0 or not math.isfinite(tau):
+        raise MeasureError(f"time constant {tau:g} is not positive")
+    t_half = crossing(time, values, 0.5 * final, 1, t_from, instant)
+    value = sample_at(time, values, [instant])[0]
+    ideal = final * (1 - 0.5 * math.exp(-(instant - t_half) / tau))
+    return float(value), float(ideal), t_half

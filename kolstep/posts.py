@@ -133,6 +133,11 @@ RESET_RUN_END = 1.0e-6
 LEFT_FROM = 20e-9
 LEFT_SETTLED = 45e-9
 BITLINE_LOW = 0.1
+# one pulse at code 127 into a cell at the compliance edge, against an ideal source into the same
+# cell with 2 pF of bit line and 0.3 pF of pin
+EDGE_ON = 0.1e-6
+EDGE_RUN_END = 0.2e-6
+EDGE_FARAD = 2.3e-12
 
 
 def wr_en_edge(time, wr_en, nominal, direction):
@@ -248,15 +253,46 @@ def reset_pulse_reset(folder):
     figure("reset_pulses_checked", 1)
 
 
+def reset_pulse_edge(folder):
+    table = read_print(folder / "reset_pulse_dc.txt", ["codes_dc", "idc", "vdc"])
+    if sorted(table["codes_dc"]) != [0, 127]:
+        raise MeasureError("DC currents of codes 0 and 127 expected")
+    full = int(np.argmax(table["codes_dc"]))
+    i_full, v_full = float(table["idc"][full]), float(table["vdc"][full])
+    lsb = measure.lsb_of(float(table["idc"][1 - full]), i_full)
+    ohm = v_full / i_full
+    if not 100 < ohm < 1e5:
+        raise MeasureError(f"cell reads {ohm:g} Ohm at code 127")
+    wave = read_wrdata(folder / "reset_pulse_edge.txt", ["icell", "v(wr_en)"])
+    time, current, wr_en = wave["_scale"], wave["icell"], wave["v(wr_en)"]
+    if time[-1] < EDGE_RUN_END - 1e-9:
+        raise MeasureError(f"run ends at {1e9 * time[-1]:.0f} ns, {1e9 * EDGE_RUN_END:.0f} ns needed")
+    for direction in (1, -1):
+        if edge_count(wr_en, direction) != 1:
+            raise MeasureError(f"wr_en has {edge_count(wr_en, direction)} {'rising' if direction > 0 else 'falling'} edges, 1 expected")
+    t_on = wr_en_edge(time, wr_en, EDGE_ON, 1)
+    tau = ohm * EDGE_FARAD
+    cell, ideal, t_half = measure.against_rc(time, current, i_full, tau, t_on - 1e-9, t_on + PLATEAU_AT)
+    figure("edge_cell_ohm", ohm)
+    figure("edge_tau_ns", 1e9 * tau)
+    figure("edge_dc_ua", 1e6 * i_full)
+    figure("edge_ideal_ua", 1e6 * ideal)
+    figure("edge_cell_ua", 1e6 * cell)
+    figure("edge_error_lsb", (cell - ideal) / lsb)
+    figure("edge_delay_on_ns", 1e9 * (t_half - t_on))
+    figure("edge_pulses_checked", 1)
+    figure("lsb_ua", 1e6 * lsb)
+
+
+RECORDS = {"reset_pulse.txt": reset_pulse_set, "reset_pulse_reset.txt": reset_pulse_reset, "reset_pulse_edge.txt": reset_pulse_edge}
+
+
 def reset_pulse(folder):
-    """The SET cell run or the RESET cell run, whichever wrote its record."""
-    written = [name for name in ("reset_pulse.txt", "reset_pulse_reset.txt") if (folder / name).is_file()]
+    """The SET cell run, the RESET cell run or the compliance edge run, whichever wrote its record."""
+    written = [name for name in RECORDS if (folder / name).is_file()]
     if len(written) != 1:
         raise MeasureError(f"{folder}: {len(written)} fast write records, one expected")
-    if written[0] == "reset_pulse.txt":
-        reset_pulse_set(folder)
-    else:
-        reset_pulse_reset(folder)
+    RECORDS[written[0]](folder)
 
 
 def rising_edges(time, signal, level):

@@ -406,3 +406,72 @@ def test_reset_cell_cut_fails(capsys, monkeypatch):
     assert code == 1
     assert "bitline_low_ns" not in fig
     assert "ends" in err
+
+
+EDGE_TAU = 4500 * 2.3e-12
+EDGE_FULL = 0.02e-6 + 127 * LSB
+
+
+def edge_expected(tau):
+    """Error at 40 ns of a rise with time constant tau, 3 ns behind wr_en, against the ideal source."""
+    elapsed = 40e-9 - 3e-9 - tau * math.log(2)
+    return 0.5 * EDGE_FULL * (math.exp(-elapsed / EDGE_TAU) - math.exp(-elapsed / tau)) / LSB
+
+
+def test_edge_pulse_on_the_ideal_source(capsys, monkeypatch):
+    code, fig, _ = run_post("reset_pulse", "reset_pulse_edge_good", capsys, monkeypatch)
+    assert code == 0
+    assert fig["edge_pulses_checked"] == 1
+    assert fig["edge_cell_ohm"] == pytest.approx(4500, rel=1e-6)
+    assert fig["edge_tau_ns"] == pytest.approx(10.35, rel=1e-6)
+    assert fig["edge_dc_ua"] == pytest.approx(1e6 * EDGE_FULL, rel=1e-6)
+    assert fig["lsb_ua"] == pytest.approx(3.15, rel=1e-6)
+    ideal = EDGE_FULL * (1 - 0.5 * math.exp(-(37e-9 - EDGE_TAU * math.log(2)) / EDGE_TAU))
+    assert fig["edge_ideal_ua"] == pytest.approx(1e6 * ideal, abs=0.01)
+    assert fig["edge_cell_ua"] == pytest.approx(1e6 * ideal, abs=0.01)
+    assert fig["edge_error_lsb"] == pytest.approx(0, abs=0.005)
+    assert fig["edge_delay_on_ns"] == pytest.approx(3 + 10.35 * math.log(2), abs=0.01)
+
+
+@pytest.mark.parametrize("case, error", [("reset_pulse_edge_low", -1.5), ("reset_pulse_edge_high", 1.2),
+                                         ("reset_pulse_edge_slow", edge_expected(2 * EDGE_TAU))])
+def test_edge_pulse_error(case, error, capsys, monkeypatch):
+    code, fig, _ = run_post("reset_pulse", case, capsys, monkeypatch)
+    assert code == 0
+    assert fig["edge_error_lsb"] == pytest.approx(error, abs=0.005)
+    assert fig["edge_pulses_checked"] == 1
+
+
+def test_edge_pulse_slow_rise_is_far_off():
+    # a time constant twice the ideal source's leaves the cell about 14 LSB short at 40 ns
+    assert edge_expected(2 * EDGE_TAU) < -10
+
+
+@pytest.mark.parametrize("case, message", [("reset_pulse_edge_cut", "ends"), ("reset_pulse_edge_garbled", "unparsed"),
+                                           ("reset_pulse_edge_no_voltage", "no column vdc"),
+                                           ("reset_pulse_edge_two_pulses", "2 rising edges")])
+def test_broken_edge_record_fails(case, message, capsys, monkeypatch):
+    code, fig, err = run_post("reset_pulse", case, capsys, monkeypatch)
+    assert code == 1
+    assert "edge_error_lsb" not in fig and "edge_pulses_checked" not in fig
+    assert message in err
+
+
+def test_edge_record_without_dc_currents_fails(tmp_path, capsys, monkeypatch):
+    name = "reset_pulse_edge.txt"
+    (tmp_path / name).write_text((CASES / "reset_pulse_edge_good" / name).read_text())
+    code, fig, err = run_post("reset_pulse", tmp_path, capsys, monkeypatch)
+    assert code == 1
+    assert "missing" in err
+
+
+def test_against_rc_needs_a_rise():
+    time = np.arange(0, 100e-9, 0.1e-9)
+    falling = 400e-6 * np.exp(-time / 10e-9)
+    with pytest.raises(MeasureError, match="no rising crossing"):
+        measure.against_rc(time, falling, 400e-6, 10e-9, 0, 50e-9)
+    rising = 400e-6 * (1 - np.exp(-time / 10e-9))
+    with pytest.raises(MeasureError, match="not positive"):
+        measure.against_rc(time, rising, 400e-6, -10e-9, 0, 50e-9)
+    with pytest.raises(MeasureError, match="not positive"):
+        measure.against_rc(time, rising, 0.0, 10e-9, 0, 50e-9)

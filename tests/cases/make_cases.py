@@ -292,8 +292,62 @@ def reset_pulse_cases():
     wrdata(case("reset_pulse_reset_cut") / "reset_pulse_reset.txt", time[cut], {n: v[cut] for n, v in record.items()})
 
 
+EDGE_ON = 0.1e-6
+EDGE_OHM = 4500.0
+EDGE_TAU = EDGE_OHM * 2.3e-12
+EDGE_LAG = 3e-9
+
+
+def edge_record(time, tau=EDGE_TAU, offset_lsb=0.0, offset_from=20e-9, wr_en=None):
+    """Cell current that rises as the ideal source with its own time constant, lagging wr_en by 3 ns,
+    and moves by offset_lsb from offset_from after the edge, ramped over 1 ns."""
+    full = ZERO + 127 * LSB
+    t_off = EDGE_ON + 50e-9
+    current = np.zeros_like(time)
+    rising = time >= EDGE_ON + EDGE_LAG
+    current[rising] = full * (1 - np.exp(-(time[rising] - EDGE_ON - EDGE_LAG) / tau))
+    current += offset_lsb * LSB * np.clip((time - EDGE_ON - offset_from) / 1e-9, 0, 1)
+    falling = time >= t_off + 1e-9
+    current[falling] = current[falling][0] * np.exp(-(time[falling] - t_off - 1e-9) / 1e-9)
+    return {"icell": current, "v(wr_en)": bit_wave(time, wr_en or [(EDGE_ON, 1), (t_off, 0)])}
+
+
+def edge_cases():
+    full = ZERO + 127 * LSB
+    dc_table = {"codes_dc": np.array([0.0, 127.0]), "idc": np.array([ZERO, full]), "vdc": np.array([ZERO, full]) * EDGE_OHM}
+    time = sampled(0.2e-6, [(EDGE_ON - 5e-9, 70e-9, 0.1e-9)])
+    for name, record in (("reset_pulse_edge_good", edge_record(time)),
+                         ("reset_pulse_edge_low", edge_record(time, offset_lsb=-1.5)),
+                         ("reset_pulse_edge_high", edge_record(time, offset_lsb=1.2)),
+                         ("reset_pulse_edge_slow", edge_record(time, tau=2 * EDGE_TAU))):
+        folder = case(name)
+        print_table(folder / "reset_pulse_dc.txt", dc_table)
+        wrdata(folder / "reset_pulse_edge.txt", time, record)
+
+    good = edge_record(time)
+    cut = time < EDGE_ON + 30e-9
+    folder = case("reset_pulse_edge_cut")
+    print_table(folder / "reset_pulse_dc.txt", dc_table)
+    wrdata(folder / "reset_pulse_edge.txt", time[cut], {n: v[cut] for n, v in good.items()})
+    folder = case("reset_pulse_edge_garbled")
+    print_table(folder / "reset_pulse_dc.txt", dc_table)
+    wrdata(folder / "reset_pulse_edge.txt", time, good)
+    text = (folder / "reset_pulse_edge.txt").read_text().splitlines()
+    fields = text[400].split()
+    text[400] = " ".join([fields[0], "1.2.3e-4", fields[2]])
+    (folder / "reset_pulse_edge.txt").write_text("\n".join(text) + "\n")
+    # the DC table of the whole sequence run, which has no output voltage
+    folder = case("reset_pulse_edge_no_voltage")
+    print_table(folder / "reset_pulse_dc.txt", {n: dc_table[n] for n in ("codes_dc", "idc")})
+    wrdata(folder / "reset_pulse_edge.txt", time, good)
+    folder = case("reset_pulse_edge_two_pulses")
+    print_table(folder / "reset_pulse_dc.txt", dc_table)
+    wrdata(folder / "reset_pulse_edge.txt", time, edge_record(time, wr_en=[(EDGE_ON, 1), (EDGE_ON + 50e-9, 0), (EDGE_ON + 60e-9, 1), (EDGE_ON + 80e-9, 0)]))
+
+
 if __name__ == "__main__":
     linearity_cases()
     settling_cases()
     write_cases()
     reset_pulse_cases()
+    edge_cases()
