@@ -41,13 +41,13 @@ xbwrhigh wr_highs 0 0 vdd_tb vdd_tb wr_high sky130_fd_sc_hd__buf_2
 * the stage with no input current and its cascode bias sink, and the mirror alone likewise
 .subckt idle_stage vdd vddio wr out
 xdut vdd vddio 0 in imir wr out kolstep_output
-iimir imir 0 10u
+iimir imir 0 40u
 rimir imir 0 1meg
 cin in 0 100f
 .ends idle_stage
 .subckt idle_mirror vddio out
 xdut vddio 0 in imir out kolstep_mirror
-iimir imir 0 10u
+iimir imir 0 40u
 rimir imir 0 1meg
 cin in 0 100f
 .ends idle_mirror

@@ -61,7 +61,7 @@ xcas iin_cas gcas src 0 sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=1 ad=4.64 as=4.
 viin y_iin iin_cas 0
 isrc src 0 dc 0
 csrc src 0 200f
-iimir imir 0 dc 10u
+iimir imir 0 dc 40u
 rimir imir 0 1meg
 viout iout 0 0.9
 xmirror vddio 0 y_iin imir iout x_iin kolstep_mirror_open

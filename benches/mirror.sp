@@ -10,7 +10,7 @@ vwr wr_ens 0 {vdd}
 xbwr wr_ens 0 0 vdd vdd wr_en sky130_fd_sc_hd__buf_2
 
 * imir bias sink
-iimir imir 0 dc 10u
+iimir imir 0 dc 40u
 rimir imir 0 1meg
 
 * stand-in for the array's op cascode, an ideal sink at its source

@@ -7,7 +7,7 @@ kolstep output mirror, saturation margins and headroom at 400 uA out
 vvddio vddio 0 {vddio}
 
 * imir bias sink
-iimir imir 0 dc 10u
+iimir imir 0 dc 40u
 rimir imir 0 1meg
 
 * stand-in for the array's op cascode, an ideal sink at its source

@@ -217,7 +217,7 @@ def stage(name, enable, output):
     """kolstep_output at its pins with the mirror's cascode bias sink and no input current."""
     return [
         f"x{name} vdd vddio 0 {name}_in {name}_imir {enable} {output} kolstep_output",
-        f"i{name}mir {name}_imir 0 dc 10u",
+        f"i{name}mir {name}_imir 0 dc 40u",
         f"r{name}mir {name}_imir 0 1meg",
         f"c{name}in {name}_in 0 100f",
     ]
@@ -265,7 +265,7 @@ def mirror_deck(vddio):
         "vwr wr_ens 0 {vdd}",
         "xbwr wr_ens 0 0 vdd vdd wr_en sky130_fd_sc_hd__buf_2",
         "",
-        "iimir imir 0 dc 10u",
+        "iimir imir 0 dc 40u",
         "rimir imir 0 1meg",
         "",
         "* stand-in for the array's op cascode",

@@ -17,11 +17,12 @@ xmcr iref vcn nref vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=1 ad=4.64 as=4.6
 xmkref nref nref vcn vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * imir
-xmimir1 nimir iref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=20 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xmimir2 nimir iref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=20 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xmimir3 nimir iref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=20 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xmimir4 nimir iref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=20 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xmcimir imir vcn nimir vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* four times the reference units' W/L for a 40 uA imir, whose exact value only sets imir's level
+xmimir1 nimir iref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=5 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 9.8 to 10.3 uA at the reference units' VGS over the corners
+xmimir2 nimir iref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=5 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmimir3 nimir iref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=5 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmimir4 nimir iref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=5 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmcimir imir vcn nimir vss sky130_fd_pr__nfet_g5v0d10v5 w=64 l=1 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58  $ xmcr's 0.63 uA/um, so nimir sits at nref
 xmkimir nimir nimir vcn vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * icmp

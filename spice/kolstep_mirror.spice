@@ -1,7 +1,10 @@
 .subckt kolstep_mirror vddio vss iin imir iout
 
 * cascode gate
-xmb imir imir vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=7 l=8 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ L 8, tt: 1.36 uA/um at 1.85 V
+* The bit line's swing kicks imir through the output cascodes' overlap when wr_en rises. A 40 uA
+* diode brings it back within the pulse, and its larger VSG leaves the output units enough
+* source-drain room to stay saturated through the kick.
+xmb imir imir vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 2 uA/um, units' VDS - VDSAT 176 mV at ss_cold, headroom 1.02 V at ff_hot (mirror_margins)
 
 * input
 xmin din iin vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=26 l=5 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58  $ gm/ID 4, L 4, tt: 0.969 uA/um, taken to L 5 at the same W/L
