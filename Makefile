@@ -8,9 +8,9 @@ PYTHON := $(VENV)/bin/python3
 PACKAGES := numpy pytest gdstk matplotlib
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv tables rtl va cases test write signoff clean
+.PHONY: all venv tables rtl va cases test write signoff clean loop-netlists
 
-all: venv tables rtl va layout
+all: venv tables rtl va layout loop-netlists
 
 venv: $(VENV)/.done
 
@@ -30,6 +30,15 @@ rtl: build/rtl/kolstep_trim_sar.vvp
 build/rtl/kolstep_trim_sar.vvp: rtl/kolstep_trim_sar.sv rtl/kolstep_trim_sar_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -s kolstep_trim_sar_cosim -o $@ $^
+
+# the cells opened at their loops' gates, for the mirror_loop bench of signoff and for make loops
+LOOP_CELLS := kolstep_bias kolstep_trim kolstep_mirror kolstep_clamp kolstep_comparator
+
+loop-netlists: build/loops/.done
+
+build/loops/.done: scripts/loops.py $(foreach c,$(LOOP_CELLS),spice/$(c).spice) | $(VENV)/.done
+	$(PYTHON) scripts/loops.py netlists --out build/loops
+	touch $@
 
 # drawn array and output stage; the GDS files stay under build, their PNGs are committed
 .PHONY: layout array-png output-png
@@ -180,8 +189,7 @@ LOOPS_CORNERS := tt ss_cold ff_hot
 LOOPS_RUNS := $(foreach b,$(LOOPS_BENCHES),$(foreach c,$(LOOPS_CORNERS),$(b):$(c)))
 
 # each run keeps its exit code, and the collector judges them all
-loops: venv va layout
-	$(PYTHON) scripts/loops.py netlists --out build/loops
+loops: venv va layout loop-netlists
 	rm -rf $(foreach r,$(LOOPS_RUNS),build/signoff/loops_$(subst :,_,$(r))*)
 	mkdir -p build/signoff $(REPORTS)
 	printf '%s\n' $(LOOPS_RUNS) | tr ':' ' ' | xargs -P 2 -L 1 sh -c \

@@ -58,13 +58,14 @@ xcascode vdd 0 icas op om iop y_ir dtop kolstep_cascode
 * output mirror behind a stand-in for the op cascode, the array's own size
 vgcas gcas 0 1.5
 xcas iin_cas gcas src 0 sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-viin y_iin iin_cas 0
+viin iin_m iin_cas 0
 isrc src 0 dc 0
 csrc src 0 200f
 iimir imir 0 dc 10u
 rimir imir 0 1meg
 viout iout 0 0.9
-xmirror vddio 0 y_iin imir iout x_iin kolstep_mirror_open
+* the cut is at the input unit's gate: y_iin is the follower's output gin, x_iin the unit's gate
+xmirror vddio 0 iin_m imir iout y_iin x_iin kolstep_mirror_open
 
 .control
 set num_threads=1
@@ -72,8 +73,8 @@ save v(x_iref) v(y_iref) i(vp_iref) v(x_pref) v(y_pref) i(vp_pref) v(x_trimref) 
 save v(x_ir) v(y_ir) i(vp_ir) v(x_iin) v(y_iin) i(vp_iin)
 
 * cases: reference 0.85, 1.0 and 1.15; I_R 8.65, 10.18 and 13.9 uA (trim code 0 at
-* the nominal reference, code 14, code 31 and half at 1.15); mirror input at code 0 (keep-alive
-* alone), code 64 and code 127
+* the nominal reference, code 14, code 31 and half at 1.15); mirror input at code 0 (the gate
+* drive's standing current alone), code 64 and code 127
 set checked = 0
 set scales = ( 0.85 1.0 1.15 )
 set irs = ( 8.65u 10.18u 13.9u )

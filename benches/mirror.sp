@@ -55,7 +55,7 @@ echo "iin_fs_v = $&vin_fs"
 echo "iin_small_v = $&vin_small"
 echo "wr_en_v = $&wr_en_v"
 
-* output at code 0, the keep-alive copy less its sinks
+* output at code 0, twenty times the gate drive's standing input current
 alter iin dc = 0
 op
 let zero_ua = 1e6*i(vsense)

@@ -41,12 +41,23 @@ op
 let iout_ua = 1e6*i(vsense)
 echo "iout_ua = $&iout_ua"
 
-* lowest VDS - VDSAT over the input and output units and their cascodes
+* lowest VDS - VDSAT over the input and output units, their cascodes and the gate drive
 let sat_min = 10
 let devices_checked = 0
 set sat_worst = none
 foreach d $devices
   let margin = abs(@m.xmirror.$d$pds) - abs(@m.xmirror.$d$pdsat)
+  if margin < sat_min
+    let sat_min = margin
+    set sat_worst = xmirror.$d
+  end
+  let devices_checked = devices_checked + 1
+end
+* the gate drive's follower and its sink, on the path from the input to the output gates
+set vds = "[vds]"
+set vdsat = "[vdsat]"
+foreach d xnf.msky130_fd_pr__nfet_03v3_nvt xnb.msky130_fd_pr__nfet_g5v0d10v5
+  let margin = abs(@m.xmirror.$d$vds) - abs(@m.xmirror.$d$vdsat)
   if margin < sat_min
     let sat_min = margin
     set sat_worst = xmirror.$d

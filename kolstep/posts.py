@@ -39,6 +39,8 @@ def linearity(folder):
     codes = gray_to_code(table["gray"])
     order = np.argsort(codes, kind="stable")
     result = measure.linearity(codes[order], table["iout"][order])
+    # the output at code 0 from the sweep itself: whatever the mirror input carries with no code
+    zero = table["iout"][order][0]
     log = folder / "run.log"
     if not log.is_file():
         raise MeasureError(f"{log}: missing")
@@ -47,6 +49,7 @@ def linearity(folder):
     figure("inl_max_lsb", result["inl_max_lsb"])
     figure("lsb_ua", 1e6 * result["lsb"])
     figure("codes_checked", result["codes_checked"])
+    figure("zero_ua", 1e6 * zero)
     figure("drive_error_mv", 1e3 * float(table["drive_error"].max()))
     figure("gmin_steppings", len(STEPPING.findall(log.read_text(errors="replace"))))
 

@@ -13,7 +13,7 @@ CUTS = {
     "kolstep_bias": ([([f"xmr{k}" for k in range(1, 5)], "iref", "iref_gate"),
                       (["xmp0"], "pref", "pref_gate")], ["pref"]),
     "kolstep_trim": ([([f"xmd{k}" for k in range(1, 47)], "trimref", "trimref_gate")], []),
-    "kolstep_mirror": ([(["xmin"], "iin", "iin_gate")], []),
+    "kolstep_mirror": ([(["xmin"], "gin", "gin_gate")], ["gin"]),
     "kolstep_clamp": ([(["xlsp1"], "shift_off", "shift_off_gate"), (["xlsr"], "unpowered", "unpowered_gate")],
                       ["shift_off", "unpowered"]),
     "kolstep_comparator": ([(["xmkeep"], "xb", "xb_gate"), (["xmshift"], "o2", "o2_gate")], ["xb"]),
@@ -88,7 +88,7 @@ LOOPS = {
     "pref": ("bias", "cascode bias source input: xmp0, cascode xmpc0, nets pref, pmid0"),
     "trimref": ("trim DAC", "reference side: xmd1 to xmd46, cascode xmcd, nets trimref, dref"),
     "ir": ("array", "input diode xdiode, replica switch xreplica, cascode xcasi, nets ir, din, dtop"),
-    "iin": ("mirror", "input xmin, cascode xcin, nets iin, din"),
+    "iin": ("mirror", "input xmin on its own gate gin, cascode xcin, follower xnf, nets iin, din, gin"),
 }
 CASES = ["low", "mid", "high"]
 CORNERS = ["tt", "ss_cold", "ff_hot"]

@@ -3,31 +3,31 @@
 * cascode gate
 xmb imir imir vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=7 l=8 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ L 8, tt: 1.36 uA/um at 1.85 V
 
-* input
-xmin din iin vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=26 l=5 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58  $ gm/ID 4, L 4, tt: 0.969 uA/um, taken to L 5 at the same W/L
+* input: the unit's gate is gin, driven by the follower below; the cascode's drain is the input iin
+xmin din gin vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=26 l=5 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58  $ gm/ID 4, L 4, tt: 0.969 uA/um, taken to L 5 at the same W/L
 xcin iin imir din vddio sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ gm/ID 8, L 1, tt: 1.382 uA/um
 
-* output units
-xmout1 dout iin vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=26 l=5 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
-xmout2 dout iin vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=26 l=5 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
-xmout3 dout iin vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=26 l=5 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
-xmout4 dout iin vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=26 l=5 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
-xmout5 dout iin vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=26 l=5 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
-xmout6 dout iin vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=26 l=5 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
-xmout7 dout iin vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=26 l=5 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
-xmout8 dout iin vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=26 l=5 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
-xmout9 dout iin vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=26 l=5 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
-xmout10 dout iin vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=26 l=5 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
-xmout11 dout iin vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=26 l=5 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
-xmout12 dout iin vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=26 l=5 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
-xmout13 dout iin vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=26 l=5 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
-xmout14 dout iin vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=26 l=5 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
-xmout15 dout iin vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=26 l=5 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
-xmout16 dout iin vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=26 l=5 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
-xmout17 dout iin vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=26 l=5 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
-xmout18 dout iin vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=26 l=5 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
-xmout19 dout iin vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=26 l=5 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
-xmout20 dout iin vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=26 l=5 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+* output units, on the gate line gate
+xmout1 dout gate vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=26 l=5 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xmout2 dout gate vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=26 l=5 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xmout3 dout gate vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=26 l=5 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xmout4 dout gate vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=26 l=5 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xmout5 dout gate vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=26 l=5 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xmout6 dout gate vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=26 l=5 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xmout7 dout gate vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=26 l=5 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xmout8 dout gate vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=26 l=5 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xmout9 dout gate vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=26 l=5 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xmout10 dout gate vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=26 l=5 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xmout11 dout gate vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=26 l=5 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xmout12 dout gate vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=26 l=5 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xmout13 dout gate vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=26 l=5 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xmout14 dout gate vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=26 l=5 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xmout15 dout gate vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=26 l=5 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xmout16 dout gate vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=26 l=5 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xmout17 dout gate vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=26 l=5 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xmout18 dout gate vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=26 l=5 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xmout19 dout gate vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=26 l=5 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xmout20 dout gate vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=26 l=5 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
 xcout1 iout imir dout vddio sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xcout2 iout imir dout vddio sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xcout3 iout imir dout vddio sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
@@ -49,31 +49,20 @@ xcout18 iout imir dout vddio sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1 nf=1 ad=4.35 
 xcout19 iout imir dout vddio sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xcout20 iout imir dout vddio sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
-* keep-alive
-* The diode always carries about 0.8 uA, so its gate pole stays fast at the last SET levels and
-* from code 0. Twenty matched sinks take the mirrored copy back out of dout, ahead of the output cascodes.
-xmka nka imir vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ L 8 at 1.85 V, narrow, about 0.8 uA
-xnka nka nka vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gm/ID 9, L 8, tt: 0.3 uA/um
-xnkin iin nka vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnkout1 dout nka vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnkout2 dout nka vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnkout3 dout nka vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnkout4 dout nka vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnkout5 dout nka vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnkout6 dout nka vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnkout7 dout nka vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnkout8 dout nka vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnkout9 dout nka vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnkout10 dout nka vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnkout11 dout nka vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnkout12 dout nka vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnkout13 dout nka vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnkout14 dout nka vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnkout15 dout nka vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnkout16 dout nka vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnkout17 dout nka vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnkout18 dout nka vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnkout19 dout nka vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnkout20 dout nka vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* gate drive
+* The native follower xnf drives the input unit's own gate gin from iin, so the input loop sees
+* that gate alone and settles both ways without the 4.7 pF of the output gates. Those follow gin
+* through xrg, about 9.9 kOhm at tt, which keeps them out of the loop, and with no DC current
+* they sit at gin's voltage exactly, so the follower's offset does not reach the gain. xnf pulls
+* the gates up as hard as the step needs; xnb pulls them down with about 60 uA, which with xrg
+* keeps the step from idle to full scale from overshooting. xcc sets the loop's crossover.
+* xns keeps about 10 nA in the input at code 0, 0.2 uA at iout, so the loop stays defined there.
+xnf vddio iin gin vss sky130_fd_pr__nfet_03v3_nvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74  $ native, VGS -0.25 to 0.03 V at full scale over corners
+xnb gin nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=120 l=1 nf=6 ad=17.4 as=23.2 pd=121.74 ps=162.32  $ 24 times xnbd, about 60 uA
+xnbd nb nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmpb nb imir vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=1.75 l=8 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08  $ a quarter of xmb, about 2.5 uA
+xns iin nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about 10 nA
+xrg gin gate vss sky130_fd_pr__res_high_po_0p35 l=9  $ 9.1 to 10.6 kOhm over corners
+xcc iin vddio sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25  $ 0.3 pF
 
 .ends kolstep_mirror

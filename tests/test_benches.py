@@ -101,3 +101,28 @@ def test_mirror_bench_needs_the_output_stage_alone():
     assert ".include" not in text
     assert "@m." not in text and "xdut." not in text
     assert "sky130_fd_sc_hd__buf_2" in text
+
+
+def test_mirror_loop_deck_cuts_the_input_at_its_only_gate():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("loops", ROOT / "scripts" / "loops.py")
+    loops = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(loops)
+    # the follower's output gin drives the input unit's gate alone, so one cut there opens the loop
+    mirror = statements((ROOT / "spice" / "kolstep_mirror.spice").read_text())
+    on_gin = [line.split()[0] for line in mirror if line.split()[0].startswith("x") and line.split()[2:3] == ["gin"]]
+    assert on_gin == ["xmin"]
+    cuts, exposed = loops.CUTS["kolstep_mirror"]
+    text, count = loops.open_cell("kolstep_mirror", cuts, exposed)
+    assert count == 1
+    opened = statements(text)
+    assert opened[0].split()[2:] == subcircuits()["kolstep_mirror"] + ["gin", "gin_gate"]
+    assert [line.split()[2] for line in opened if line.startswith("xmin ")] == ["gin_gate"]
+    # both decks that break the loop place their probe between gin and the cut gate
+    for deck in ("mirror_loop.sp", "loop_gain.sp"):
+        text = (ROOT / "benches" / deck).read_text()
+        assert "$ROOT/build/loops/kolstep_mirror_open.spice" in text
+        found = instances(statements(text), "kolstep_mirror_open")
+        assert len(found) == 1 and len(found[0][1]) == len(opened[0].split()) - 2
+        y, x = found[0][1][-2:]
+        assert re.search(rf"^vp\w* {x} {y} dc 0 ac 0$", "\n".join(statements(text)), re.M)

@@ -31,6 +31,17 @@ def test_ideal_ramp(capsys, monkeypatch):
     assert fig["lsb_ua"] == pytest.approx(3.15, rel=1e-6)
 
 
+def test_zero_current_read_from_code_zero(capsys, monkeypatch):
+    code, fig, _ = run_post("linearity", "linearity_ideal", capsys, monkeypatch)
+    assert code == 0
+    assert fig["zero_ua"] == pytest.approx(0.02, rel=1e-6)
+    # the sweep's first point is code 0, and the figure keeps its sign
+    code, fig, _ = run_post("linearity", "linearity_zero_negative", capsys, monkeypatch)
+    assert code == 0
+    assert fig["zero_ua"] == pytest.approx(-0.1, rel=1e-6)
+    assert abs(fig["dnl_min_lsb"]) < 1e-6
+
+
 def test_known_dnl(capsys, monkeypatch):
     code, fig, _ = run_post("linearity", "linearity_dnl", capsys, monkeypatch)
     assert code == 0

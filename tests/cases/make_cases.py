@@ -97,6 +97,8 @@ def linearity_cases():
     errors[77 ^ (77 >> 1)] = 0.04
     gray_table(case("linearity_drive") / "linearity.txt", ramp(), drive_error=errors)
     gray_table(case("linearity_no_log") / "linearity.txt", ramp(), log=None)
+    # an output that sinks 0.1 uA at code 0, as a cancelling sink that takes more than its copy would
+    gray_table(case("linearity_zero_negative") / "linearity.txt", ramp() - ZERO - 0.1e-6)
 
 
 def step_wave(time, edges, dc, tau=20e-9):

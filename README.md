@@ -57,13 +57,13 @@ The tester holds `code` at 127, loads `iout` with a 3.0 kOhm precision resistor,
 
 ## Fast write mode
 
-Through the code alone the output follows the mirror's 4.9 pF gate, so full scale is reached about 450 ns after a code edge and the current falls from 90% to 10% in about 240 ns. The fast write mode separates the amplitude from the pulse. The controller sets the code with `wr_en` low, while the clamp, a thick-oxide NMOS of W 264 from `iout` to `vss`, takes the mirror's current near 0 V. It then raises `wr_en` for the pulse width and drops it again. The mirror never moves, so the cell current rises with the bit line's own time constant and falls as fast as the clamp's gate turns on. With `wr_en` held high the macro behaves as without the mode.
+Through the code alone the output follows the mirror's gate drive, so full scale settles to 1 LSB 248 to 317 ns after a code edge and the current falls from 90% to 10% in 67 to 76 ns (`settling` and `write` with `--schematic`, before the drive is drawn). The fast write mode separates the amplitude from the pulse. The controller sets the code with `wr_en` low, while the clamp, a thick-oxide NMOS of W 264 from `iout` to `vss`, takes the mirror's current near 0 V. It then raises `wr_en` for the pulse width and drops it again. The mirror never moves, so the cell current rises with the bit line's own time constant and falls as fast as the clamp's gate turns on. With `wr_en` held high the macro behaves as without the mode.
 
-The preset time depends on the direction of the code change. A higher code settles in about 500 ns, and a lower one takes up to the settling time from 127 to 0 (about 1.1 us at ff_hot). A stepped RESET is a series of such pulses at rising codes, and a SET staircase runs with `wr_en` high and ends with `wr_en` falling. The clamp's gate is driven from `vddio` through a level shifter, and a vdd-sense branch turns the clamp on while `vdd` is still down, so the bit line stays near 0 V through power-up. The figures of the pulses at each corner are in the results below, and their timing table is in the datasheet.
+The preset time depends on the direction of the code change. A higher code settles in up to 317 ns, and a lower one in up to the settling time from 127 to 0 (195 to 201 ns, schematic). A stepped RESET is a series of such pulses at rising codes, and a SET staircase runs with `wr_en` high and ends with `wr_en` falling. The clamp's gate is driven from `vddio` through a level shifter, and a vdd-sense branch turns the clamp on while `vdd` is still down, so the bit line stays near 0 V through power-up. The figures of the pulses at each corner are in the results below, and their timing table is in the datasheet.
 
 ## Feedback loops
 
-Five blocks hold a linear loop, each a diode connection taken through a cascode, where a device's gate is driven from the drain of the cascode above it. Two hold a latch. `make loops` breaks each linear loop at its gate by double injection and prints the crossover and phase margin at tt, ss_cold and ff_hot and at three currents, from the blocks' schematics with their bias nets held by sources. The table gives the least margin of each loop over those nine cases (`make loops`, `build/reports/loops.md`).
+Five blocks hold a linear loop, each a diode connection taken through a cascode, where a device's gate is driven from the drain of the cascode above it (in the output mirror through a native follower). Two hold a latch. `make loops` breaks each linear loop at its gate by double injection and prints the crossover and phase margin at tt, ss_cold and ff_hot and at three currents, from the blocks' schematics with their bias nets held by sources. The table gives the least margin of each loop over those nine cases (`make loops`, `build/reports/loops.md`).
 
 | Block | Loop | Crossover | Least phase margin |
 |---|---|---|---|
@@ -71,9 +71,9 @@ Five blocks hold a linear loop, each a diode connection taken through a cascode,
 | Bias generator | input of the `icas` source, `pref` through cascode `xmpc0` | 46.2 to 68.3 MHz | 71.5 degrees, ff_hot, reference 15% low |
 | Trim DAC | reference side, `trimref` through cascode `xmcd` | 71 to 151 kHz | 85.8 degrees, ff_hot |
 | Unit array | input diode, `ir` through replica switch and cascode | 1.46 to 2.58 MHz | 100.7 degrees, ff_hot |
-| Output mirror | input, `iin` through cascode `xcin` | 174 kHz to 2.50 MHz | 88.7 degrees, ss_cold, full scale |
+| Output mirror | input, `iin` through cascode `xcin` and follower `xnf` to the input unit's own gate `gin` | 83 kHz to 32.4 MHz | 68.5 degrees, ff_hot, full scale |
 
-Every loop crosses unity once. The latches are the clamp's level shifter and the comparator's down-shifter keeper. Each has one stable state when its input is driven and two when it is left alone, and each edge crosses mid-swing once and settles without ringing. The shifter has no hysteresis at ff_hot, where its pull-downs overpower the cross-coupled pair, and while `vdd` is down the vdd-sense branch chooses its state. The switch drivers, the comparator's amplifier and the mirror's keep-alive are feed-forward. The trim search closes a loop through the comparator and the SAR, but it takes one decision per trial and has no phase margin.
+Every loop crosses unity once. The latches are the clamp's level shifter and the comparator's down-shifter keeper. Each has one stable state when its input is driven and two when it is left alone, and each edge crosses mid-swing once and settles without ringing. The shifter has no hysteresis at ff_hot, where its pull-downs overpower the cross-coupled pair, and while `vdd` is down the vdd-sense branch chooses its state. The switch drivers and the comparator's amplifier are feed-forward, and so is the mirror's output gate line, which follows the input unit's gate through a resistor outside the loop. The trim search closes a loop through the comparator and the SAR, but it takes one decision per trial and has no phase margin.
 
 ## Layout
 

@@ -391,3 +391,32 @@ Attempts at ss_cold, counted as steppings over the 128 codes (the first point's 
 | Output mirror replaced by a source (a check, not a fix) | 11 | | |
 
 The steppings at ss_cold come from the output mirror's low-voltage cascode input at -40 C, as the last row shows. The input filters that the drivers took later for the thin-oxide overshoot raised the count at ss_cold to 108 and the run to about 220 s, while tt and ff_hot still step at the first point alone. With that, CI on a clean clone of commit 36015cd took 92.0 CPU minutes and 1180 s on 8 cores, as `.ci/run` prints them. With the output stage drawn the count at ss_cold is 69, and CI on a clean clone of commit 3f28bfc took 97.9 CPU minutes and 1352 s. They cost CPU time, not accuracy: the DNL and INL at ss_cold are those of the earlier sweep. The row stays open at ss_cold.
+
+## Gate drive of the output mirror
+
+The keep-alive (0.8 uA in the diode, twenty matched sinks on `dout`) is replaced by a gate drive. The input unit `xmin` has a gate of its own, `gin`, driven from the input `iin` (the cascode's drain) by a native follower `xnf`; the twenty output units sit on `gate`, which follows `gin` through a poly resistor `xrg`. The input loop (`iin`, follower, `xmin`, `xcin`) sees only the input unit's 0.3 pF of gate, so it settles both ways without the output gates' 4.7 pF, and since `xrg` carries no DC current the output gates sit at `gin`'s voltage exactly: the follower's offset does not reach the gain. `xnf` pulls the gates up as hard as a falling code needs, `xnb` pulls them down with about 60 uA, and `xrg` times `xnb`'s current (about 0.6 V) covers most of the gate's swing from idle to full scale, so that step settles as an RC of `xrg` and the gate line instead of slewing. A 0.3 pF MIM capacitor `xcc` on `iin` sets the loop's crossover. `xns` leaves about 10 nA in the input at code 0 (0.18 to 0.25 uA at `iout` over corners), so that the loop is defined there; nothing takes it back out.
+
+| Device | Kit cell | W, L, nf | Why |
+|---|---|---|---|
+| `xnf` follower, `iin` to `gin` | nfet_03v3_nvt | 40, 0.5, 4 | VGS -0.25 to +0.03 V at full scale over corners, so `iin` sits within 0.25 V of the gate and `xcin` keeps 0.80 V (ff_hot) to 0.96 V (ss_cold) of VDS - VDSAT at 20.2 uA; nfet_05v0_nvt needs 0.35 to 0.6 V with its body effect and left `xcin` 42 mV at ff_hot. W 40 puts its pole at `gin` far above the crossover. |
+| `xnb` gate pull-down | nfet_g5v0d10v5 | 120, 1, 6 | 24 times `xnbd`, about 60 uA |
+| `xnbd` bias diode | nfet_g5v0d10v5 | 5, 1, 1 | 0.5 uA/um, weak inversion |
+| `xmpb` bias source from `imir` | pfet_g5v0d10v5 | 1.75, 8, 1 | a quarter of `xmb`, about 2.5 uA; it scales with `xmb`'s current density |
+| `xns` standing input current | nfet_g5v0d10v5 | 0.42, 20, 1 | about 10 nA |
+| `xrg` gate isolation | res_high_po_0p35 | l 9 | 9.1 to 10.6 kOhm over corners, far above 1/gm of `xnf` (0.5 to 0.9 kOhm) |
+| `xcc` loop capacitor, `iin` to `vddio` | cap_mim_m3_1 | 12.25 by 12.25 | 0.3 pF |
+
+The drive draws about 62.5 uA from `vddio`: total power at code 127 rises from 1.675 to 1.837 mW at tt (`power`, schematic), 0.162 mW net of the keep-alive. `xnf` is a 3.3 V device: its drain is on `vddio` (3.6 V at ff_hot), its VDS reaches 1.6 V at ss_cold full scale and its gate about 2.8 V above the substrate at ff_hot, code 0.
+
+Attempts, on the mirror alone with the stand-in cascode of the mirror bench, 20.2 uA steps into 2.2 kOhm and 2 pF (peak is the largest current after the step from idle to 404 uA):
+
+| Attempt | Phase margin, full scale | 0 to 127 | 127 to 0 | Peak | Why it was dropped |
+|---|---|---|---|---|---|
+| Follower from `iin` to all 21 gates, 42 to 134 uA, 0.3 to 0.7 pF on `iin` | 38 to 74 degrees | 113 to 281 ns | 188 to 380 ns | 457 to 844 uA | the follower's pull-down slews the 4.9 pF while `iin` falls to the array's floor, and `iin`'s recovery overshoots the gate |
+| As above with 1 to 8 pF from `iin` to the gate line | 19 to 58 degrees | 159 to 396 ns | 64 to 218 ns | 534 to 723 uA | bootstrapped at mid frequencies, so it lowers the margin; overshoot stays |
+| Class AB: a PMOS pull-down driven from `iin` through a replica follower and a PMOS level shift | 23 to 34 degrees | 180 to 326 ns | 178 to 298 ns | 595 to 723 uA | the level shift lags, and the quiescent current is a fraction of the bias |
+| Input unit on its own gate, outputs through 5 to 20 kOhm, 0.2 to 0.5 pF on `iin`; kept: 60 uA, 9.9 kOhm, 0.3 pF | 72.6 to 73.2 degrees (kept) | 263 to 326 ns (kept) | 247 to 267 ns (kept) | 404 to 405 uA (kept) | |
+
+In the whole core on the schematic the kept drive gives `settle_0_127` 248 to 317 ns, `settle_127_0` 195 to 201 ns, `settle_24_12` 109 to 126 ns and `settling` 7.6 to 31 ns over tt, ss_cold and ff_hot. The mirror input loop (`mirror_loop`, schematic, opened at the input unit's gate) has 69.6 to 72.4 degrees at code 127 (28 to 31 MHz) and 83.7 to 85.7 degrees at code 0 (79 to 90 kHz). `make mirror-room` on the schematic puts `iop` at 1.407 V with 468 mV of VDS - VDSAT on the `op` cascode (1.366 V and 426 mV before). The mirror gain is 20.016 to 20.021, and its spread over the bench's 5 and 20 seeds (0.45 to 0.58% and 0.533%) is that of the keep-alive mirror on the same seeds (0.47 to 0.60% and 0.547%), since only the units set it.
+
+A first sizing at 80 uA and 8.4 kOhm settled 60 ns faster from idle, but its linearity sweep stepped three times at ff_hot; at 60 uA and 9.9 kOhm it steps twice at tt and ff_hot. At ss_cold the sweep steps at most points with either mirror, and the count rose from 65 with the keep-alive to 79 and 88 with the two sizings. The count is not the keep-alive's sinks: over the 16 Gray steps from step 32 of the whole core at ss_cold, in signoff's ngspice mode, the points after the first stepped 0 times with `iop` held by a source, once with a 20 kOhm resistor to a source, 2 times with one PMOS unit as a diode, 6 with the old mirror less its keep-alive, 9 with the old mirror and 10 with the gate drive at its first sizing. Holding `iout` at 0.5 V instead of the load took those 10 to 7, and an ideal `imir` sink to 12. The array's sweep at -40 C converges from its last point only while `iop` barely moves.
