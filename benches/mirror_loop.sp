@@ -10,7 +10,7 @@ kolstep output mirror, loop gain of the input by double injection at code 0 and 
 vvddio vddio 0 {vddio}
 
 * imir bias sink
-iimir imir 0 dc 10u
+iimir imir 0 dc 40u
 rimir imir 0 1meg
 
 * stand-in for the array's op cascode, the array's own size, an ideal sink at its source

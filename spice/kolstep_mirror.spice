@@ -63,7 +63,7 @@ xcout20 iout imir dout vddio sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1 nf=1 ad=4.35 
 xnf vddio iin gin vss sky130_fd_pr__nfet_03v3_nvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74  $ native, VGS -0.25 to 0.03 V at full scale over corners
 xnb gin nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=120 l=1 nf=6 ad=17.4 as=23.2 pd=121.74 ps=162.32  $ 24 times xnbd, about 60 uA
 xnbd nb nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmpb nb imir vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=1.75 l=8 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08  $ a quarter of xmb, about 2.5 uA
+xmpb nb imir vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=8 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08  $ a sixteenth of xmb, about 2.5 uA
 xns iin nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about 10 nA
 xrg gin gate vss sky130_fd_pr__res_high_po_0p35 l=9  $ 9.1 to 10.6 kOhm over corners
 xcc iin vddio sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25  $ 0.3 pF
