@@ -12,16 +12,23 @@ vtb vdd_tb 0 {vdd}
 iiref 0 iref {10u*ref_scale}
 rsource iref 0 1g
 
-* Gray-coded code generator, swept by the DC analysis
-* one switch pair moves at each step, so each point starts near its neighbour's solution
+* Gray-coded code generator, swept by the DC analysis in eighths of a step
+* One switch pair moves at each step, and the points between two codes hand its current from
+* one switch to the other (below). The step away from code 0 takes sixteen points, because op
+* carries no current at code 0 and floats on leakage. The drivers take the next code halfway,
+* so nothing changes abruptly at a code, and only the codes are printed.
 vcodesweep codesweep 0 0
-bb6 b6s 0 v = {vdd}*abs((floor(v(codesweep)/64 + 1e-6) - 2*floor(v(codesweep)/128 + 1e-6)) - (floor(v(codesweep)/128 + 1e-6) - 2*floor(v(codesweep)/256 + 1e-6)))
-bb5 b5s 0 v = {vdd}*abs((floor(v(codesweep)/32 + 1e-6) - 2*floor(v(codesweep)/64 + 1e-6)) - (floor(v(codesweep)/64 + 1e-6) - 2*floor(v(codesweep)/128 + 1e-6)))
-bb4 b4s 0 v = {vdd}*abs((floor(v(codesweep)/16 + 1e-6) - 2*floor(v(codesweep)/32 + 1e-6)) - (floor(v(codesweep)/32 + 1e-6) - 2*floor(v(codesweep)/64 + 1e-6)))
-bb3 b3s 0 v = {vdd}*abs((floor(v(codesweep)/8 + 1e-6) - 2*floor(v(codesweep)/16 + 1e-6)) - (floor(v(codesweep)/16 + 1e-6) - 2*floor(v(codesweep)/32 + 1e-6)))
-bb2 b2s 0 v = {vdd}*abs((floor(v(codesweep)/4 + 1e-6) - 2*floor(v(codesweep)/8 + 1e-6)) - (floor(v(codesweep)/8 + 1e-6) - 2*floor(v(codesweep)/16 + 1e-6)))
-bb1 b1s 0 v = {vdd}*abs((floor(v(codesweep)/2 + 1e-6) - 2*floor(v(codesweep)/4 + 1e-6)) - (floor(v(codesweep)/4 + 1e-6) - 2*floor(v(codesweep)/8 + 1e-6)))
-bb0 b0s 0 v = {vdd}*abs((floor(v(codesweep)/1 + 1e-6) - 2*floor(v(codesweep)/2 + 1e-6)) - (floor(v(codesweep)/2 + 1e-6) - 2*floor(v(codesweep)/4 + 1e-6)))
+.func step_of(s) = max(s/2, s - 1)
+.func code_of(s) = floor(step_of(s) + 1e-6)
+.func driver_code(s) = floor(step_of(s) + 0.5 + 1e-6)
+.func gray_bit(k, w) = abs((floor(k/w + 1e-6) - 2*floor(k/(2*w) + 1e-6)) - (floor(k/(2*w) + 1e-6) - 2*floor(k/(4*w) + 1e-6)))
+bb6 b6s 0 v = {vdd}*gray_bit(driver_code(v(codesweep)), 64)
+bb5 b5s 0 v = {vdd}*gray_bit(driver_code(v(codesweep)), 32)
+bb4 b4s 0 v = {vdd}*gray_bit(driver_code(v(codesweep)), 16)
+bb3 b3s 0 v = {vdd}*gray_bit(driver_code(v(codesweep)), 8)
+bb2 b2s 0 v = {vdd}*gray_bit(driver_code(v(codesweep)), 4)
+bb1 b1s 0 v = {vdd}*gray_bit(driver_code(v(codesweep)), 2)
+bb0 b0s 0 v = {vdd}*gray_bit(driver_code(v(codesweep)), 1)
 xcode vdd_tb b6s b5s b4s b3s b2s b1s b0s b6 b5 b4 b3 b2 b1 b0 tb_code_buffers
 
 vt4 t4s 0 dc {vdd*(floor(trim/16) - 2*floor(trim/32))}
@@ -61,21 +68,39 @@ cw_trimref trimref 0 15f
 cw_trimcas trimcas 0 15f
 ccmp cmp 0 5f
 
-* ideal switch gates
-bgp6 gp6 0 v = v(b6s)
-bgp5 gp5 0 v = v(b5s)
-bgp4 gp4 0 v = v(b4s)
-bgp3 gp3 0 v = v(b3s)
-bgp2 gp2 0 v = v(b2s)
-bgp1 gp1 0 v = v(b1s)
-bgp0 gp0 0 v = v(b0s)
-bgn6 gn6 0 v = {vdd} - v(b6s)
-bgn5 gn5 0 v = {vdd} - v(b5s)
-bgn4 gn4 0 v = {vdd} - v(b4s)
-bgn3 gn3 0 v = {vdd} - v(b3s)
-bgn2 gn2 0 v = {vdd} - v(b2s)
-bgn1 gn1 0 v = {vdd} - v(b1s)
-bgn0 gn0 0 v = {vdd} - v(b0s)
+* ideal switch gates, handed over between codes
+* At -40 C a switch that carries a few legs' current runs in weak inversion with its source close
+* to om, so a switch turned on in one step starts from almost no current, and the Newton step
+* from there throws its leg node, the ladder and the mirror input far off. Between two codes the
+* gate that turns off falls to 1.25 V while the other rises to just below it, and then the two
+* swap. There both switches and their leg stay saturated at every corner, so the current moves
+* across without flowing from op to om. The first iteration at each point takes a gate from its
+* slope at the last point, so each gate has its own function of the sweep, in the sweep's
+* direction, rather than the mirror image of the other.
+.param crossing=1.25
+.func fall_above(f) = pwl(f, 0, 1, 0.125, 0.55, 0.25, 0.2, 0.375, 0.05, 0.5, 0, 1, 0)
+.func fall_below(f) = pwl(f, 0, 1, 0.5, 1, 0.625, 0.965, 0.75, 0.83, 0.875, 0.4, 1, 0)
+.func rise_above(f) = pwl(f, 0, 0, 0.5, 0, 0.625, 0.05, 0.75, 0.2, 0.875, 0.55, 1, 1)
+.func rise_below(f) = pwl(f, 0, 0, 0.125, 0.4, 0.25, 0.83, 0.375, 0.965, 0.5, 1, 1, 1)
+.func gate_off(f) = {crossing}*fall_below(f) + ({vdd} - {crossing})*fall_above(f)
+.func gate_on(f) = {crossing}*rise_below(f) + ({vdd} - {crossing})*rise_above(f)
+.func gate(now, next, f) = now*next*{vdd} + now*(1 - next)*gate_off(f) + (1 - now)*next*gate_on(f)
+.func gate_p(s, w) = gate(gray_bit(code_of(s), w), gray_bit(code_of(s) + 1, w), step_of(s) - code_of(s))
+.func gate_n(s, w) = gate(1 - gray_bit(code_of(s), w), 1 - gray_bit(code_of(s) + 1, w), step_of(s) - code_of(s))
+bgp6 gp6 0 v = gate_p(v(codesweep), 64)
+bgp5 gp5 0 v = gate_p(v(codesweep), 32)
+bgp4 gp4 0 v = gate_p(v(codesweep), 16)
+bgp3 gp3 0 v = gate_p(v(codesweep), 8)
+bgp2 gp2 0 v = gate_p(v(codesweep), 4)
+bgp1 gp1 0 v = gate_p(v(codesweep), 2)
+bgp0 gp0 0 v = gate_p(v(codesweep), 1)
+bgn6 gn6 0 v = gate_n(v(codesweep), 64)
+bgn5 gn5 0 v = gate_n(v(codesweep), 32)
+bgn4 gn4 0 v = gate_n(v(codesweep), 16)
+bgn3 gn3 0 v = gate_n(v(codesweep), 8)
+bgn2 gn2 0 v = gate_n(v(codesweep), 4)
+bgn1 gn1 0 v = gate_n(v(codesweep), 2)
+bgn0 gn0 0 v = gate_n(v(codesweep), 1)
 
 * An event-driven instance makes the sweep try each point from the last solution. Under the
 * HSPICE compatibility that the kit's models need, a sweep with none reruns the whole operating
@@ -88,17 +113,32 @@ rload out 0 2.2k
 
 .control
 set num_threads=1
-dc vcodesweep 0 127 1
-let gray = v(codesweep)
-let iout = i(vsense)
+dc vcodesweep 0 128 0.125
+let iout_all = i(vsense)
 
-* largest distance of a driver output from the ideal level of its switch gate, at each code
-let drive_error = 0 * gray
+* largest distance of a driver output from the ideal level of its switch gate, at each point
+let drive_all = 0 * v(codesweep)
 foreach k 6 5 4 3 2 1 0
   let x = abs(v(bp$k) - v(gp$k))
-  let drive_error = (drive_error + x + abs(drive_error - x)) / 2
+  let drive_all = (drive_all + x + abs(drive_all - x)) / 2
   let x = abs(v(bn$k) - v(gn$k))
-  let drive_error = (drive_error + x + abs(drive_error - x)) / 2
+  let drive_all = (drive_all + x + abs(drive_all - x)) / 2
+end
+
+* codes only, which lie at 0, 2, 3 ... 128 on the sweep
+set sweep = $curplot
+setplot new
+let codes = floor((length({$sweep}.v(codesweep)) - 1) / 8)
+let gray = vector(codes)
+let iout = vector(codes)
+let drive_error = vector(codes)
+let point = 0
+while point < codes
+  let index = 8*point + 8*(point gt 0)
+  let gray[point] = {$sweep}.v(codesweep)[index] - (point gt 0)
+  let iout[point] = {$sweep}.iout_all[index]
+  let drive_error[point] = {$sweep}.drive_all[index]
+  let point = point + 1
 end
 set width=400
 set numdgt=12

@@ -373,24 +373,77 @@ Two figures moved by more than their noise. The 63 to 64 step takes 1.1 ns longe
 
 ## Linearity sweep and gmin stepping
 
-signoff starts ngspice with `set ngbehavior=hsa`, which the kit's scale option needs. In that mode a DC sweep with no event-driven instance reruns the whole operating-point search at every point, so each of the 128 codes went through dynamic gmin stepping and a linearity run took about 186 s of CPU at tt. Decks run by hand without signoff's start-up file ignore the scale option, so they converge differently and are no guide. The runs below used that file.
+The linearity bench solves the whole core at each of the 128 codes as one DC sweep in Gray order, with the array's switch gates driven by ideal copies of the code and the drivers running on the same codes. Between two codes the sweep takes seven more points (fifteen on the step away from code 0) that hand the moving switch pair over from one switch to the other, and only the codes are printed. With that, only the first point, which starts from no solution, goes into gmin stepping, once, at tt, ss_cold and ff_hot, at trim codes 0, 14 and 31 at tt, and in each of the 20 mismatch samples at tt.
 
-- One adc_bridge watching `wr_en`, which changes nothing in the circuit, makes the sweep start each point from the last solution. Even so, every code toggle still sent some points into gmin stepping.
-- After a toggle, ngspice starts the next point from a linear extrapolation of the last two, so the drivers of the bit that just switched start far past their rails. The sweep now drives the array's switch gates with ideal copies of the code, while the drivers still run on the same codes. Their outputs lie within 0.002 mV of the ideal levels at tt, 0.000005 mV at ss_cold and 1.15 mV at ff_hot (the project row `linearity_drive_error` holds 5 mV), and at tt the 128 currents agree with those of the earlier sweep before the write enable existed (commit 7aeae54) within 0.23 nA, 7e-5 LSB. The new `linearity_gmin` row counts the steppings in the log.
-- At tt and ff_hot only the first point, which starts from no solution, steps (one or two steppings), and a run takes 12 s. At ss_cold 68 of the 128 points still step and a run takes about 140 s.
+signoff starts ngspice with `set ngbehavior=hsa`, which the kit's scale option needs. In that mode a DC sweep with no event-driven instance reruns the whole operating-point search at every point, so each of the 128 codes went through dynamic gmin stepping and a linearity run took about 186 s of CPU at tt. Decks run by hand without signoff's start-up file ignore the scale option, so they converge differently and are no guide. Every run below used signoff's start-up lines, run through `signoff sim` or by hand with the same file less `set norefvalue`, so that the log names the sweep value after each point that stepped.
 
-Attempts at ss_cold, counted as steppings over the 128 codes (the first point's included):
+- One adc_bridge watching `wr_en`, which changes nothing in the circuit, makes the sweep start each point from the last solution.
+- After a toggle, ngspice starts the next point from a linear extrapolation of the last two, so the drivers of the bit that just switched start far past their rails. The sweep therefore drives the array's switch gates with ideal sources, and `linearity_drive_error` holds the drivers' outputs within 5 mV of them at every code. The drivers take the next code halfway between two codes, so that nothing changes abruptly at a code.
 
-| Attempt | ss_cold | tt | ff_hot |
-|---|---|---|---|
-| Ideal switch gates and the event-driven instance, as kept | 68 | 2 | 1 |
-| Newton limit per point raised to 200 and 1000 | 58, 44 | | |
-| The ideal gates ramped linearly between codes in half steps | 4 | 25 | 36 |
-| Each code solved twice in a row, so that the second starts from a converged pair | 96 | 1 | 1 |
-| Node damping, with and without the raised Newton limit | 60, 96 | | |
-| Output mirror replaced by a source (a check, not a fix) | 11 | | |
+### Why the sweep stepped at ss_cold
 
-The steppings at ss_cold come from the output mirror's low-voltage cascode input at -40 C, as the last row shows. The input filters that the drivers took later for the thin-oxide overshoot raised the count at ss_cold to 108 and the run to about 220 s, while tt and ff_hot still step at the first point alone. With that, CI on a clean clone of commit 36015cd took 92.0 CPU minutes and 1180 s on 8 cores, as `.ci/run` prints them. With the output stage drawn the count at ss_cold is 69, and CI on a clean clone of commit 3f28bfc took 97.9 CPU minutes and 1352 s. They cost CPU time, not accuracy: the DNL and INL at ss_cold are those of the earlier sweep. The row stays open at ss_cold.
+At -40 C and ss a switch that carries the current of a few legs runs in weak inversion, and its source, the leg node (`d0` to `d6`), sits about one threshold below vdd: 0.79 to 0.83 V over the first 16 codes. `om` sits at the same level (0.81 V), so a switch steered into `om` has only 10 to 30 mV across it, and a switch that turns on in one step starts from almost no current. Newton's first step from there is the linear extrapolation of an exponential and sends the leg node about 1.2 V too far (`d0` to -0.42 V at code 15 to 14, and `d1` to -0.50 V at code 7 to 5 with 20 kOhm on `iop`, traced through a Verilog-A probe that prints its node voltages at each iteration). The leg unit reverses, the ladder nodes `n1` to `n6` and `op` swing by volts to kV in the next iterations, and with `iop` free the mirror input follows; the point does not come back. At tt and ff_hot the same switches sit in strong inversion with 1 to 3 mV across them, and the step converges in a few iterations.
+
+The failing points took every bit and both directions (57 of the 127 steps at ss_cold), and 11 of the first 16 steps failed when each was solved on its own from the converged code before, nearly the same ones as in the sweep. The count did not follow the solver's tolerances or the node conductances, so no floating node is involved:
+
+| Over the first 16 Gray steps at ss_cold (13 steppings as built) | Steppings |
+|---|---|
+| Newton limit 1000 | 11 |
+| reltol 1e-2, vntol 1 mV, abstol 1 nA | 13, 14, 13 |
+| 1 TOhm, 10 GOhm, 1 GOhm, 100 MOhm from every node to ground | 13, 12, 14, 12 |
+| KLU in place of Sparse | the sweep stops at step 5 |
+| Comparator input held at 0.4 V, clamp removed, `iout` held at 0.5 V | 9, 12, 11 |
+| Drivers held at code 0 (the same steps failed, more of them twice) | 23 |
+| `iop` held at 1.8 V by a source, or by a source stepped through the sweep's own `iop` voltages | 6, 1 |
+| Mirror fed by an ideal current of the code in place of the array | 2 |
+| Load on `iop`: 20 kOhm, a PMOS unit as a diode, a cascoded unit with its gate on `iop`, the same with its gate on its own drain | 4, 6, 10, 2 |
+
+The array's output conductance at `iop` is 4 pS at code 1 and 60 pS at code 96 at ss_cold, so the load alone sets `iop`, and the count rose with the load's nonlinearity, from 1 with the stepped source to 13 with the gate drive. A second hazard is code 0: `op` carries no current there and floats on leakage (1.26 V at ss_cold, 1.35 V at tt, 1.37 V at ff_hot), so the step to code 1 starts `xcasp` from its leakage. That step was the one stepping after the first point at tt and ff_hot.
+
+### The hand-over
+
+Between two codes the gate that turns off falls from vdd towards 1.25 V while the other rises from 0 to just below it, the two meet at 1.25 V halfway, and then they swap roles. The eight points of a step, with `crossing` at 1.25 V:
+
+| Point | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| Gate turning off, fraction of the way from crossing to vdd | 1 | 0.55 | 0.2 | 0.05 | 0 | | | |
+| Gate turning off, fraction of crossing | | | | | 1 | 0.965 | 0.83 | 0.4 |
+| Gate turning on, fraction of crossing | 0 | 0.4 | 0.83 | 0.965 | 1 | | | |
+| Gate turning on, fraction of the way from crossing to vdd | | | | | 0 | 0.05 | 0.2 | 0.55 |
+
+At 1.25 V both switches and their leg stay saturated at every corner, so the leg current moves across without flowing from `op` to `om`. With both gates of one pair held at the same level, `iout` stays on its plateau between about 1.2 and 1.26 V at ff_hot, 1.38 V at tt and 1.5 V at ss_cold for bit 0 at code 9, and from about 1.3 V for bit 6 at code 16; above that the pair joins `op` to `om` (`iout` at code 9 reaches 150 uA at tt with both gates at vdd), and below it the MSB's leg starves. The step from code 0 takes sixteen points on the same path, so that `xcasp` takes its first current in smaller steps. The first iteration at each point takes the gate sources along their slope at the last point, so each gate is written as its own piecewise-linear function in the direction of the sweep. Written as the mirror image of the other, the rising gate followed the slope of the segment behind it, and the first four codes at ss_cold stepped three times after the first point.
+
+Attempts, as steppings over the whole sweep (the first point's included) and CPU time of one run at ss_cold, on the schematic with the gate drive of commit f049c94 (user and system time of ngspice for the runs by hand, `signoff sim` user time for the first and last rows):
+
+| Attempt | tt | ss_cold | ff_hot | CPU at ss_cold |
+|---|---|---|---|---|
+| Ideal gates stepped at each code, as before | 3 | 75 | 3 | 315 s |
+| Crossing at 0.74 vdd, linear in eighths | 5 | 6 | 4 | 45 s |
+| Crossing at 0.73 vdd, eighths closing in on it | 2 | 7 | 10 | 43 s |
+| Crossing at 0.73 vdd, closing in, in quarters | 81 | 56 | 18 | 208 s |
+| Crossing at 0.74 vdd, closing in, in sixteenths | 1 | 1 | 1 | 31 s |
+| Every other point of the last | 1 | 1 | 4 | 22 s |
+| Crossing at 1.2 V, eighths | 7 | 1 | 3 | 24 s |
+| Crossing at 1.25 V, quarters | 84 | 43 | 8 | 158 s |
+| Crossing at 1.25 V, eighths (2 at tt with trim code 31, at the step from code 0) | 1 | 1 | 1 | 19 s |
+| The same, the sweep started at code 1 and ended at code 0 (3 at tt with trim code 31) | | 2 | | 30 s |
+| Kept: crossing at 1.25 V, eighths, sixteenths from code 0 | 1 | 1 | 1 | 25.5 s |
+
+Earlier attempts on the stepped sweep, at ss_cold with the keep-alive mirror: a Newton limit of 200 and 1000 gave 58 and 44 steppings against 68, the gates ramped linearly in half steps 4 (25 and 36 at tt and ff_hot), each code solved twice 96, and node damping 60 and 96. ngspice applies node damping to operating points only, not to the points of a DC sweep.
+
+The kept run takes 29.5 s at tt and 27.0 s at ff_hot (`signoff sim`, user time), against 15.9 and 13.5 s before, and 10.5 CPU minutes for the nominal run and the 20 samples at tt against 4.9. Over the 25 linearity runs of CI that is about 1.5 CPU minutes more than before in all, since the ss_cold run gives back 290 s. CI itself was not run.
+
+At the codes the currents agree with the stepped sweep's within 0.30 nA at ss_cold, 0.45 nA at tt (code 48, the largest in every mismatch sample too) and 0.29 nA at ff_hot, 1.5e-4 LSB at most; at tt with trim codes 0 and 31 within 0.64 and 0.25 nA. Rerun with reltol 1e-6, vntol 1 nV and abstol 1 fA, the two sweeps agree within 2 pA at tt and 1 pA at ff_hot, so they solve the same circuit, and the difference is how far each point's Newton iteration stops short of the solution under the kit's default tolerances. The printed figures move in their fifth digit or not at all:
+
+| Figure | tt | ss_cold | ff_hot | tt, trim codes 0 and 31 | tt, 20 samples |
+|---|---|---|---|---|---|
+| `dnl_min_lsb` | -0.055616 to -0.055646 | -0.096937 to -0.096972 | -0.10446 to -0.10451 | -0.058513 to -0.058498, -0.050709 to -0.050732 | -0.08025 to -0.080264 at the lowest |
+| `dnl_max_lsb` | 0.6543 to 0.65431 | 0.10722 | 1.2541 | 0.96148, 0.37065 to 0.37066 | 0.90468 to 0.9047 at the highest |
+| `inl_max_lsb` | 0.36342 to 0.36343 | 0.076456 to 0.076458 | 0.7352 | 0.51261 to 0.51262, 0.23328 to 0.23331 | 0.56461 to 0.56462 at the highest |
+| `lsb_ua`, `codes_checked`, `zero_ua` | unchanged | unchanged | unchanged | unchanged | unchanged |
+| `drive_error_mv` | 0.0035236 to 0.00098044 | 4.9407e-06 | 0.54519 to 0.42723 | 0.0035236 to 0.00098044 | 0.0043689 to 0.001763 at the highest |
+
+`drive_error_mv` falls to the value that both sweeps give with the tight tolerances: in the stepped sweep the driver outputs of a weakly held rail converged only to reltol.
 
 ## Gate drive of the output mirror
 
@@ -419,4 +472,4 @@ Attempts, on the mirror alone with the stand-in cascode of the mirror bench, 20.
 
 In the whole core on the schematic the kept drive gives `settle_0_127` 248 to 317 ns, `settle_127_0` 195 to 201 ns, `settle_24_12` 109 to 126 ns and `settling` 7.6 to 31 ns over tt, ss_cold and ff_hot. The mirror input loop (`mirror_loop`, schematic, opened at the input unit's gate) has 69.6 to 72.4 degrees at code 127 (28 to 31 MHz) and 83.7 to 85.7 degrees at code 0 (79 to 90 kHz). `make mirror-room` on the schematic puts `iop` at 1.407 V with 468 mV of VDS - VDSAT on the `op` cascode (1.366 V and 426 mV before). The mirror gain is 20.016 to 20.021, and its spread over the bench's 5 and 20 seeds (0.45 to 0.58% and 0.533%) is that of the keep-alive mirror on the same seeds (0.47 to 0.60% and 0.547%), since only the units set it.
 
-A first sizing at 80 uA and 8.4 kOhm settled 60 ns faster from idle, but its linearity sweep stepped three times at ff_hot; at 60 uA and 9.9 kOhm it steps twice at tt and ff_hot. At ss_cold the sweep steps at most points with either mirror, and the count rose from 65 with the keep-alive to 79 and 88 with the two sizings. The count is not the keep-alive's sinks: over the 16 Gray steps from step 32 of the whole core at ss_cold, in signoff's ngspice mode, the points after the first stepped 0 times with `iop` held by a source, once with a 20 kOhm resistor to a source, 2 times with one PMOS unit as a diode, 6 with the old mirror less its keep-alive, 9 with the old mirror and 10 with the gate drive at its first sizing. Holding `iout` at 0.5 V instead of the load took those 10 to 7, and an ideal `imir` sink to 12. The array's sweep at -40 C converges from its last point only while `iop` barely moves.
+A first sizing at 80 uA and 8.4 kOhm settled 60 ns faster from idle, but its linearity sweep stepped three times at ff_hot; at 60 uA and 9.9 kOhm it steps twice at tt and ff_hot. At ss_cold the sweep steps at most points with either mirror, and the count rose from 65 with the keep-alive to 79 and 88 with the two sizings. The count is not the keep-alive's sinks: over the 16 Gray steps from step 32 of the whole core at ss_cold, in signoff's ngspice mode, the points after the first stepped 0 times with `iop` held by a source, once with a 20 kOhm resistor to a source, 2 times with one PMOS unit as a diode, 6 with the old mirror less its keep-alive, 9 with the old mirror and 10 with the gate drive at its first sizing. Holding `iout` at 0.5 V instead of the load took those 10 to 7, and an ideal `imir` sink to 12. The array's sweep at -40 C converges from its last point only while `iop` barely moves; the cause is the array's weak-inversion switches, and the sweep now hands them over between codes (Linearity sweep and gmin stepping).
