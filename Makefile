@@ -147,14 +147,14 @@ CROSSINGS_CONFIG := signoff/crossings/kolstep_crossings.toml
 CROSSINGS_OUT := build/signoff/crossings
 CROSSINGS_CORNERS := ss_hot ff_cold ff_hot_low ff_passive_high ss_passive_low
 CROSSINGS_SPLIT := ss_cold_split ff_hot_split
-CROSSINGS_BENCHES := bias_op trim_dac trim_dac_compliance array_dc array_margins unit_pair drivers mirror comparator
+CROSSINGS_BENCHES := bias_op trim_dac trim_dac_compliance array_dc array_margins unit_pair drivers mirror mirror_loop comparator
 CROSSINGS_WRITE_BENCHES := clamp reset_pulse
 CROSSINGS_SAMPLED := unit_pair
 CROSSINGS_RUNS := $(foreach b,$(CROSSINGS_BENCHES),$(foreach c,$(CROSSINGS_CORNERS),$(b):$(c):$(if $(filter $(b),$(CROSSINGS_SAMPLED)),20,0))) \
 	$(foreach b,$(CROSSINGS_WRITE_BENCHES),$(foreach c,$(CROSSINGS_CORNERS) $(CROSSINGS_SPLIT),$(b):$(c):0))
 
 # each run keeps its exit code, since a missed row exits 1 and must not stop the others
-crossings: layout
+crossings: layout loop-netlists
 	rm -rf $(CROSSINGS_OUT)
 	mkdir -p $(CROSSINGS_OUT) $(REPORTS)
 	printf '%s\n' $(CROSSINGS_RUNS) | tr ':' ' ' | xargs -P 2 -L 1 sh -c \
