@@ -29,33 +29,54 @@ KINDS = {
     "gate_p": (PFET, {"w": 24, "l": 0.5, "nf": 1}),
     "gate_n": (NFET, {"w": 12, "l": 0.5, "nf": 1}),
     "clamp": (NFET, {"w": 11, "l": 0.5, "nf": 6}),
-    "kick": (NFET, {"w": 10, "l": 0.5, "nf": 4}),
     "thin_p": ("sky130_fd_pr__pfet_01v8", {"w": 1, "l": 0.15, "nf": 1}),
     "thin_n": ("sky130_fd_pr__nfet_01v8", {"w": 0.5, "l": 0.15, "nf": 1}),
     "cap_pin": (MIM, {"w": 6, "l": 6}),
     "cap_filter": (MIM, {"w": 2, "l": 2}),
     "cap_inverter": (MIM, {"w": 3, "l": 3}),
     "cap_gate": (MIM, {"w": 20, "l": 20}),
+    "cap_kick": (MIM, {"w": 5.8, "l": 5.8}),
     "resistor": ("sky130_fd_pr__res_high_po_0p35", {"l": 20}),
+    # The 20 output cascodes are the fingers of one device, source, drain and so on to a
+    # source, so that neighbouring fingers share each drain stripe. Their drains carry the bit
+    # line, so their contacts and metal cover only the middle fifth of each stripe, and their
+    # gate contacts are on the top side only, away from the bit line below. The sources take
+    # the full contact columns of the same device drawn with full coverage, because a source
+    # contacted over a fifth of its length would lift dout by about 16 mV at full scale.
+    "cascodes": (PFET, {"w": 15, "l": 1, "nf": 20, "diffcov": 20, "viadrn": 20, "viasrc": 20,
+                        "botc": 0}),
+    "cascodes_contacts": (PFET, {"w": 15, "l": 1, "nf": 20, "viadrn": 20, "viasrc": 20,
+                                 "botc": 0}),
 }
+CONTACTS = {"cascodes": "cascodes_contacts"}
+LICON = (66, 44)
 ROTATED = {"sink"}
-ARRAYS = {"unit", "cascode", "sink"}
+ARRAYS = {"unit", "sink"}
 
-# bands from bottom to top: name, space below (None abuts the shared rings), tracks, left edge
+# schematic instances drawn as the fingers of one device, in stripe order
+GROUPS = {"xmirror.xcout1-20": [f"xmirror.xcout{k}" for k in range(1, 21)]}
+
+# Bands from bottom to top: name, space below (None abuts the shared rings), tracks, left edge,
+# alignment and room for tracks above the tallest device. The output cascodes sit right above
+# the clamp, so the bit line runs from their drains through the clamp to the pin in a few um.
 BANDS = [
-    ("clamp", None, False, -45.0),
-    ("logic", 3.0, True, -37.5),
-    ("cascode", 3.0, True, None),
-    ("sink", 3.0, True, None),
-    ("u-1", 3.0, True, None),
-    ("u0", None, True, None),
-    ("u+1", None, True, None),
+    ("clamp", None, False, -13.48, "top", 0.0),
+    ("cascode", 3.0, True, -31.0, "bottom", 4.4),
+    ("u-1", 3.0, True, 33.0, "centre", 0.0),
+    ("u0", None, True, 33.0, "centre", 0.0),
+    ("u+1", None, True, 33.0, "centre", 0.0),
+    ("sink", 3.0, True, None, "centre", 0.0),
 ]
 
-# Placement: instance path, kind, band, position, drain on the left. In a band with no left
-# edge the position of an array kind is a column of its own abutment pitch from the centre
-# line, and that of any other kind is its x in um. In a band with a left edge it is the space
-# in um from the device on the left.
+# The keep-alive sinks sit on top, shifted right of the centre line, and the keep-alive source
+# beside the units, so that both can give way to other devices without moving the units, the
+# cascodes or the clamp.
+SINK_SHIFT = 16.5
+
+# Placement: instance path, kind, band, position, drain on the left. An array kind's position
+# is a column of its own abutment pitch from the centre line. Any other kind takes ("at", x)
+# for its centre, or else the space in um from the device on its left in a band with a left
+# edge, and its x in um in a band without one.
 PLACEMENT = [
     # mirror units, the input unit at the centre
     ("dummy", "unit", "u+1", -4, False),
@@ -88,7 +109,7 @@ PLACEMENT = [
     ("xmirror.xmout20", "unit", "u-1", 3, False),
     ("dummy", "unit", "u-1", 4, False),
 
-    # keep-alive sinks, the diode at the centre
+    # keep-alive sinks, the diode at the centre of the row
     ("dummy", "sink", "sink", -11.5, False),
     ("xmirror.xnkout1", "sink", "sink", -10.5, False),
     ("xmirror.xnkout2", "sink", "sink", -9.5, False),
@@ -114,66 +135,43 @@ PLACEMENT = [
     ("xmirror.xnkout20", "sink", "sink", 10.5, False),
     ("dummy", "sink", "sink", 11.5, False),
 
-    # cascodes in the units' column order, three to a unit column, every other one turned so
-    # that neighbouring strips share a net and no iout strip faces a dout strip
-    ("dummy", "cascode", "cascode", -11, False),
-    ("xmirror.xcout14", "cascode", "cascode", -10, False),
-    ("xmirror.xcout8", "cascode", "cascode", -9, True),
-    ("xmirror.xcout1", "cascode", "cascode", -8, False),
-    ("xmirror.xcout15", "cascode", "cascode", -7, True),
-    ("xmirror.xcout9", "cascode", "cascode", -6, False),
-    ("xmirror.xcout2", "cascode", "cascode", -5, True),
-    ("xmirror.xcout16", "cascode", "cascode", -4, False),
-    ("xmirror.xcout10", "cascode", "cascode", -3, True),
-    ("xmirror.xcout3", "cascode", "cascode", -2, False),
-    ("xmirror.xcout17", "cascode", "cascode", -1, True),
+    # cascode bias diode and input cascode, the output cascodes on the centre line, then the
+    # kick capacitor's inverter
+    ("xmirror.xmb", "bias", "cascode", 0, False),
     ("xmirror.xcin", "cascode", "cascode", 0, False),
-    ("xmirror.xcout4", "cascode", "cascode", 1, False),
-    ("xmirror.xcout18", "cascode", "cascode", 2, True),
-    ("xmirror.xcout11", "cascode", "cascode", 3, False),
-    ("xmirror.xcout5", "cascode", "cascode", 4, True),
-    ("xmirror.xcout19", "cascode", "cascode", 5, False),
-    ("xmirror.xcout12", "cascode", "cascode", 6, True),
-    ("xmirror.xcout6", "cascode", "cascode", 7, False),
-    ("xmirror.xcout20", "cascode", "cascode", 8, True),
-    ("xmirror.xcout13", "cascode", "cascode", 9, False),
-    ("xmirror.xcout7", "cascode", "cascode", 10, True),
-    ("dummy", "cascode", "cascode", 11, False),
+    ("xmirror.xcout1-20", "cascodes", "cascode", ("at", 0.0), False),
+    ("xclamp.xbn", "drive_n", "cascode", 2.0, False),
+    ("xclamp.xbp", "drive_p", "cascode", 2.0, False),
 
-    # cascode bias diode and keep-alive source beside the cascodes
-    ("xmirror.xmb", "bias", "cascode", -38.5, False),
-    ("xmirror.xmka", "keeper", "cascode", 38.5, False),
+    # clamp gate drivers, input filter, thin inverter and shifter beside the units, the
+    # shifter's output stage beside the shifter so that its weak pull-up sees a short net
+    ("xclamp.xd2p", "gate_p", "u-1", 0, False),
+    ("xclamp.xd2n", "gate_n", "u-1", 2.0, False),
+    ("xclamp.xrin", "resistor", "u-1", 2.0, False),
+    ("xclamp.xinn", "thin_n", "u-1", 1.5, False),
+    ("xclamp.xinp", "thin_p", "u-1", 1.0, False),
+    ("xclamp.xlsn1", "shift_n", "u-1", 3.0, False),
+    ("xclamp.xlsn2", "shift_n", "u-1", 0.8, False),
+    ("xclamp.xpun", "small_n", "u0", 0, False),
+    ("xclamp.xlsr", "small_n", "u0", 0.8, False),
+    ("xclamp.xd1n", "drive_n", "u0", 0.8, False),
+    ("xclamp.xd1p", "drive_p", "u0", 2.0, False),
+    ("xclamp.xlsp1", "shift_p", "u0", 0, False),
+    ("xclamp.xlsp2", "shift_p", "u0", 0, False),
+    ("xclamp.xpup1", "keeper", "u+1", 0, False),
+    ("xclamp.xpup2", "keeper", "u+1", 0, False),
+    ("xmirror.xmka", "keeper", "u+1", 0, False),
 
-    # clamp driver: input filter, thin inverter, thick nfets, then the thick pfets with the
-    # gate drivers first, so that the gate and drive nets stay short above the gate capacitor
-    ("xclamp.xrin", "resistor", "logic", 0, False),
-    ("xclamp.xinn", "thin_n", "logic", 1.5, False),
-    ("xclamp.xinp", "thin_p", "logic", 1.0, False),
-    ("xclamp.xlsn1", "shift_n", "logic", 3.0, False),
-    ("xclamp.xlsn2", "shift_n", "logic", 0.8, False),
-    ("xclamp.xpun", "small_n", "logic", 0.8, False),
-    ("xclamp.xlsr", "small_n", "logic", 0.8, False),
-    ("xclamp.xd1n", "drive_n", "logic", 0.8, False),
-    ("xclamp.xd2n", "gate_n", "logic", 0.8, False),
-    ("xclamp.xbn", "drive_n", "logic", 0.8, False),
-    ("xclamp.xbp", "drive_p", "logic", 2.0, False),
-    ("xclamp.xd2p", "gate_p", "logic", 0, False),
-    ("xclamp.xd1p", "drive_p", "logic", 0, False),
-    ("xclamp.xlsp1", "shift_p", "logic", 0, False),
-    ("xclamp.xlsp2", "shift_p", "logic", 0, False),
-    ("xclamp.xpup1", "keeper", "logic", 0, False),
-    ("xclamp.xpup2", "keeper", "logic", 0, False),
-
-    # capacitors, then the clamp on the iout and vss buses, then the kick dummy
-    ("xclamp.xcinf", "cap_filter", "clamp", 0, False),
-    ("xclamp.xcinb", "cap_inverter", "clamp", 1.5, False),
-    ("xclamp.xcpin", "cap_pin", "clamp", 1.5, False),
-    ("xclamp.xcg", "cap_gate", "clamp", 1.5, False),
-    ("xclamp.xc1", "clamp", "clamp", 2.0, False),
+    # clamp on the centre line, its kick capacitor beside it, then the other capacitors
+    ("xclamp.xc1", "clamp", "clamp", 0, False),
     ("xclamp.xc2", "clamp", "clamp", 0, False),
     ("xclamp.xc3", "clamp", "clamp", 0, False),
     ("xclamp.xc4", "clamp", "clamp", 0, False),
-    ("xclamp.xdummy", "kick", "clamp", 1.0, False),
+    ("xclamp.xck", "cap_kick", "clamp", 2.0, False),
+    ("xclamp.xcg", "cap_gate", "clamp", 3.4, False),
+    ("xclamp.xcpin", "cap_pin", "clamp", 2.0, False),
+    ("xclamp.xcinb", "cap_inverter", "clamp", 2.0, False),
+    ("xclamp.xcinf", "cap_filter", "clamp", 2.0, False),
 ]
 
 INPUT = "xmirror.xmin"
@@ -201,20 +199,22 @@ STUB = 0.26
 PIN_SPACE = 0.45
 WIDE = {"vddio": 1.2}
 
-# Tracks of the cascode band from the bottom up. The bit line takes the track nearest the
-# pins, with vddio between it and the cascodes' sources and gate bias, because imir is fed
-# by 10 uA only and the bit line's swing kicked it through the shared tracks.
-TRACK_ORDER = {
-    "cascode": ["imir", "xmirror.nka", "xmirror.din", "iin", "xmirror.dout", "vddio", "iout"],
-}
-
-# clamp buses and straps: met3 bus edges from the band centre, and the met4 straps to the pins
-BUS_INNER, BUS_OUTER = 0.25, 5.1
+# clamp buses and straps: met3 bus edges from the clamp's centre, the met4 straps to the pins,
+# and the vss bus's reach past the clamp, where the rest of the cell's vss lands on it
+BUS_INNER, BUS_OUTER = 0.75, 5.1
 STRAP = 3.0
+STRAP_MIN = 0.8
 STRAP_GAP = 1.0
+VSS_REACH = 2.6
 VIA1_PITCH = 0.32
 VIA2_PITCH = 0.4
 VIA3_PITCH = 0.4
+
+# bit line from the cascodes' drains: met2 stubs, a met3 collector below the cascodes, and a
+# met4 riser down to the clamp's iout bus
+COLLECTOR = 0.5
+COLLECTOR_GAP = 0.45
+RISER = 0.8
 
 
 def bounds(polygon):
@@ -238,6 +238,7 @@ def measure(kind, cell):
         return size
     ring = [b for b in shapes[LI] if b[2] - b[0] > 1.0 and b[3] - b[1] < 0.2]
     size["ring_y"] = snap(max(b[3] for b in ring) - 0.085)
+    size["ring_low"] = snap(min(b[1] for b in ring) + 0.085)
     size["ring_x"] = snap(max(b[2] for b in shapes[LI]) - 0.085)
     metal = shapes[MET1]
     if model.startswith("sky130_fd_pr__res"):
@@ -248,8 +249,9 @@ def measure(kind, cell):
     size["strips"] = sorted((b for b in metal if b[3] - b[1] > b[2] - b[0]), key=lambda b: b[0])
     pads = [b for b in metal if b[2] - b[0] >= b[3] - b[1]]
     size["top_pads"] = sorted((b for b in pads if b[1] > 0), key=lambda b: b[0])
-    top = size["top_pads"][0]
-    size["pad_y"] = (top[1] + top[3]) / 2
+    size["bottom_pads"] = sorted((b for b in pads if b[3] < 0), key=lambda b: b[0])
+    top = (size["top_pads"] or size["bottom_pads"])[0]
+    size["pad_y"] = abs(top[1] + top[3]) / 2
     size["pad_h"] = top[3] - top[1]
     size["pad_w"] = top[2] - top[0]
     return size
@@ -300,37 +302,58 @@ class Device:
         rect(cell, layer, ax, ay, bx, by)
 
 
-def check_size(device, entry):
-    model, params = KINDS[device.kind]
+def members_of(path):
+    return GROUPS.get(path, [path])
+
+
+def check_size(path, kind, entry, fingers=None):
+    model, params = KINDS[kind]
     drawn = entry["params"]
     if entry["model"] != model:
-        raise SystemExit(f"{device.path} is {entry['model']}, drawn as {device.kind}")
+        raise SystemExit(f"{path} is {entry['model']}, drawn as {kind}")
     if model == MIM:
         wanted = {"w": params["w"], "l": params["l"]}
     elif model.startswith("sky130_fd_pr__res"):
         wanted = {"l": params["l"]}
+    elif fingers:
+        wanted = {"w": params["w"], "l": params["l"], "nf": 1}
+        drawn = dict(drawn, nf=drawn.get("nf", 1))
     else:
         wanted = {"w": params["w"] * params["nf"], "l": params["l"], "nf": params["nf"]}
         drawn = dict(drawn, nf=drawn.get("nf", 1))
     for key, value in wanted.items():
         if abs(float(drawn.get(key, -1)) - value) > 1e-6:
-            raise SystemExit(f"{device.path}: {key}={drawn.get(key)} in the schematic, "
-                             f"{value} drawn as {device.kind}")
+            raise SystemExit(f"{path}: {key}={drawn.get(key)} in the schematic, "
+                             f"{value} drawn as {kind}")
 
 
 def compare(devices, schematic):
-    """Every schematic device is placed once, at its own size."""
+    """Every schematic device is placed once, at its own size, and every finger group in full."""
     seen = set()
     for device in devices:
         if device.dummy:
             continue
-        if device.path in seen:
-            raise SystemExit(f"{device.path} is placed twice")
-        seen.add(device.path)
-        check_size(device, schematic[device.path])
+        members = members_of(device.path)
+        grouped = device.path in GROUPS
+        if grouped and len(members) != KINDS[device.kind][1]["nf"]:
+            raise SystemExit(f"{device.path}: {len(members)} instances on "
+                             f"{KINDS[device.kind][1]['nf']} fingers")
+        for path in members:
+            if path in seen:
+                raise SystemExit(f"{path} is placed twice")
+            seen.add(path)
+            check_size(path, device.kind, schematic[path], grouped)
     missing = sorted(set(schematic) - seen)
     if missing:
         raise SystemExit("not placed: " + " ".join(missing))
+
+
+def group_nets(path, schematic):
+    """Nets of a finger group, which must be those of every member."""
+    nets = {tuple(schematic[p]["nets"]) for p in members_of(path) if p in schematic}
+    if len(nets) != 1:
+        raise SystemExit(f"{path}: the fingers are not in parallel")
+    return list(nets.pop())
 
 
 def place(cells, schematic):
@@ -338,30 +361,34 @@ def place(cells, schematic):
     for path, kind, band, position, flip in PLACEMENT:
         device = Device(path, kind, band, position, flip, cells[kind][1])
         if not device.dummy:
-            entry = schematic.get(path)
-            if entry is None:
+            if not all(p in schematic for p in members_of(path)):
                 raise SystemExit(f"{path} is not in the schematic")
-            device.nets = entry["nets"]
+            device.nets = group_nets(path, schematic)
         devices.append(device)
 
     # x within each band
-    for name, _, _, left in BANDS:
+    for name, _, _, left, _, _ in BANDS:
         members = [d for d in devices if d.band == name]
+        shift = SINK_SHIFT if name == "sink" else 0.0
         edge = left
         for device in members:
-            if left is None:
-                scale = device.pitch if device.kind in ARRAYS else 1.0
-                device.x = snap(device.position * scale)
+            if device.kind in ARRAYS:
+                device.x = snap(shift + device.position * device.pitch)
+            elif isinstance(device.position, tuple):
+                device.x = snap(device.position[1])
+                edge = device.x + device.half_w
+            elif left is None:
+                device.x = snap(shift + device.position)
             else:
                 device.x = snap(edge + device.position + device.half_w)
                 edge = device.x + device.half_w
 
-    # y of each band
+    # y of each band, and of each device by the band's alignment
     bands = {}
     below = None
-    for name, space, tracks, _ in BANDS:
+    for name, space, tracks, _, align, room in BANDS:
         members = [d for d in devices if d.band == name]
-        half = max(d.half_h for d in members)
+        half = max(d.half_h for d in members) + room / 2
         ring = max(d.size.get("ring_y", 0) for d in members)
         if below is None:
             centre = EDGE + half
@@ -370,10 +397,19 @@ def place(cells, schematic):
         else:
             centre = below["centre"] + below["half"] + space + half
         bands[name] = {"name": name, "centre": snap(centre), "half": half, "ring": ring,
-                       "abut": space is None and below is not None, "tracks": tracks}
+                       "abut": space is None and below is not None, "tracks": tracks,
+                       "floor": None}
         below = bands[name]
-    for device in devices:
-        device.y = bands[device.band]["centre"]
+        for device in members:
+            if align == "top":
+                device.y = snap(centre + half - device.half_h)
+            elif align == "bottom":
+                device.y = snap(centre - half + device.half_h)
+            else:
+                device.y = bands[name]["centre"]
+        if room:
+            # tracks only above the devices, clear of the cascodes' drain stubs
+            bands[name]["floor"] = max(d.y + d.half_h for d in members) + 0.3
 
     # no two devices overlap unless they share a ring
     boxes = sorted(devices, key=lambda d: (d.band, d.x))
@@ -454,7 +490,7 @@ def array_pins(top, members):
             ax, _ = left.point(0, -reach)
             bx, _ = right.point(0, reach)
             rect(top, MET1, ax, left.y - 0.16, bx, left.y + 0.16)
-        centre = min(active[:-1], key=lambda d: abs(d.x))
+        centre = min(active[:-1], key=lambda d: abs(d.x - SINK_SHIFT))
         pins.append(pin(top, net, centre.x + centre.pitch / 2, centre.y, centre.band))
         return pins
     y = active[0].y + size["pad_y"]
@@ -520,24 +556,90 @@ def resistor_pins(top, device):
     return pins
 
 
-def local_metal(top, devices, bands):
-    pins = []
+def source_contacts(top, device, cells):
+    """Licon and li of every source stripe, from the same device drawn with full coverage."""
+    reference, size = cells[CONTACTS[device.kind]]
+    if abs(size["half_w"] - device.size["half_w"]) > 1e-6 or \
+            abs(size["half_h"] - device.size["half_h"]) > 1e-6:
+        raise SystemExit(f"{device.kind}: the full-coverage drawing has another outline")
+    sources = [s for index, s in enumerate(device.size["strips"]) if index % 2 == 0]
+    copied = 0
+    for polygon in reference.polygons:
+        layer = (polygon.layer, polygon.datatype)
+        if layer not in (LICON, LI):
+            continue
+        x0, y0, x1, y1 = bounds(polygon)
+        if layer == LI and y1 - y0 < 4 * (x1 - x0):
+            continue
+        centre = (x0 + x1) / 2
+        if not any(abs(centre - (s[0] + s[2]) / 2) < 0.1 for s in sources):
+            continue
+        rect(top, layer, device.x + x0, device.y + y0, device.x + x1, device.y + y1)
+        copied += 1
+    if copied < 2 * len(sources):
+        raise SystemExit(f"{device.path}: {copied} source contact shapes copied")
+
+
+def finger_pins(top, device, cells):
+    """The output cascodes: sources, gate and ring go to the tracks above, drains down to the
+    bit line. Even stripes are sources and odd ones drains."""
+    size = device.size
+    drain, gate, source, body = device.nets
+    strips = size["strips"]
+    if len(strips) != KINDS[device.kind][1]["nf"] + 1:
+        raise SystemExit(f"{device.path}: {len(strips)} stripes drawn")
+    pins, drains = [], []
+    source_contacts(top, device, cells)
+    for index, strip in enumerate(strips):
+        x = device.x + (strip[0] + strip[2]) / 2
+        y = device.y + (strip[1] + strip[3]) / 2
+        if index % 2:
+            via1(top, snap(x), snap(y))
+            drains.append((snap(x), snap(y)))
+        else:
+            pins.append(pin(top, source, x, y, device.band))
+    if drain != "iout":
+        raise SystemExit(f"{device.path}: drains on {drain}, not on the bit line")
+
+    # gate bar over the upper pads, its pin midway between two stripes
+    pads = size["top_pads"]
+    y = device.y + size["pad_y"]
+    rect(top, MET1, device.x + pads[0][0], y - size["pad_h"] / 2,
+         device.x + pads[-1][2], y + size["pad_h"] / 2)
+    middle = len(strips) // 2
+    gate_x = device.x + (strips[middle][2] + strips[middle + 1][0]) / 2
+    pins.append(pin(top, gate, gate_x, y, device.band, 0.36, 0.26))
+
+    # ring tie on the upper side, on the other side of the middle stripe
+    tie_x = device.x + (strips[middle - 1][2] + strips[middle][0]) / 2
+    tie = pin(top, body, tie_x, device.y + size["ring_y"], device.band)
+    box(top, MCON, tie.x, tie.y, 0.17, 0.17)
+    pins.append(tie)
+    return pins, drains
+
+
+def local_metal(top, devices, bands, cells):
+    pins, drains = [], []
     for name in bands:
         members = sorted((d for d in devices if d.band == name), key=lambda d: d.x)
         arrays = [d for d in members if d.kind in ARRAYS]
         if arrays:
             pins += array_pins(top, arrays)
         for device in members:
-            if device.kind in ARRAYS or device.kind in ("clamp", "kick") or device.dummy:
+            if device.kind in ARRAYS or device.kind == "clamp" or device.dummy:
                 continue
             model = KINDS[device.kind][0]
             if model == MIM:
                 continue
-            if model.startswith("sky130_fd_pr__res"):
+            if device.path in GROUPS:
+                found, ends = finger_pins(top, device, cells)
+                pins += found
+                drains += ends
+            elif model.startswith("sky130_fd_pr__res"):
                 pins += resistor_pins(top, device)
             else:
                 pins += single_pins(top, device)
-    return pins
+    return pins, drains
 
 
 # clamp: met2 on every stripe, met3 buses for iout and vss, wide met4 straps to the pins
@@ -565,30 +667,31 @@ def via_columns(top, layer, size, x0, y0, x1, y1, pitch):
     return columns * rows
 
 
-def clamp_metal(top, devices, bands):
-    band = bands["clamp"]
-    centre = band["centre"]
+def clamp_metal(top, devices, drains):
+    """The clamp's stripes and buses, the straps to the pins, and the bit line from the
+    cascodes' drains and the kick capacitor."""
     clamps = sorted((d for d in devices if d.kind == "clamp"), key=lambda d: d.x)
-    kicks = [d for d in devices if d.kind == "kick"]
-    iout_bus = (centre - BUS_OUTER, centre - BUS_INNER)
-    vss_bus = (centre + BUS_INNER, centre + BUS_OUTER)
+    kick = next(d for d in devices if d.kind == "cap_kick")
+    centre = clamps[0].y
+    vss_bus = (centre - BUS_OUTER, centre - BUS_INNER)
+    iout_bus = (centre + BUS_INNER, centre + BUS_OUTER)
     anchors = []
     stripes = {"iout": [], "vss": []}
 
-    for device in clamps + kicks:
+    for device in clamps:
         size = device.size
         for index, strip in enumerate(size["strips"]):
             x = device.x + (strip[0] + strip[2]) / 2
             half = strip[3]
-            net = "iout" if device.kind == "kick" or index % 2 else "vss"
-            rect(top, MET1, x - 0.145, centre - half, x + 0.145, centre + half)
+            net = "iout" if index % 2 else "vss"
             # met2 and via1 only over the half of the stripe under its own bus, so that no
             # met2 of iout runs beside met2 of vss; the far half carries its current on met1
             reach = half - 0.04
             if net == "iout":
-                span = (centre - reach, centre)
-            else:
                 span = (centre, centre + reach)
+            else:
+                span = (centre - reach, centre)
+            rect(top, MET1, x - 0.13, span[0], x + 0.13, span[1])
             via_columns(top, VIA1, 0.15, x - 0.075, span[0] + 0.085, x + 0.075, span[1] - 0.085,
                         VIA1_PITCH)
             rect(top, MET2, x - 0.16, span[0], x + 0.16, span[1])
@@ -596,57 +699,77 @@ def clamp_metal(top, devices, bands):
             low = max(low + 0.065, centre - reach + 0.085)
             high = min(high - 0.065, centre + reach - 0.085)
             via_columns(top, VIA2, 0.2, x - 0.1, low, x + 0.1, high, VIA2_PITCH)
-            if device.kind == "clamp":
-                stripes[net].append(x)
+            stripes[net].append(x)
 
     # psdm across the joints of the abutted clamp rings
     for left, right in zip(clamps, clamps[1:]):
         x, y = left.size["psdm"]
         rect(top, PSDM, left.x + x, centre - y, right.x - x, centre + y)
 
-    # gate straps over the upper pads, each going up just outside its outer ring
-    for group, outward in ((clamps, -1), (kicks, 1)):
-        size = group[0].size
-        pads = size["top_pads"]
-        y = centre + size["pad_y"]
-        left = group[0].x + pads[0][0]
-        right = group[-1].x + pads[-1][2]
-        if outward < 0:
-            x = group[0].x - group[0].half_w - 0.7
-        else:
-            x = group[-1].x + group[-1].half_w + 0.7
-        rect(top, MET1, min(x, left), y - size["pad_h"] / 2, max(x, right), y + size["pad_h"] / 2)
-        stack(top, x, y)
-        anchors.append((group[0].nets[1], snap(x), snap(y)))
+    # The gate strap runs over the lower pads, under the vss bus, and on past the kick
+    # capacitor to its way up, so that the gate stays away from the bit line.
+    size = clamps[0].size
+    pads = size["bottom_pads"]
+    y = centre + (pads[0][1] + pads[0][3]) / 2
+    anchor_x = snap(kick.x + kick.half_w + 1.7)
+    rect(top, MET1, clamps[0].x + pads[0][0], y - size["pad_h"] / 2, anchor_x + 0.16,
+         y + size["pad_h"] / 2)
+    stack(top, anchor_x, y)
+    anchors.append((clamps[0].nets[1], anchor_x, snap(y)))
 
     left = min(stripes["iout"] + stripes["vss"]) - 0.3
     right = max(stripes["iout"] + stripes["vss"]) + 0.3
-    kick_right = max(d.x + d.size["strips"][-1][2] for d in kicks) + 0.3
-    rect(top, MET3, left, iout_bus[0], kick_right, iout_bus[1])
-    rect(top, MET3, left, vss_bus[0], right, vss_bus[1])
+    rect(top, MET3, left, iout_bus[0], right, iout_bus[1])
+    rect(top, MET3, left - VSS_REACH, vss_bus[0], right, vss_bus[1])
 
-    # iout strap left of the middle, vss strap right of it, both within the buses
+    # the rest of the cell's vss lands on the far end of the bus beyond the clamp
+    vss_x = snap(left - VSS_REACH + TRUNK / 2 + 0.1)
+    via_columns(top, VIA3, 0.2, vss_x - 0.1, vss_bus[0] + 0.06, vss_x + 0.1, vss_bus[1] - 0.06,
+                VIA3_PITCH)
+    rect(top, MET4, vss_x - TRUNK / 2, vss_bus[0], vss_x + TRUNK / 2, vss_bus[1])
+    anchors.append(("vss", vss_x, snap((vss_bus[0] + vss_bus[1]) / 2)))
+
+    # iout strap right of the middle, vss strap left of it, each landing on its own bus only;
+    # a clamp too narrow for both puts the vss strap on the bus beyond it
     middle = (left + right) / 2
-    width = min(STRAP, (right - left) / 2 - STRAP_GAP)
-    straps = {"iout": (snap(middle - STRAP_GAP / 2 - width / 2), width, iout_bus),
-              "vss": (snap(middle + STRAP_GAP / 2 + width / 2), width, vss_bus)}
+    width = min(STRAP, max(STRAP_MIN, (right - left - STRAP_GAP) / 2))
+    iout_x = snap(min(middle + STRAP_GAP / 2 + width / 2, right - width / 2))
+    straps = {"vss": (snap(iout_x - width - STRAP_GAP), width, vss_bus),
+              "iout": (iout_x, width, iout_bus)}
     for x, width, (low, high) in straps.values():
         via_columns(top, VIA3, 0.2, x - width / 2 + 0.065, low + 0.06,
                     x + width / 2 - 0.065, high - 0.06, VIA3_PITCH)
 
-    # The iout strap stops at its bus, and a narrow riser over the kick dummy, clear of the
-    # vss bus, takes the mirror's current up to the cascodes. A wide strap over the logic
-    # band loaded the bit line with wiring to vss and to the driver's nets.
-    riser = snap((right + kick_right) / 2)
-    via_columns(top, VIA3, 0.2, riser - 0.1, iout_bus[0] + 0.06, riser + 0.1,
-                iout_bus[1] - 0.06, VIA3_PITCH)
-    anchors.append(("iout", riser, snap(iout_bus[0] + TRUNK / 2)))
-    tops = {"iout": snap(iout_bus[1]), "vss": None}
+    # bit line: drain stubs down to the collector, the riser up from the iout bus
+    cascodes = next(d for d in devices if d.path in GROUPS)
+    collector_y = snap(cascodes.y - cascodes.half_h - COLLECTOR_GAP)
+    for x, y in drains:
+        rect(top, MET2, x - STUB / 2, collector_y, x + STUB / 2, y)
+        via2(top, x, collector_y)
+    xs = [x for x, _ in drains] + [iout_x]
+    rect(top, MET3, min(xs) - 0.2, collector_y - COLLECTOR / 2, max(xs) + 0.2,
+         collector_y + COLLECTOR / 2)
+    for offset in (-VIA3_PITCH / 2, VIA3_PITCH / 2):
+        via3(top, iout_x + offset, collector_y)
+    rect(top, MET4, iout_x - RISER / 2, iout_bus[1] - 0.5, iout_x + RISER / 2,
+         collector_y + COLLECTOR / 2)
+
+    # kick capacitor's top plate to the iout strap, over the iout bus
+    plate = kick.size["top"]
+    strap_edge = iout_x + straps["iout"][1] / 2
+    bar_low = max(iout_bus[0] + 0.5, kick.y + plate[1] + 0.2)
+    bar_high = min(iout_bus[1] - 0.5, kick.y + plate[3] - 0.2)
+    if bar_high - bar_low < 1.0:
+        raise SystemExit("the kick capacitor's plate does not face the iout bus")
+    rect(top, MET4, strap_edge, bar_low, kick.x + plate[0] + 0.5, bar_high)
+
+    tops = {"iout": snap(iout_bus[1]), "vss": snap(vss_bus[1])}
     return anchors, {net: (x, width, tops[net]) for net, (x, width, _) in straps.items()}
 
 
 def capacitor_anchors(devices):
-    """Each plate goes up on met4 from its upper edge; the rest of met4 over a capacitor is kept out."""
+    """Each plate goes up on met4 from its upper edge; the rest of met4 over a capacitor is kept
+    out. The kick capacitor's top plate joins the bit line in the clamp's own metal."""
     anchors, keepouts = [], []
     for device in devices:
         if KINDS[device.kind][0] != MIM:
@@ -654,7 +777,8 @@ def capacitor_anchors(devices):
         top_net, bottom_net = device.nets
         for net, plate in ((top_net, device.size["top"]), (bottom_net, device.size["strip"])):
             x0, y0, x1, y1 = plate
-            anchors.append((net, snap(device.x + (x0 + x1) / 2), snap(device.y + y1 - 0.2)))
+            if net != "iout":
+                anchors.append((net, snap(device.x + (x0 + x1) / 2), snap(device.y + y1 - 0.2)))
             keepouts.append((net, device.x + x0, device.y + y0, device.x + x1, device.y + y1))
     return anchors, keepouts
 
@@ -685,6 +809,8 @@ def track_list(bands):
         if not band["tracks"]:
             continue
         low = band["centre"] - (band["ring"] if band["abut"] else band["half"])
+        if band["floor"] is not None:
+            low = band["floor"] - BAND_MARGIN + TRACK / 2
         above = bands[names[index + 1]] if index + 1 < len(names) else None
         if above is not None and above["abut"]:
             high = band["centre"] + band["ring"]
@@ -704,8 +830,8 @@ def route(top, pins, bands, anchors, keepouts, straps, edges):
                 raise SystemExit(f"band {name}: pins at {a} and {b} are too close for their stubs")
 
     nets = {}
-    for pin in pins:
-        nets.setdefault(pin.net, []).append(pin)
+    for pin_ in pins:
+        nets.setdefault(pin_.net, []).append(pin_)
     trunks = []
 
     def free(x, low, high, width, net):
@@ -714,22 +840,21 @@ def route(top, pins, bands, anchors, keepouts, straps, edges):
         for other, x0, y0, x1, y1 in keepouts:
             if other == net and x0 <= x - width / 2 and x + width / 2 <= x1:
                 continue
-            if (x + width / 2 + 0.3 > x0 and x - width / 2 - 0.3 < x1
-                    and high + 0.3 > y0 and low - 0.3 < y1):
+            # a capacitor's plates are wide metal, which needs 0.4 um
+            if (x + width / 2 + 0.45 > x0 and x - width / 2 - 0.45 < x1
+                    and high + 0.45 > y0 and low - 0.45 < y1):
                 return False
         return True
 
-    # the clamp's straps run from the bottom edge to their bus or to the highest band of their net
+    # the clamp's straps run from the bottom edge to their own bus
     for net, (x, width, high) in straps.items():
-        if high is None:
-            high = max(band_range(bands[p.band])[1] for p in nets[net])
-            trunks.append(Trunk(net, x, edges["bottom"], high, width, "strap"))
-        else:
-            trunks.append(Trunk(net, x, edges["bottom"], high, width, "bus"))
+        trunks.append(Trunk(net, x, edges["bottom"], high, width, "bus"))
 
-    # anchors rise to the first band above them with pins of their net
+    # anchors rise to the lowest band whose tracks lie above them and hold pins of their net
+    tracks = track_list(bands)
     for net, x, y in anchors:
-        above = [bands[p.band] for p in nets.get(net, []) if bands[p.band]["centre"] > y]
+        above = [bands[p.band] for p in nets.get(net, [])
+                 if p.band in tracks and tracks[p.band][-1] > y]
         if not above:
             raise SystemExit(f"{net} at {x}, {y} has no pins above it")
         join = min(above, key=lambda b: b["centre"])
@@ -738,16 +863,15 @@ def route(top, pins, bands, anchors, keepouts, straps, edges):
             raise SystemExit(f"the way up from {net} at {x}, {y} is blocked")
         trunks.append(Trunk(net, x, y, high, role="anchor"))
 
-    # one trunk for each net that spans bands or leaves at an edge
+    # one trunk for each net that spans bands or leaves at an edge; a net with a strap
+    # leaves through its strap
     for net in sorted(nets, key=lambda n: (-len({p.band for p in nets[n]}), n)):
-        if net in straps:
-            continue
         used = {p.band for p in nets[net]}
-        if len(used) < 2 and net not in PORTS:
+        if len(used) < 2 and (net not in PORTS or net in straps):
             continue
         low = min(band_range(bands[b])[0] for b in used)
         high = max(band_range(bands[b])[1] for b in used)
-        if net in PORTS:
+        if net in PORTS and net not in straps:
             if net in TOP_PORTS:
                 high = edges["top"]
             else:
@@ -764,7 +888,6 @@ def route(top, pins, bands, anchors, keepouts, straps, edges):
         trunks.append(Trunk(net, x, low, high, width))
 
     # segments: in each band, a net's pins and the trunks of its net that reach the band
-    tracks = track_list(bands)
     segments = {name: [] for name in order}
     for net, members in nets.items():
         for name in order:
@@ -772,7 +895,8 @@ def route(top, pins, bands, anchors, keepouts, straps, edges):
             if not here:
                 continue
             low, high = band_range(bands[name])
-            reaching = [t for t in trunks if t.net == net and t.low <= high and t.high >= low]
+            reaching = [t for t in trunks if t.net == net and t.role != "bus"
+                        and t.low <= high and t.high >= low]
             xs = [p.x for p in here] + [t.x for t in reaching]
             if len(xs) < 2:
                 continue
@@ -785,25 +909,17 @@ def route(top, pins, bands, anchors, keepouts, straps, edges):
             segments[name].append({"left": left, "right": right, "net": net,
                                    "pins": here, "trunks": reaching})
 
-    # fixed order where given, else left edge first
     for name in order:
-        if name in TRACK_ORDER:
-            listed = TRACK_ORDER[name]
-            for segment in segments[name]:
-                if segment["net"] not in listed:
-                    raise SystemExit(f"band {name}: {segment['net']} has no track in the order")
-                segment["y"] = tracks[name][listed.index(segment["net"])]
-            print(f"band {name}: {len(listed)} of {len(tracks[name])} tracks, in a fixed order")
-            continue
         pack_tracks(segments[name], tracks[name], TRACK_SPACE, f"band {name}")
 
     for name in order:
         for segment in segments[name]:
             y = segment["y"]
             rect(top, MET3, segment["left"], y - TRACK / 2, segment["right"], y + TRACK / 2)
-            for pin in segment["pins"]:
-                rect(top, MET2, pin.x - STUB / 2, min(pin.y, y), pin.x + STUB / 2, max(pin.y, y))
-                via2(top, pin.x, y)
+            for pin_ in segment["pins"]:
+                rect(top, MET2, pin_.x - STUB / 2, min(pin_.y, y), pin_.x + STUB / 2,
+                     max(pin_.y, y))
+                via2(top, pin_.x, y)
             for trunk in segment["trunks"]:
                 cuts = max(1, int((trunk.width - 0.13 - 0.2) / VIA3_PITCH) + 1)
                 for k in range(cuts):
@@ -820,7 +936,7 @@ def route(top, pins, bands, anchors, keepouts, straps, edges):
             raise SystemExit(f"a trunk of {trunk.net} reaches no track")
         low, high = min(trunk.reach), max(trunk.reach)
         if trunk.role != "main":
-            low = trunk.low
+            low, high = min(low, trunk.low), max(high, trunk.low)
         if trunk.net in PORTS and trunk.low <= edges["bottom"]:
             low = edges["bottom"]
         if trunk.net in PORTS and trunk.high >= edges["top"]:
@@ -837,8 +953,8 @@ def label(top, trunks, edges):
     for net in PORTS:
         ends = [t for t in trunks if t.net == net and t.drawn[1 if net in TOP_PORTS else 0]
                 in (edges["top"], edges["bottom"])]
-        if not ends:
-            raise SystemExit(f"port {net} reaches no edge")
+        if len(ends) != 1:
+            raise SystemExit(f"port {net} reaches an edge {len(ends)} times")
         trunk = ends[0]
         y = edges["top"] - 0.5 if net in TOP_PORTS else edges["bottom"] + 0.5
         box(top, (MET4[0], PIN), trunk.x, y, trunk.width, 1.0)
@@ -871,8 +987,8 @@ def build(out):
         set_path(reference, device.path)
         top.add(reference)
 
-    pins = local_metal(top, devices, bands)
-    anchors, straps = clamp_metal(top, devices, bands)
+    pins, drains = local_metal(top, devices, bands, cells)
+    anchors, straps = clamp_metal(top, devices, drains)
     cap_anchors, keepouts = capacitor_anchors(devices)
     (x0, y0), (x1, y1) = top.bounding_box()
     edges = {"bottom": 0.0, "top": snap(y1 + EDGE), "left": snap(x0), "right": snap(x1)}

@@ -51,10 +51,11 @@ xc4 iout gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=66 l=0.5 nf=6 ad=9.57 as=12
 
 * kick compensation
 * When the gate falls below threshold its overlap pulls about 0.14 pC out of the bit line, which a
-* code 12 pulse (38 uA) takes 4 ns to refill. The dummy, driven in antiphase a little later, puts
-* most of it back while the clamp is already off.
+* code 12 pulse (38 uA) takes 4 ns to refill. The inverted gate, a little later, puts most of it
+* back through a MIM capacitor while the clamp is already off. Bottom plate on gate_b, so that
+* the plate's own capacitance stays off the bit line.
 xbp gate_b gate vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbn gate_b gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdummy iout gate_b iout vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74  $ code 12 delay on 5.0 to 6.1 ns, against 8.9 to 9.2 without
+xck iout gate_b sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8  $ 71 fF: code 12 delay on 5.2 to 7.0 ns, 9.2 ns at tt without; fitted release charge -94 to 60 fC
 
 .ends kolstep_clamp

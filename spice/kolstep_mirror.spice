@@ -28,26 +28,28 @@ xmout17 dout iin vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=26 l=5 nf=1 ad=7.54 
 xmout18 dout iin vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=26 l=5 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
 xmout19 dout iin vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=26 l=5 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
 xmout20 dout iin vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=26 l=5 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
-xcout1 iout imir dout vddio sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xcout2 iout imir dout vddio sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xcout3 iout imir dout vddio sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xcout4 iout imir dout vddio sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xcout5 iout imir dout vddio sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xcout6 iout imir dout vddio sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xcout7 iout imir dout vddio sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xcout8 iout imir dout vddio sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xcout9 iout imir dout vddio sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xcout10 iout imir dout vddio sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xcout11 iout imir dout vddio sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xcout12 iout imir dout vddio sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xcout13 iout imir dout vddio sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xcout14 iout imir dout vddio sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xcout15 iout imir dout vddio sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xcout16 iout imir dout vddio sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xcout17 iout imir dout vddio sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xcout18 iout imir dout vddio sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xcout19 iout imir dout vddio sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xcout20 iout imir dout vddio sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* The output cascodes are drawn as the 20 fingers of one device, so each drain stripe is shared
+* by two fingers and each inner source stripe too. Each finger gets its share of the stripes.
+xcout1 iout imir dout vddio sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1 nf=1 ad=2.175 as=4.35 pd=15.29 ps=30.58
+xcout2 iout imir dout vddio sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1 nf=1 ad=2.175 as=2.175 pd=15.29 ps=15.29
+xcout3 iout imir dout vddio sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1 nf=1 ad=2.175 as=2.175 pd=15.29 ps=15.29
+xcout4 iout imir dout vddio sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1 nf=1 ad=2.175 as=2.175 pd=15.29 ps=15.29
+xcout5 iout imir dout vddio sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1 nf=1 ad=2.175 as=2.175 pd=15.29 ps=15.29
+xcout6 iout imir dout vddio sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1 nf=1 ad=2.175 as=2.175 pd=15.29 ps=15.29
+xcout7 iout imir dout vddio sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1 nf=1 ad=2.175 as=2.175 pd=15.29 ps=15.29
+xcout8 iout imir dout vddio sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1 nf=1 ad=2.175 as=2.175 pd=15.29 ps=15.29
+xcout9 iout imir dout vddio sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1 nf=1 ad=2.175 as=2.175 pd=15.29 ps=15.29
+xcout10 iout imir dout vddio sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1 nf=1 ad=2.175 as=2.175 pd=15.29 ps=15.29
+xcout11 iout imir dout vddio sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1 nf=1 ad=2.175 as=2.175 pd=15.29 ps=15.29
+xcout12 iout imir dout vddio sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1 nf=1 ad=2.175 as=2.175 pd=15.29 ps=15.29
+xcout13 iout imir dout vddio sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1 nf=1 ad=2.175 as=2.175 pd=15.29 ps=15.29
+xcout14 iout imir dout vddio sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1 nf=1 ad=2.175 as=2.175 pd=15.29 ps=15.29
+xcout15 iout imir dout vddio sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1 nf=1 ad=2.175 as=2.175 pd=15.29 ps=15.29
+xcout16 iout imir dout vddio sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1 nf=1 ad=2.175 as=2.175 pd=15.29 ps=15.29
+xcout17 iout imir dout vddio sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1 nf=1 ad=2.175 as=2.175 pd=15.29 ps=15.29
+xcout18 iout imir dout vddio sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1 nf=1 ad=2.175 as=2.175 pd=15.29 ps=15.29
+xcout19 iout imir dout vddio sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1 nf=1 ad=2.175 as=2.175 pd=15.29 ps=15.29
+xcout20 iout imir dout vddio sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1 nf=1 ad=2.175 as=4.35 pd=15.29 ps=30.58
 
 * keep-alive
 * The diode always carries about 0.8 uA, so its gate pole stays fast at the last SET levels and
