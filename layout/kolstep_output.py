@@ -238,7 +238,6 @@ def measure(kind, cell):
         return size
     ring = [b for b in shapes[LI] if b[2] - b[0] > 1.0 and b[3] - b[1] < 0.2]
     size["ring_y"] = snap(max(b[3] for b in ring) - 0.085)
-    size["ring_low"] = snap(min(b[1] for b in ring) + 0.085)
     size["ring_x"] = snap(max(b[2] for b in shapes[LI]) - 0.085)
     metal = shapes[MET1]
     if model.startswith("sky130_fd_pr__res"):
@@ -306,7 +305,7 @@ def members_of(path):
     return GROUPS.get(path, [path])
 
 
-def check_size(path, kind, entry, fingers=None):
+def check_size(path, kind, entry, finger=False):
     model, params = KINDS[kind]
     drawn = entry["params"]
     if entry["model"] != model:
@@ -315,7 +314,7 @@ def check_size(path, kind, entry, fingers=None):
         wanted = {"w": params["w"], "l": params["l"]}
     elif model.startswith("sky130_fd_pr__res"):
         wanted = {"l": params["l"]}
-    elif fingers:
+    elif finger:
         wanted = {"w": params["w"], "l": params["l"], "nf": 1}
         drawn = dict(drawn, nf=drawn.get("nf", 1))
     else:
@@ -978,8 +977,8 @@ def build(out):
 
     library = gdstk.Library("kolstep", unit=1e-6, precision=1e-9)
     top = gdstk.Cell("kolstep_output")
-    for cell, _ in cells.values():
-        library.add(cell)
+    for kind in sorted({d.kind for d in devices}):
+        library.add(cells[kind][0])
     library.add(top)
     for device in devices:
         reference = gdstk.Reference(cells[device.kind][0], (device.x, device.y),
