@@ -10,7 +10,7 @@ vwr wr_ens 0 {vdd}
 xbwr wr_ens 0 0 vdd vdd wr_en sky130_fd_sc_hd__buf_2
 
 * imir bias sink
-iimir imir 0 dc 10u
+iimir imir 0 dc 40u
 rimir imir 0 1meg
 
 * stand-in for the array's op cascode, an ideal sink at its source
@@ -55,7 +55,7 @@ echo "iin_fs_v = $&vin_fs"
 echo "iin_small_v = $&vin_small"
 echo "wr_en_v = $&wr_en_v"
 
-* output at code 0, the keep-alive copy less its sinks
+* output at code 0, twenty times the gate drive's standing input current
 alter iin dc = 0
 op
 let zero_ua = 1e6*i(vsense)
