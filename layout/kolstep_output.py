@@ -12,14 +12,15 @@ from common import (MCON, MET1, MET2, MET3, MET4, ROOT, VIA1, VIA2, VIA3, box, c
 
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
+NATIVE = "sky130_fd_pr__nfet_03v3_nvt"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
+POLY = "sky130_fd_pr__res_high_po_0p35"
 
 # device kinds: kit device and generator parameters, w per finger
 KINDS = {
     "unit": (PFET, {"w": 26, "l": 5, "nf": 1}),
     "cascode": (PFET, {"w": 15, "l": 1, "nf": 1}),
-    "sink": (NFET, {"w": 2, "l": 8, "nf": 1}),
-    "bias": (PFET, {"w": 7, "l": 8, "nf": 1}),
+    "bias": (PFET, {"w": 20, "l": 8, "nf": 1}),
     "keeper": (PFET, {"w": 0.42, "l": 8, "nf": 1}),
     "shift_p": (PFET, {"w": 0.42, "l": 0.5, "nf": 1}),
     "shift_n": (NFET, {"w": 6, "l": 0.5, "nf": 1}),
@@ -36,7 +37,14 @@ KINDS = {
     "cap_inverter": (MIM, {"w": 3, "l": 3}),
     "cap_gate": (MIM, {"w": 20, "l": 20}),
     "cap_kick": (MIM, {"w": 5.8, "l": 5.8}),
-    "resistor": ("sky130_fd_pr__res_high_po_0p35", {"l": 20}),
+    "resistor": (POLY, {"l": 20}),
+    "follower": (NATIVE, {"w": 10, "l": 0.5, "nf": 4}),
+    "pull_down": (NFET, {"w": 20, "l": 1, "nf": 6}),
+    "pull_diode": (NFET, {"w": 5, "l": 1, "nf": 1}),
+    "bias_source": (PFET, {"w": 1.25, "l": 8, "nf": 1}),
+    "standing": (NFET, {"w": 0.42, "l": 20, "nf": 1}),
+    "isolation": (POLY, {"l": 9}),
+    "cap_loop": (MIM, {"w": 12.25, "l": 12.25}),
     # The 20 output cascodes are the fingers of one device, source, drain and so on to a
     # source, so that neighbouring fingers share each drain stripe. Their drains carry the bit
     # line, so their contacts and metal cover only the middle fifth of each stripe, and their
@@ -50,28 +58,28 @@ KINDS = {
 }
 CONTACTS = {"cascodes": "cascodes_contacts"}
 LICON = (66, 44)
-ROTATED = {"sink"}
-ARRAYS = {"unit", "sink"}
+ROTATED = {"standing"}
+ARRAYS = {"unit"}
 
 # schematic instances drawn as the fingers of one device, in stripe order
 GROUPS = {"xmirror.xcout1-20": [f"xmirror.xcout{k}" for k in range(1, 21)]}
 
 # Bands from bottom to top: name, space below (None abuts the shared rings), tracks, left edge,
-# alignment and room for tracks above the tallest device. The output cascodes sit right above
-# the clamp, so the bit line runs from their drains through the clamp to the pin in a few um.
+# alignment and room for tracks below and above the devices. The output cascodes sit right
+# above the clamp, so the bit line runs from their drains through the clamp to the pin in a few
+# um. The gate drive sits on top with its tracks below it, next to the units' top row.
 BANDS = [
-    ("clamp", None, False, -13.48, "top", 0.0),
-    ("cascode", 3.0, True, -31.0, "bottom", 4.4),
-    ("u-1", 3.0, True, 33.0, "centre", 0.0),
-    ("u0", None, True, 33.0, "centre", 0.0),
-    ("u+1", None, True, 33.0, "centre", 0.0),
-    ("sink", 3.0, True, None, "centre", 0.0),
+    ("clamp", None, False, -13.48, "top", (0.0, 0.0)),
+    ("cascode", 3.0, True, -31.0, "bottom", (0.0, 4.4)),
+    ("u-1", 3.0, True, 33.0, "centre", (0.0, 0.0)),
+    ("u0", None, True, 33.0, "centre", (0.0, 0.0)),
+    ("u+1", None, True, 33.0, "centre", (0.0, 0.0)),
+    ("drive", 3.0, True, -31.0, "bottom", (4.8, 0.0)),
 ]
 
-# The keep-alive sinks sit on top, shifted right of the centre line, and the keep-alive source
-# beside the units, so that both can give way to other devices without moving the units, the
-# cascodes or the clamp.
-SINK_SHIFT = 16.5
+# The cascode bias diode is taller than the cascodes. It is placed against the top of its band
+# and reaches below the band and up into its tracks, so that the units keep their places.
+TALL = {"xmirror.xmb"}
 
 # Placement: instance path, kind, band, position, drain on the left. An array kind's position
 # is a column of its own abutment pitch from the centre line. Any other kind takes ("at", x)
@@ -109,31 +117,14 @@ PLACEMENT = [
     ("xmirror.xmout20", "unit", "u-1", 3, False),
     ("dummy", "unit", "u-1", 4, False),
 
-    # keep-alive sinks, the diode at the centre of the row
-    ("dummy", "sink", "sink", -11.5, False),
-    ("xmirror.xnkout1", "sink", "sink", -10.5, False),
-    ("xmirror.xnkout2", "sink", "sink", -9.5, False),
-    ("xmirror.xnkout3", "sink", "sink", -8.5, False),
-    ("xmirror.xnkout4", "sink", "sink", -7.5, False),
-    ("xmirror.xnkout5", "sink", "sink", -6.5, False),
-    ("xmirror.xnkout6", "sink", "sink", -5.5, False),
-    ("xmirror.xnkout7", "sink", "sink", -4.5, False),
-    ("xmirror.xnkout8", "sink", "sink", -3.5, False),
-    ("xmirror.xnkout9", "sink", "sink", -2.5, False),
-    ("xmirror.xnkout10", "sink", "sink", -1.5, False),
-    ("xmirror.xnka", "sink", "sink", -0.5, False),
-    ("xmirror.xnkin", "sink", "sink", 0.5, False),
-    ("xmirror.xnkout11", "sink", "sink", 1.5, False),
-    ("xmirror.xnkout12", "sink", "sink", 2.5, False),
-    ("xmirror.xnkout13", "sink", "sink", 3.5, False),
-    ("xmirror.xnkout14", "sink", "sink", 4.5, False),
-    ("xmirror.xnkout15", "sink", "sink", 5.5, False),
-    ("xmirror.xnkout16", "sink", "sink", 6.5, False),
-    ("xmirror.xnkout17", "sink", "sink", 7.5, False),
-    ("xmirror.xnkout18", "sink", "sink", 8.5, False),
-    ("xmirror.xnkout19", "sink", "sink", 9.5, False),
-    ("xmirror.xnkout20", "sink", "sink", 10.5, False),
-    ("dummy", "sink", "sink", 11.5, False),
+    # gate drive, the follower, resistor and pull-down next to the input unit's column
+    ("xmirror.xmpb", "bias_source", "drive", 0.0, False),
+    ("xmirror.xcc", "cap_loop", "drive", 1.0, False),
+    ("xmirror.xns", "standing", "drive", 1.0, True),
+    ("xmirror.xnf", "follower", "drive", 1.0, True),
+    ("xmirror.xrg", "isolation", "drive", 1.0, False),
+    ("xmirror.xnb", "pull_down", "drive", 1.0, False),
+    ("xmirror.xnbd", "pull_diode", "drive", 0.8, False),
 
     # cascode bias diode and input cascode, the output cascodes on the centre line, then the
     # kick capacitor's inverter
@@ -160,7 +151,6 @@ PLACEMENT = [
     ("xclamp.xlsp2", "shift_p", "u0", 0, False),
     ("xclamp.xpup1", "keeper", "u+1", 0, False),
     ("xclamp.xpup2", "keeper", "u+1", 0, False),
-    ("xmirror.xmka", "keeper", "u+1", 0, False),
 
     # clamp on the centre line, its kick capacitor beside it, then the other capacitors
     ("xclamp.xc1", "clamp", "clamp", 0, False),
@@ -173,6 +163,17 @@ PLACEMENT = [
     ("xclamp.xcinb", "cap_inverter", "clamp", 2.0, False),
     ("xclamp.xcinf", "cap_filter", "clamp", 2.0, False),
 ]
+
+# The input unit's gate leaves its pad straight up on met4 to the follower, and the loop
+# capacitor's top plate lies under the iin trunk, so that neither gin nor iin takes a track
+# through the units.
+RISERS = {"xmirror.gin"}
+THROUGH = {"iin"}
+
+# Trunk searches start here. iin lies over the input cascode's drain and imir over the bias
+# source's gate, and dout and vddio keep a few um from gin on either side.
+TRUNK_AT = {"iin": -17.1, "imir": -25.7, "xmirror.gin": 1.5, "xmirror.gate": 6.9,
+            "xmirror.dout": -3.3, "vddio": 4.5}
 
 INPUT = "xmirror.xmin"
 OUTPUTS = [f"xmirror.xmout{k}" for k in range(1, 21)]
@@ -368,26 +369,26 @@ def place(cells, schematic):
     # x within each band
     for name, _, _, left, _, _ in BANDS:
         members = [d for d in devices if d.band == name]
-        shift = SINK_SHIFT if name == "sink" else 0.0
         edge = left
         for device in members:
             if device.kind in ARRAYS:
-                device.x = snap(shift + device.position * device.pitch)
+                device.x = snap(device.position * device.pitch)
             elif isinstance(device.position, tuple):
                 device.x = snap(device.position[1])
                 edge = device.x + device.half_w
             elif left is None:
-                device.x = snap(shift + device.position)
+                device.x = snap(device.position)
             else:
                 device.x = snap(edge + device.position + device.half_w)
                 edge = device.x + device.half_w
 
-    # y of each band, and of each device by the band's alignment
+    # y of each band, and of each device by the band's alignment between the band's tracks
     bands = {}
     below = None
-    for name, space, tracks, _, align, room in BANDS:
+    for name, space, tracks, _, align, (room_below, room_above) in BANDS:
         members = [d for d in devices if d.band == name]
-        half = max(d.half_h for d in members) + room / 2
+        sized = [d for d in members if d.path not in TALL]
+        half = max(d.half_h for d in sized) + (room_below + room_above) / 2
         ring = max(d.size.get("ring_y", 0) for d in members)
         if below is None:
             centre = EDGE + half
@@ -397,18 +398,24 @@ def place(cells, schematic):
             centre = below["centre"] + below["half"] + space + half
         bands[name] = {"name": name, "centre": snap(centre), "half": half, "ring": ring,
                        "abut": space is None and below is not None, "tracks": tracks,
-                       "floor": None}
+                       "floor": None, "ceiling": None}
         below = bands[name]
+        low, high = centre - half + room_below, centre + half - room_above
         for device in members:
-            if align == "top":
+            if device.path in TALL:
                 device.y = snap(centre + half - device.half_h)
+            elif align == "top":
+                device.y = snap(high - device.half_h)
             elif align == "bottom":
-                device.y = snap(centre - half + device.half_h)
+                device.y = snap(low + device.half_h)
             else:
                 device.y = bands[name]["centre"]
-        if room:
+        if room_above:
             # tracks only above the devices, clear of the cascodes' drain stubs
-            bands[name]["floor"] = max(d.y + d.half_h for d in members) + 0.3
+            bands[name]["floor"] = max(d.y + d.half_h for d in sized) + 0.3
+        if room_below:
+            # tracks only below the devices, 0.45 um from the capacitor's wide met3
+            bands[name]["ceiling"] = min(d.y - d.half_h for d in sized) - 0.45
 
     # no two devices overlap unless they share a ring
     boxes = sorted(devices, key=lambda d: (d.band, d.x))
@@ -459,46 +466,42 @@ def tie_dummy(top, device):
 
 
 def array_pins(top, members):
-    pins = []
-    active = [d for d in members if not d.dummy]
+    """Strip pins of a row of units, and a gate strap for each run of units on one gate net.
+    A run on a riser net leaves on met4 straight from its pad and returns an anchor."""
+    pins, anchors = [], []
     for device in members:
         if device.dummy:
             pins.append(tie_dummy(top, device))
             continue
         left, right, _, _ = terminals(device)
         strips = device.size["strips"]
-        for net, strip, offset in ((left, strips[0], -0.5), (right, strips[-1], 0.5)):
-            x = (strip[0] + strip[2]) / 2
-            # the sinks' strips run along x once turned, so their two pins are set apart
-            y = offset if device.rotated else 0.0
-            pins.append(pin(top, net, *device.point(x, y), device.band))
+        for net, strip in ((left, strips[0]), (right, strips[-1])):
+            pins.append(pin(top, net, device.x + (strip[0] + strip[2]) / 2, device.y,
+                            device.band))
 
-    # one gate net for the whole row
-    nets = {d.nets[1] for d in active}
-    if len(nets) != 1:
-        raise SystemExit(f"band {members[0].band}: gates on {sorted(nets)}")
-    net = nets.pop()
-    inner = members[members.index(active[0]):members.index(active[-1]) + 1]
-    if any(d.dummy for d in inner):
-        raise SystemExit(f"band {members[0].band}: a dummy breaks the gate strap")
-    size = active[0].size
-    if active[0].rotated:
-        # bridges between neighbouring gate pads, which lie across the row once turned
-        reach = size["pad_y"] - size["pad_h"] / 2
-        for left, right in zip(active, active[1:]):
-            ax, _ = left.point(0, -reach)
-            bx, _ = right.point(0, reach)
-            rect(top, MET1, ax, left.y - 0.16, bx, left.y + 0.16)
-        centre = min(active[:-1], key=lambda d: abs(d.x - SINK_SHIFT))
-        pins.append(pin(top, net, centre.x + centre.pitch / 2, centre.y, centre.band))
-        return pins
-    y = active[0].y + size["pad_y"]
+    runs = []
+    for previous, device in zip([None] + members, members):
+        if device.dummy:
+            continue
+        if previous is not None and not previous.dummy and previous.nets[1] == device.nets[1]:
+            runs[-1].append(device)
+        else:
+            runs.append([device])
+    size = members[0].size
     half = size["pad_w"] / 2
-    rect(top, MET1, active[0].x - half, y - size["pad_h"] / 2,
-         active[-1].x + half, y + size["pad_h"] / 2)
-    centre = min(active, key=lambda d: abs(d.x))
-    pins.append(pin(top, net, centre.x, y, centre.band, 0.36, 0.26))
-    return pins
+    for run in runs:
+        net = run[0].nets[1]
+        y = run[0].y + size["pad_y"]
+        rect(top, MET1, run[0].x - half, y - size["pad_h"] / 2,
+             run[-1].x + half, y + size["pad_h"] / 2)
+        aim = TRUNK_AT.get(net, 0.0)
+        nearest = min(run, key=lambda d: abs(d.x - aim))
+        if net in RISERS:
+            span = (nearest.x - half + 0.3, nearest.x + half - 0.3)
+            anchors.append(Anchor(net, min(max(aim, span[0]), span[1]), y, span=span))
+        else:
+            pins.append(pin(top, net, nearest.x, y, nearest.band, 0.36, 0.26))
+    return pins, anchors
 
 
 def single_pins(top, device):
@@ -534,6 +537,62 @@ def single_pins(top, device):
         tie = pin(top, body, device.x - ring / 2, device.y - size["ring_y"], device.band)
         box(top, MCON, tie.x, tie.y, 0.17, 0.17)
         pins.append(tie)
+    return pins
+
+
+def lower_pins(top, device):
+    """A transistor over its band's tracks: a pin near the lower end of every stripe, stripes
+    alternating between the left and right nets, the gate on the lower pads and the ring tie at
+    the lower left corner."""
+    size = device.size
+    left, right, gate, body = terminals(device)
+    strips = size["strips"]
+    pins = []
+    for index, strip in enumerate(strips):
+        y = min((strip[1] + strip[3]) / 2, strip[1] + 0.3)
+        pins.append(pin(top, right if index % 2 else left,
+                        device.x + (strip[0] + strip[2]) / 2, device.y + y, device.band))
+
+    # Fingers 0.79 um apart leave no room for the gate's stub between two stripes, so the gate
+    # bar runs on over the ring past the last stripe and takes its pin there.
+    pads = size["bottom_pads"]
+    y = device.y - size["pad_y"]
+    if len(strips) > 2:
+        gate_x = device.x + (strips[-1][0] + strips[-1][2]) / 2 + 0.6
+        rect(top, MET1, device.x + pads[0][0], y - size["pad_h"] / 2, gate_x + 0.18,
+             y + size["pad_h"] / 2)
+    else:
+        gate_x = device.x
+    pins.append(pin(top, gate, gate_x, y, device.band, 0.36, 0.26))
+
+    tie = pin(top, body, device.x - size["ring_x"], device.y - size["ring_y"], device.band)
+    box(top, MCON, tie.x, tie.y, 0.17, 0.17)
+    pins.append(tie)
+    return pins
+
+
+def turned_pins(top, device):
+    """A long device turned upright: its left stripe at the bottom, the right stripe on the body
+    tied to the ring at the top, the gate taken at the lower end of its upper pad (on the left
+    once turned) and the ring tie at the lower corner."""
+    size = device.size
+    ring = size["ring_x"]
+    left, right, gate, body = terminals(device)
+    if right != body:
+        raise SystemExit(f"{device.path}: the upper stripe is not on the body")
+    lower, upper = size["strips"][0], size["strips"][-1]
+    pins = [pin(top, left, *device.point((lower[0] + lower[2]) / 2, 0), device.band)]
+
+    device.rect(top, MET1, upper[0], -0.16, ring + 0.16, 0.16)
+    box(top, MCON, *device.point(ring, 0), 0.17, 0.17)
+
+    pad = size["top_pads"][0]
+    pins.append(pin(top, gate, *device.point(pad[0] + 0.2, size["pad_y"]), device.band,
+                    0.26, 0.36))
+
+    tie = pin(top, body, *device.point(-ring, -size["ring_y"]), device.band)
+    box(top, MCON, tie.x, tie.y, 0.17, 0.17)
+    pins.append(tie)
     return pins
 
 
@@ -618,12 +677,14 @@ def finger_pins(top, device, cells):
 
 
 def local_metal(top, devices, bands, cells):
-    pins, drains = [], []
+    pins, drains, anchors = [], [], []
     for name in bands:
         members = sorted((d for d in devices if d.band == name), key=lambda d: d.x)
         arrays = [d for d in members if d.kind in ARRAYS]
         if arrays:
-            pins += array_pins(top, arrays)
+            found, risers = array_pins(top, arrays)
+            pins += found
+            anchors += risers
         for device in members:
             if device.kind in ARRAYS or device.kind == "clamp" or device.dummy:
                 continue
@@ -634,11 +695,15 @@ def local_metal(top, devices, bands, cells):
                 found, ends = finger_pins(top, device, cells)
                 pins += found
                 drains += ends
-            elif model.startswith("sky130_fd_pr__res"):
+            elif model == POLY:
                 pins += resistor_pins(top, device)
+            elif device.rotated:
+                pins += turned_pins(top, device)
+            elif bands[name]["ceiling"] is not None:
+                pins += lower_pins(top, device)
             else:
                 pins += single_pins(top, device)
-    return pins, drains
+    return pins, drains, anchors
 
 
 # clamp: met2 on every stripe, met3 buses for iout and vss, wide met4 straps to the pins
@@ -714,7 +779,7 @@ def clamp_metal(top, devices, drains):
     rect(top, MET1, clamps[0].x + pads[0][0], y - size["pad_h"] / 2, anchor_x + 0.16,
          y + size["pad_h"] / 2)
     stack(top, anchor_x, y)
-    anchors.append((clamps[0].nets[1], anchor_x, snap(y)))
+    anchors.append(Anchor(clamps[0].nets[1], anchor_x, y))
 
     left = min(stripes["iout"] + stripes["vss"]) - 0.3
     right = max(stripes["iout"] + stripes["vss"]) + 0.3
@@ -726,7 +791,7 @@ def clamp_metal(top, devices, drains):
     via_columns(top, VIA3, 0.2, vss_x - 0.1, vss_bus[0] + 0.06, vss_x + 0.1, vss_bus[1] - 0.06,
                 VIA3_PITCH)
     rect(top, MET4, vss_x - TRUNK / 2, vss_bus[0], vss_x + TRUNK / 2, vss_bus[1])
-    anchors.append(("vss", vss_x, snap((vss_bus[0] + vss_bus[1]) / 2)))
+    anchors.append(Anchor("vss", vss_x, (vss_bus[0] + vss_bus[1]) / 2))
 
     # iout strap right of the middle, vss strap left of it, each landing on its own bus only;
     # a clamp too narrow for both puts the vss strap on the bus beyond it
@@ -766,23 +831,38 @@ def clamp_metal(top, devices, drains):
     return anchors, {net: (x, width, tops[net]) for net, (x, width, _) in straps.items()}
 
 
-def capacitor_anchors(devices):
-    """Each plate goes up on met4 from its upper edge; the rest of met4 over a capacitor is kept
-    out. The kick capacitor's top plate joins the bit line in the clamp's own metal."""
-    anchors, keepouts = [], []
+def capacitor_anchors(devices, bands):
+    """Each plate goes up on met4 from its upper edge, or down from its lower edge in a band
+    with its tracks below; the rest of met4 over a capacitor is kept out. The kick capacitor's
+    top plate joins the bit line in the clamp's own metal, and a plate on a net that passes
+    through takes that net's trunk instead, which must then lie over the plate."""
+    anchors, keepouts, through = [], [], {}
     for device in devices:
         if KINDS[device.kind][0] != MIM:
             continue
+        drop = bands[device.band]["ceiling"] is not None
         top_net, bottom_net = device.nets
         for net, plate in ((top_net, device.size["top"]), (bottom_net, device.size["strip"])):
             x0, y0, x1, y1 = plate
-            if net != "iout":
-                anchors.append((net, snap(device.x + (x0 + x1) / 2), snap(device.y + y1 - 0.2)))
+            x = snap(device.x + (x0 + x1) / 2)
+            if net in THROUGH and plate is device.size["top"]:
+                through[net] = (device.x + x0, device.x + x1)
+            elif drop:
+                anchors.append(Anchor(net, x, device.y + y0 + 0.2, drop=True))
+            elif net != "iout":
+                anchors.append(Anchor(net, x, device.y + y1 - 0.2))
             keepouts.append((net, device.x + x0, device.y + y0, device.x + x1, device.y + y1))
-    return anchors, keepouts
+    return anchors, keepouts, through
 
 
 # straight wiring: met2 stubs, met3 tracks over each band, met4 trunks between bands
+
+class Anchor:
+    """A point that a met4 trunk of its own joins to its net's tracks: up to a band above, down
+    to the tracks of its band, or, for a riser, up from the first free place in a span."""
+    def __init__(self, net, x, y, drop=False, span=None):
+        self.net, self.x, self.y, self.drop, self.span = net, snap(x), snap(y), drop, span
+
 
 class Trunk:
     def __init__(self, net, x, low, high, width=TRUNK, role="main"):
@@ -815,12 +895,14 @@ def track_list(bands):
             high = band["centre"] + band["ring"]
         else:
             high = band["centre"] + band["half"]
+        if band["ceiling"] is not None:
+            high = band["ceiling"] + BAND_MARGIN - TRACK / 2
         count = int((high - low - 2 * BAND_MARGIN) / TRACK_PITCH) + 1
         tracks[name] = [snap(low + BAND_MARGIN + k * TRACK_PITCH) for k in range(count)]
     return tracks
 
 
-def route(top, pins, bands, anchors, keepouts, straps, edges):
+def route(top, pins, bands, anchors, keepouts, through, straps, edges):
     order = [name for name in bands if bands[name]["tracks"]]
     for name in order:
         xs = sorted(p.x for p in pins if p.band == name)
@@ -849,18 +931,33 @@ def route(top, pins, bands, anchors, keepouts, straps, edges):
     for net, (x, width, high) in straps.items():
         trunks.append(Trunk(net, x, edges["bottom"], high, width, "bus"))
 
-    # anchors rise to the lowest band whose tracks lie above them and hold pins of their net
+    # Anchors rise to the lowest band whose tracks lie above them and hold pins of their net,
+    # or drop to the tracks of their own band. A riser takes the first free place on its pad.
     tracks = track_list(bands)
-    for net, x, y in anchors:
-        above = [bands[p.band] for p in nets.get(net, [])
-                 if p.band in tracks and tracks[p.band][-1] > y]
-        if not above:
-            raise SystemExit(f"{net} at {x}, {y} has no pins above it")
-        join = min(above, key=lambda b: b["centre"])
-        high = band_range(join)[1]
-        if not free(x, y, high, TRUNK, net):
-            raise SystemExit(f"the way up from {net} at {x}, {y} is blocked")
-        trunks.append(Trunk(net, x, y, high, role="anchor"))
+    for anchor in anchors:
+        net, y = anchor.net, anchor.y
+        if anchor.drop:
+            join = next(b for b in bands.values() if band_range(b)[0] <= y <= band_range(b)[1])
+            low, high, role = band_range(join)[0], y, "drop"
+        else:
+            above = [bands[p.band] for p in nets.get(net, [])
+                     if p.band in tracks and tracks[p.band][-1] > y]
+            if not above:
+                raise SystemExit(f"{net} at {anchor.x}, {y} has no pins above it")
+            join = min(above, key=lambda b: b["centre"])
+            low, high, role = y, band_range(join)[1], "anchor"
+        places = [anchor.x]
+        if anchor.span is not None:
+            count = int((anchor.span[1] - anchor.span[0]) / 0.1) + 1
+            places = sorted((snap(anchor.span[0] + 0.1 * k) for k in range(count)),
+                            key=lambda x: abs(x - anchor.x))
+        x = next((x for x in places if free(x, low, high, TRUNK, net)), None)
+        if x is None:
+            raise SystemExit(f"the way from {net} at {anchor.x}, {y} is blocked")
+        anchor.x = x
+        if anchor.span is not None:
+            stack(top, x, y)
+        trunks.append(Trunk(net, x, low, high, role=role))
 
     # one trunk for each net that spans bands or leaves at an edge; a net with a strap
     # leaves through its strap
@@ -876,10 +973,11 @@ def route(top, pins, bands, anchors, keepouts, straps, edges):
             else:
                 low = edges["bottom"]
         width = WIDE.get(net, TRUNK)
-        centre = statistics.median(p.x for p in nets[net])
+        centre = TRUNK_AT.get(net, statistics.median(p.x for p in nets[net]))
+        left, right = through.get(net, (edges["left"], edges["right"]))
         for step in range(800):
             x = snap(centre + (step + 1) // 2 * 0.4 * (1 if step % 2 else -1))
-            if x - width / 2 > edges["left"] and x + width / 2 < edges["right"] \
+            if x - width / 2 > left and x + width / 2 < right \
                     and free(x, low, high, width, net):
                 break
         else:
@@ -911,6 +1009,16 @@ def route(top, pins, bands, anchors, keepouts, straps, edges):
     for name in order:
         pack_tracks(segments[name], tracks[name], TRACK_SPACE, f"band {name}")
 
+    # a riser's met3 pad sits among the tracks of its row
+    for anchor in anchors:
+        for name in order:
+            for segment in segments[name]:
+                if anchor.span is not None and segment["net"] != anchor.net \
+                        and segment["left"] - 0.55 < anchor.x < segment["right"] + 0.55 \
+                        and abs(segment["y"] - anchor.y) < TRACK / 2 + 0.55:
+                    raise SystemExit(f"band {name}: the track of {segment['net']} runs into "
+                                     f"the riser of {anchor.net} at {anchor.x}, {anchor.y}")
+
     for name in order:
         for segment in segments[name]:
             y = segment["y"]
@@ -934,8 +1042,9 @@ def route(top, pins, bands, anchors, keepouts, straps, edges):
         if not trunk.reach:
             raise SystemExit(f"a trunk of {trunk.net} reaches no track")
         low, high = min(trunk.reach), max(trunk.reach)
-        if trunk.role != "main":
-            low, high = min(low, trunk.low), max(high, trunk.low)
+        end = {"anchor": trunk.low, "drop": trunk.high}.get(trunk.role)
+        if end is not None:
+            low, high = min(low, end), max(high, end)
         if trunk.net in PORTS and trunk.low <= edges["bottom"]:
             low = edges["bottom"]
         if trunk.net in PORTS and trunk.high >= edges["top"]:
@@ -986,12 +1095,17 @@ def build(out):
         set_path(reference, device.path)
         top.add(reference)
 
-    pins, drains = local_metal(top, devices, bands, cells)
+    pins, drains, risers = local_metal(top, devices, bands, cells)
     anchors, straps = clamp_metal(top, devices, drains)
-    cap_anchors, keepouts = capacitor_anchors(devices)
+    cap_anchors, keepouts, through = capacitor_anchors(devices, bands)
     (x0, y0), (x1, y1) = top.bounding_box()
     edges = {"bottom": 0.0, "top": snap(y1 + EDGE), "left": snap(x0), "right": snap(x1)}
-    trunks = route(top, pins, bands, anchors + cap_anchors, keepouts, straps, edges)
+    trunks = route(top, pins, bands, risers + anchors + cap_anchors, keepouts, through, straps,
+                   edges)
+    for net, (x0, x1) in through.items():
+        if not any(t.net == net and x0 <= t.x - t.width / 2 and t.x + t.width / 2 <= x1
+                   for t in trunks):
+            raise SystemExit(f"no trunk of {net} passes over its capacitor's plate")
     label(top, trunks, edges)
 
     out.parent.mkdir(parents=True, exist_ok=True)

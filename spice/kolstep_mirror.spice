@@ -62,7 +62,8 @@ xcout20 iout imir dout vddio sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1 nf=1 ad=2.175
 * the gates up as hard as the step needs; xnb pulls them down with about 60 uA, which with xrg
 * keeps the step from idle to full scale from overshooting. xcc sets the loop's crossover.
 * xns keeps about 10 nA in the input at code 0, 0.2 uA at iout, so the loop stays defined there.
-xnf vddio iin gin vss sky130_fd_pr__nfet_03v3_nvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74  $ native, VGS -0.25 to 0.03 V at full scale over corners
+* The drawing puts gin on the inner stripes of xnf and xnb and iin on the top plate of xcc.
+xnf vddio iin gin vss sky130_fd_pr__nfet_03v3_nvt w=40 l=0.5 nf=4 ad=8.7 as=5.8 pd=61.74 ps=41.16  $ native, VGS -0.25 to 0.03 V at full scale over corners
 xnb gin nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=120 l=1 nf=6 ad=17.4 as=23.2 pd=121.74 ps=162.32  $ 24 times xnbd, about 60 uA
 xnbd nb nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmpb nb imir vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=8 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08  $ a sixteenth of xmb, about 2.5 uA

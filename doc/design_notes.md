@@ -125,7 +125,7 @@ The thick-oxide row leaves two empty corners of about 50 by 21 um, so the boundi
 
 ## Drawn output stage
 
-`layout/kolstep_output.py` draws `kolstep_output` (the mirror and the clamp) from one placement table with the kit's generators, in bands from the bottom: the clamp row, the logic band (driver, shifter, inverter, the filter resistor and the MIM capacitors beside the clamp), the cascode row, the keep-alive sink row (devices turned by 90 degrees so that 21 fit) and the three unit rows of the common centroid (9 cells each with a dummy at both ends). The wire loads of the two schematics were removed, since LVS refuses ideal elements and the extraction now supplies the wiring.
+`layout/kolstep_output.py` draws `kolstep_output` (the mirror and the clamp) from one placement table with the kit's generators, in bands from the bottom: the clamp row with the MIM capacitors beside it, the cascode row, the three unit rows of the common centroid (9 cells each with a dummy at both ends) with the clamp's driver, shifter, inverter and filter resistor beside them, and the gate drive of the mirror on top. The wire loads of the two schematics were removed, since LVS refuses ideal elements and the extraction now supplies the wiring.
 
 | Failure | Cause | Fix |
 |---|---|---|
@@ -159,6 +159,50 @@ Hand runs of the `reset_pulse` deck at tt on the first extraction, each with som
 | 2 pF added from `imir` to vddio | 12.77 | -0.83 |
 
 The bit line's swing kicks the output cascodes' gate bias, which slows the rise, and through `dout` it kicks the 4.9 pF mirror gate, whose recovery over about 60 ns sets the plateau. A bypass capacitor on `imir` would take back most of the rise, but the plateau needs less coupling into `iin`. Neither is built yet.
+
+### Drawn gate drive
+
+The gate drive takes the top band that the keep-alive sinks held, above the units' top row, with its met3 tracks below the devices so that every stub runs a short way down to them. From the left the band holds the bias source `xmpb` under the `imir` trunk, the loop capacitor `xcc` under the `iin` trunk, the standing sink `xns` turned upright, the follower `xnf`, the resistor `xrg`, and the pull-down `xnb` with its diode `xnbd` right of the centre line. The input unit keeps its place, and its gate pad is cut out of its row's strap. `gin` leaves that pad straight up on met4 to the follower's track and crosses only the top unit row. The output units' straps join on the `gate` trunk right of the input unit's column, and `iin` runs down one trunk from its pin through the capacitor's top plate to the input cascode's drain. The cascode bias diode `xmb` (now W 20) is taller than the cascodes, so it is placed against the top of the cascode band and reaches 0.6 um below it. The units, the cascodes, the clamp and the `iout` path keep their places.
+
+`iin` is on the top plate of `xcc` and `vddio` on its bottom plate. A Magic extraction of the kit's cell alone gives the met4 top plate 1.25 fF to the substrate against 4.9 fF for the met3 bottom plate, and 14.0 fF of fringe between the plates. `xnf` and `xnb` take `gin` on their inner stripes (two of W 10 and three of W 20). The follower's junction figures in the schematic are set to the drawing (ad 8.7, as 5.8, pd 61.74, ps 41.16), and those of the other new devices and of `xmb` already matched it. No DRC or LVS failure was met, the native device's implants included, with 1 um between the rings of the band.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| `make layout`: xmirror.xnkout1 is not in the schematic | the keep-alive left the schematic | its devices left the placement table |
+| input unit fault: the way from `gin` is blocked | at the corner the input unit lies under the loop capacitor, which keeps other met4 out | the riser takes the first free place along its pad |
+
+| Figure | Value |
+|---|---|
+| Drawn area | 101.98 by 168.17 um (17150 um2), against 101.98 by 151.07 um with the keep-alive |
+| Devices | 76, and 6 dummies |
+| Wiring capacitance | 1490 fF in all |
+| `iin` | 40.2 fF, of which 14.0 fF is the capacitor's own fringe |
+| `gin` | 38.5 fF, of which about 25 fF lies inside `xnb`, `xnf` and `xmin` |
+| `gate` | 194.1 fF, of which about 129 fF lies inside the 20 units |
+| `imir` | 67.1 fF, against 79.4 fF with the keep-alive's mirror on it |
+| `iout` | 72.2 fF, unchanged |
+
+The figures are from `signoff run signoff/kolstep_output.toml` and its extraction, which passed with the gain at 20.012 to 20.017 and the clamp path at 3.182 Ohm. The rows below are from `signoff sim signoff/kolstep.toml` at each corner with the array and the output stage extracted.
+
+| Row | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| `mirror_gain` | 20.015 | 20.012 | 20.017 |
+| `settle_0_127` (ns) | 307.7 | 335.4 | 277.0 |
+| `settle_127_0` (ns) | 216.8 | 217.5 | 225.3 |
+| `settle_24_12` (ns) | 125.2 | 133.3 | 116.6 |
+| `settling`, 63 to 64 (ns) | 12.9 | 6.8 | 25.3 |
+| `clamp_capacitance` (pF) | 0.250 | 0.261 | 0.239 |
+| `pulse_rise` (ns) | 11.92 | 11.80 | 12.46 |
+| `pulse_plateau` (LSB) | 0.080 | 0.092 | 0.083 |
+| `pulse_compliance_edge` (LSB) | -0.715 | -0.865 | -0.674 |
+| `linearity_gmin` | 2 | 3 | 3 |
+| `zero_current` (uA) | 0.213 | 0.182 | 0.242 |
+
+`mirror_loop` runs on the opened schematic. Run by hand with the extracted totals of `iin`, `gin`, `din`, `gate`, `imir` and `dout` added to ground, its deck gives 70.3 to 73.0 degrees at full scale (25 to 28 MHz) and 82.8 to 86.5 degrees at code 0, against 69.9 to 72.8 and 83.8 to 86.1 degrees without them.
+
+At the compliance edge the drawing loses 0.43 to 0.49 LSB against the schematics, which give -0.253, -0.372 and -0.241 LSB at tt, ss_cold and ff_hot (`signoff sim` with `--schematic`). Hand runs of the edge deck at ss_cold with groups of the extracted capacitors taken out put most of it on the 72 fF of `iout` itself (-0.49 LSB without it) and 0.06 to 0.08 LSB each on `gate`, `imir` and the coupling from `iout` to `imir`. Without the wiring of `iin`, `gin` and `din` it reads -0.87 LSB, as with them, and without any wiring -0.37 LSB, as on the schematics.
+
+The extra gmin steppings of the linearity sweep are the first one or two points of the hand-over away from code 0. Run by hand at ss_cold, the deck steps 3 times as well with the output stage from its schematic and the array extracted, and once with both from their schematics, so the extra steppings come with the extracted array and not with the output stage's drawing. At ff_hot with trim code 0 the output stage's schematic gives the same INL as its drawing (0.979 LSB).
 
 ## Placement moment and gradient
 
@@ -454,7 +498,7 @@ The keep-alive (0.8 uA in the diode, twenty matched sinks on `dout`) is replaced
 | `xnf` follower, `iin` to `gin` | nfet_03v3_nvt | 40, 0.5, 4 | VGS -0.25 to +0.03 V at full scale over corners, so `iin` sits within 0.25 V of the gate and `xcin` keeps 0.80 V (ff_hot) to 0.96 V (ss_cold) of VDS - VDSAT at 20.2 uA; nfet_05v0_nvt needs 0.35 to 0.6 V with its body effect and left `xcin` 42 mV at ff_hot. W 40 puts its pole at `gin` far above the crossover. |
 | `xnb` gate pull-down | nfet_g5v0d10v5 | 120, 1, 6 | 24 times `xnbd`, about 60 uA |
 | `xnbd` bias diode | nfet_g5v0d10v5 | 5, 1, 1 | 0.5 uA/um, weak inversion |
-| `xmpb` bias source from `imir` | pfet_g5v0d10v5 | 1.75, 8, 1 | a quarter of `xmb`, about 2.5 uA; it scales with `xmb`'s current density |
+| `xmpb` bias source from `imir` | pfet_g5v0d10v5 | 1.25, 8, 1 | a sixteenth of `xmb`, about 2.5 uA; it scales with `xmb`'s current density |
 | `xns` standing input current | nfet_g5v0d10v5 | 0.42, 20, 1 | about 10 nA |
 | `xrg` gate isolation | res_high_po_0p35 | l 9 | 9.1 to 10.6 kOhm over corners, far above 1/gm of `xnf` (0.5 to 0.9 kOhm) |
 | `xcc` loop capacitor, `iin` to `vddio` | cap_mim_m3_1 | 12.25 by 12.25 | 0.3 pF |
