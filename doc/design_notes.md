@@ -146,7 +146,7 @@ With the first drawing the fast write mode lost margin (`signoff sim signoff/kol
 4. A supply track between `dout` and `iin` in the unit and sink bands was dropped, because that coupling lies inside the unit devices (63.6 to 62.7 fF).
 5. The clamp's gate drivers moved next to the gate capacitor (gate net 101 to 95 fF, drive net 23 to 17 fF). Rise 14.41 ns at ss_cold, plateau 0.86 LSB at ff_hot, pin capacitance 0.550 pF at tt, series resistance 2.963 Ohm. This is the drawing as it stands.
 
-A Magic extraction of each kit device alone shows that most of what is left lies inside the devices: 16.3 of the 19.9 fF from `iout` to `imir` is the 20 cascodes' own drain-to-gate coupling (0.81 fF each), 17 of the 22.7 fF to `dout` and about 26 of the 45.5 fF to vss are inside the cascodes and the clamp. The extraction also gives the kick dummy, whose source and drain are both `iout`, the whole net's n diffusion on one terminal (52.78 um2 and 373.86 um), so `iout` carries 185 um2 of junction against the drawn 140 um2. A hand run with that terminal set to its finger's share (7.25 um2, 51.45 um) gave 0.344 pF for the clamp's share at tt and a plateau of 0.65 LSB at ss_cold and 0.81 LSB at ff_hot. The row `clamp_capacitance` stays in `signoff/pending`.
+A Magic extraction of each kit device alone shows that most of what is left lies inside the devices: 16.3 of the 19.9 fF from `iout` to `imir` is the 20 cascodes' own drain-to-gate coupling (0.81 fF each), 17 of the 22.7 fF to `dout` and about 26 of the 45.5 fF to vss are inside the cascodes and the clamp. The extraction also gives the kick dummy, whose source and drain are both `iout`, the whole net's n diffusion on one terminal (52.78 um2 and 373.86 um), so `iout` carries 185 um2 of junction against the drawn 140 um2. A hand run with that terminal set to its finger's share (7.25 um2, 51.45 um) gave 0.344 pF for the clamp's share at tt and a plateau of 0.65 LSB at ss_cold and 0.81 LSB at ff_hot. On that drawing the row `clamp_capacitance` was missed.
 
 Hand runs of the `reset_pulse` deck at tt on the first extraction, each with some of its coupling capacitors taken out, show where the pulse loses its shape:
 
@@ -158,7 +158,69 @@ Hand runs of the `reset_pulse` deck at tt on the first extraction, each with som
 | every wiring capacitor on `imir` and `iin` removed | 13.81 | -0.42 |
 | 2 pF added from `imir` to vddio | 12.77 | -0.83 |
 
-The bit line's swing kicks the output cascodes' gate bias, which slows the rise, and through `dout` it kicks the 4.9 pF mirror gate, whose recovery over about 60 ns sets the plateau. A bypass capacitor on `imir` would take back most of the rise, but the plateau needs less coupling into `iin`. Neither is built yet.
+The bit line's swing kicks the output cascodes' gate bias, which slows the rise, and through `dout` it kicks the 4.9 pF mirror gate, whose recovery over about 60 ns sets the plateau. A bypass capacitor on `imir` would take back most of the rise, but the plateau needs less coupling into `iin`. The cascode bias below takes the kick down without a capacitor, and the gate drive of the mirror took the coupling into `iin` out of the gate line.
+
+Those figures are of the first drawing, with the keep-alive mirror and the 10 uA cascode bias. The two sections below rebuilt the cascode bias and redrew the stage, and the rows now judge that drawing.
+
+### Output swing at the compliance edge
+
+When `wr_en` rises at code 127 into 4.5 kOhm, `iout` swings about 1.8 V. The output cascodes' overlap charges `imir`, and `dout` follows it. With the 10 uA bias and `xmb` at W 7, `imir` rose 142 mV and `dout` 113 mV, which left the output units at 0.39 V source-drain against a VDSAT of 0.42 V, and `imir` and `dout` recovered with a time constant of about 40 ns, the diode's 38 kOhm against about 1 pF. `imir` is now fed 40 uA into `xmb` at W 20, L 8. The units sit at 0.64 V source-drain at tt before the pulse, the kick is 69 mV and it has gone by the end of the pulse. The falling edge's kick fell from -274 to -218 mV, and it also recovers within 50 ns.
+
+The project row `pulse_compliance_edge` judges the cell current 40 ns after `wr_en` rises against an ideal source of the run's own DC current into 4.5 kOhm and 2.3 pF, aligned at the 50% points. With the mirror's output replaced by an ideal 401.57 uA source on the schematic core at tt the row reads -0.26 LSB, with an effective time constant of 10.97 ns (2.44 pF): that is the capacitance on `iout` beyond the row's 2.3 pF, before any error of the mirror.
+
+Attempts, run by hand on signoff's generated `reset_pulse` deck at `cell_ohm` 4500 on the schematics, at tt unless noted:
+
+| Attempt | Error at 40 ns (LSB) |
+|---|---|
+| As it was | -2.57 (ss_cold -2.74, ff_hot -2.61) |
+| 2 pF from `imir` to `vddio` | -1.21 |
+| `xmb` W 5 (its level 0.18 V lower) | -1.26 |
+| `xmb` W 4 | -1.08 |
+| `xmb` W 5 with 1 pF | -0.99 |
+| `xmb` W 5 with 2 pF | -0.81 (ss_cold -0.93, ff_hot -0.80) |
+| `xmb` W 5 with 4 pF | -0.66 |
+| `xmb` W 5 with 1 uF (`imir` held, a check only) | -0.45 |
+| 20 uA, `xmb` W 10 | -0.60 (ss_cold -0.62, ff_hot -0.69) |
+| 40 uA, `xmb` W 28 (level unchanged) | -0.55 (ss_cold -0.62, ff_hot -0.57) |
+| 40 uA, `xmb` W 20, kept | -0.41 (ss_cold -0.48, ff_hot -0.45) |
+| 40 uA, `xmb` W 20 with 1 pF | -0.61 |
+
+A capacitor cuts the kick but slows its recovery, and at 40 uA even 1 pF made the figure worse, so none is used, and the drawing keeps the wiring of `imir` small. `xmb` at W 20 sets the level: at ff_hot the headroom row reads 1.02 V against 1.1 V, and the units keep 176 mV of VDS - VDSAT at ss_cold. At ss, 105 C and 3.0 V the output cascode has the least margin (178 mV). The 40 uA comes from four `imir` copies of W 32, L 5 at the reference units' gate voltage in the bias generator, 39.1 to 41.1 uA over the corners (`bias_op`), and `xmcimir` is widened to W 64 so that `nimir` sits at `nref`. On the schematics (`signoff sim --schematic`) the row went from -2.573, -2.744 and -2.608 LSB to -0.430, -0.498 and -0.457 LSB at tt, ss_cold and ff_hot, and a hand run at ss, 105 C, 1.62 V and 3.0 V from -2.860 to -0.724 LSB. In the same runs the 2.2 kOhm rise was 12.37, 12.01 and 12.49 ns, the plateau 0.005 to 0.027 LSB, the compliance error at ss_cold 0.060% (0.169% before), the mirror gain 20.000 to 20.008, its output resistance 9.32 to 11.76 MOhm, and the power at tt 1.794 mW.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| the short run started from the wrong operating point ("vwr: dc value used for op") | ngspice takes a source's DC value, not its waveform's start, for the transient operating point | the short run sets the DC values to the waveforms' start values |
+| `--at cell_ohm=4500` failed in the post | it also ran the RESET cell at 4.5 kOhm, where the post fails on 1 MOhm; no row asks for that combination | `--at reset_cell=0` leaves it out |
+| `xmb` carried 11.4 uA in the mirror benches | their ideal 10 uA sink had 1 MOhm beside it | the sinks are 40 uA |
+
+### Redrawn for the pin capacitance
+
+On the first drawing the clamp's share at tt was 0.400 pF (the stage 0.550 pF less the mirror's schematic 0.150 pF). Of the 141 fF of `iout` wiring, 45.6 fF went to vss, 34.5 to vddio, 22.7 to `dout`, 19.9 to `imir` and 12.6 to the clamp's gate. With signoff's netlist edited by hand, removing the kick dummy took off 0.147 pF, of which 0.063 pF was its shared terminal, removing all wiring on `iout` took off 0.138 pF, and with both removed the clamp devices alone gave 0.115 pF.
+
+A Magic extraction of one W 15 cascode from the generator gave 3.25 fF on its drain (1.33 fF to the well, 0.85 to the source, 0.81 to the gate), so the 20 separate cascodes held about 65 fF. Drawn as the 20 fingers of one device, with each drain stripe shared by two fingers, their drains hold 38.9 fF, or 8.2 fF with the drain contacts and metal over the middle fifth of each stripe (14.6 fF at one half, 11.4 fF at 35%). A source contacted over a fifth of its length would lift `dout` by about 16 mV at full scale against the output units' 85.9 mV of VDS - VDSAT at ss_cold, so the sources keep full contact columns, which costs 0.9 fF. The clamp now sits directly below the cascodes, `iout` runs from the cascodes' drains on a met3 collector and a met4 riser through the clamp's shared drain stripes to the pin, and the cascodes' drain area and perimeter in the schematic are set to the shared stripes.
+
+The kick dummy was replaced by a MIM capacitor from `gate_b` to `iout`, which cancels the clamp's release charge without a device whose source and drain are both `iout`. On a hand deck of the whole core at tt (schematic stage, code 12 preset, one 50 ns pulse) the code-12 turn-on delay was 5.82 ns with the dummy and 9.24 ns with no compensation; with the capacitor it was 6.71 ns at 5 by 5 um, 4.65 ns at 6 by 6 and 2.53 ns at 7 by 7, the last overshooting. The capacitor does not track the clamp's channel charge over process as the dummy did, so the fitted release charge runs from -94 fC at ss_cold to +60 fC at ff_hot, and its size is set by `model_pulse_edges`.
+
+| Attempt | Change | Stage / mirror / row at tt (pF) | `iout` wiring | Other figures |
+|---|---|---|---|---|
+| 1 | Clamp below the cascodes, 20-finger cascodes with drain contacts over 20%, MIM 5 by 5 (53 fF), drivers beside the cascodes | 0.348 / 0.108 / 0.240 (0.249 at ss_cold, 0.232 at ff_hot) | 73.2 fF | `reset_pulse` at tt: rise 12.98 ns, delay on 7.65 ns, delay off 4.00 ns, plateau 0.487 LSB |
+| 2 | Gate drivers and the shifter's output stage beside the shifter, 1.5 um between the buses | row 0.2387 | | rise 12.96, 13.12, 12.88 ns and plateau 0.49, 0.43, 0.61 LSB at tt, ss_cold, ff_hot; `model_pulse_edges` 2.15 ns at tt, missed, release charge 91 fC |
+| 3 | Clamp stripes' met1 narrowed to 0.26 um over the via1 half | row 0.2374 | | |
+| 4 | MIM 5.5 by 5.5 (64 fF) | row 0.2488 | | `model_pulse_edges` 0.85, 0.90 and 2.003 ns (missed at ff_hot), release charge 19, -46 and 101 fC |
+| 5 | Full source contacts, MIM 5.8 by 5.8 (71 fF), kept | 0.365 / 0.108 / 0.257 | 72.2 fF | |
+
+With attempt 5 and the keep-alive mirror (`signoff run signoff/kolstep.toml`, extracted array and output stage) `clamp_capacitance` read 0.257, 0.268 and 0.247 pF at tt, ss_cold and ff_hot, and the stage's figures were 101.98 by 151.07 um (15406 um2, from 16777), 73 devices and 8 dummies, 1498 fF of wiring and the clamp path at 3.182 Ohm. Of the 72.2 fF on `iout`, 40.5 fF goes to vss, 12.9 to the clamp's gate, 7.3 to `imir`, 5.7 to `dout`, 3.7 to `gate_b` and 2.1 to vddio, and about 34 fF of it lies inside the clamp devices and 8 inside the cascodes. At tt the row's 0.250 pF is 0.115 pF of clamp devices, 0.071 pF of kick capacitor and 0.072 pF of wiring. The extraction's shared-terminal count is gone with the dummy: the only devices whose source and drain are one net are the units' dummies on `vddio`, a supply held by its source.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| DRC nwell.2a and nwell.8 | thick-oxide PMOS spaced 0.8 to 1.7 um | PMOS abutted, or 2 um or more apart; the logic starts 2.7 um from the units |
+| DRC capm.2b_a and capm.11 | the gate anchor's met3 pad 1.0 um from the kick capacitor's plate | 3.4 um between the kick capacitor and `cg`, the anchor centred in the gap |
+| DRC m4.3_a | via3 columns on the vss landing not covered by the 0.4 um trunk | met4 drawn over the whole cut column |
+| DRC m4.5ab | a trunk 0.3 um from a capacitor plate wider than 3 um | 0.45 um kept from capacitor plates |
+| `model_pulse_edges` 2.15 ns at tt, then 2.003 ns at ff_hot | kick capacitor too small, release charge 91 fC and then 101 fC | capacitor 5.8 by 5.8 um |
+
+Tried and not kept: buses 2.85 um high (-1.9 fF, more series resistance), an `iout` strap 0.8 um wide (-1.6 fF, about 0.6 Ohm more), and the clamp without its top gate contacts (its stripes no longer centred, and the `iout` port lost in the extraction). On the schematic stage `make crossings` ran `clamp` and `reset_pulse` at the seven crossing corners with every pulse row met, the code-12 turn-on delay at 3.54 to 6.44 ns (worst at ff_hot_low) and the clamp's share at 0.168 to 0.194 pF.
+
 
 ### Drawn gate drive
 
@@ -202,7 +264,11 @@ The figures are from `signoff run signoff/kolstep_output.toml` and its extractio
 
 At the compliance edge the drawing loses 0.43 to 0.49 LSB against the schematics, which give -0.253, -0.372 and -0.241 LSB at tt, ss_cold and ff_hot (`signoff sim` with `--schematic`). Hand runs of the edge deck at ss_cold with groups of the extracted capacitors taken out put most of it on the 72 fF of `iout` itself (-0.49 LSB without it) and 0.06 to 0.08 LSB each on `gate`, `imir` and the coupling from `iout` to `imir`. Without the wiring of `iin`, `gin` and `din` it reads -0.87 LSB, as with them, and without any wiring -0.37 LSB, as on the schematics.
 
-The extra gmin steppings of the linearity sweep are the first one or two points of the hand-over away from code 0. Run by hand at ss_cold, the deck steps 3 times as well with the output stage from its schematic and the array extracted, and once with both from their schematics, so the extra steppings come with the extracted array and not with the output stage's drawing. At ff_hot with trim code 0 the output stage's schematic gives the same INL as its drawing (0.979 LSB).
+The extra gmin steppings of the linearity sweep are the first one or two points of the hand-over away from code 0. Run by hand at ss_cold, the deck steps 3 times as well with the output stage from its schematic and the array extracted, and once with both from their schematics, so the extra steppings come with the extracted array and not with the output stage's drawing. At ff_hot with trim code 0 the output stage's schematic gives the same INL as its drawing (0.979 LSB). Why the two points after the first step is in the section Linearity sweep and gmin stepping, under Extracted cells.
+
+### Fast write pulses at the slow and hot crossing
+
+`signoff sim signoff/crossings/kolstep_crossings.toml reset_pulse --corner ss_hot` (ss, 105 C, 1.62 V and 3.0 V, the array and the output stage extracted, 171 s of CPU) meets every pulse row there: the rise 11.95 ns, the fall 0.384 ns, the turn-on and turn-off delays 7.44 and 5.66 ns, the plateau 0.149 LSB (against -0.95 to -1.12 LSB at the corners before the cascode bias was rebuilt), the current left after a pulse 0.655 LSB and the bit line below 0.1 V 6.2 ns after a RESET pulse. `pulse_compliance_edge` misses there: at code 127 into 4.5 kOhm the cell has 383.76 uA 40 ns in against the ideal source's 387.13 uA (time constant 10.35 ns, DC current 399.78 uA), -1.070 LSB. The 72 fF of `iout` wiring costs about 0.45 LSB of it at the three corners, and the slow, hot, low-supply corner leaves the least room on the output cascode (178 mV on the schematic, above). The row is held at the three corners by CI, and the crossing stands in `signoff/pending` as `crossing_pulse_compliance_edge`.
 
 ## Placement moment and gradient
 
@@ -489,6 +555,24 @@ At the codes the currents agree with the stepped sweep's within 0.30 nA at ss_co
 
 `drive_error_mv` falls to the value that both sweeps give with the tight tolerances: in the stepped sweep the driver outputs of a weakly held rail converged only to reltol.
 
+### Extracted cells
+
+With the array and the output stage extracted, the sweep steps 3 times at ss_cold with trim codes 0 and 14 and 2 times with trim code 31, 3 times at ff_hot with each trim code, and 2 times at tt (`signoff sim signoff/kolstep.toml linearity`, the drawn gate drive). The first point takes one, and the two points after it, the first two of the step from code 0, take one each; every later point takes none. Hand runs of the generated decks under signoff's start-up file (its `.spiceinit` less `set norefvalue`) traced them:
+
+| Hand run of the first points, steppings | ss_cold | ff_hot |
+|---|---|---|
+| As generated | 3 | 3 |
+| The sweep moved to a source connected to nothing, so that no point differs from the first | 3 | 3 |
+| Step from code 0 in thirty-seconds or sixty-fourths of a code | | 3, 3 |
+| 1 GOhm from `op` to ground (a check only) | 3 | 1 |
+| The same, in the sweep of a source connected to nothing | 3 | 3 |
+| Newton limit of the sweep at 2000 | 2 | |
+| Source stepping or spice3 gmin stepping for the first point | 3 to 6 | 3 |
+| The array's output cascode `xcasp` with source and drain swapped in the netlist, in the sweep of a source connected to nothing | 1 | |
+| All three array cascodes swapped, the same sweep | 2 | |
+
+So Newton fails to restart from the first point's gmin-stepped solution, whatever the sweep does next, and no change to the sweep's path removes it. Since the count also moved with the order in which the extraction names a cascode's source and drain, the array was drawn once with its three cascodes turned end for end, which puts their drains first in the extraction as in the schematic: the whole run at ss_cold still stepped 3, 3, 3 and 2 times, and the drawing was put back. A Newton limit of 2000 would hide slow points from the row rather than remove them, so it was not taken. The row `linearity_gmin` stays in `signoff/pending` at 3. At the codes the sweep's currents are unaffected: a point that steps ends at the same solution within the kit's tolerances, as the comparison with the stepped sweep above shows.
+
 ## Gate drive of the output mirror
 
 The keep-alive (0.8 uA in the diode, twenty matched sinks on `dout`) is replaced by a gate drive. The input unit `xmin` has a gate of its own, `gin`, driven from the input `iin` (the cascode's drain) by a native follower `xnf`; the twenty output units sit on `gate`, which follows `gin` through a poly resistor `xrg`. The input loop (`iin`, follower, `xmin`, `xcin`) sees only the input unit's 0.3 pF of gate, so it settles both ways without the output gates' 4.7 pF, and since `xrg` carries no DC current the output gates sit at `gin`'s voltage exactly: the follower's offset does not reach the gain. `xnf` pulls the gates up as hard as a falling code needs, `xnb` pulls them down with about 60 uA, and `xrg` times `xnb`'s current (about 0.6 V) covers most of the gate's swing from idle to full scale, so that step settles as an RC of `xrg` and the gate line instead of slewing. A 0.3 pF MIM capacitor `xcc` on `iin` sets the loop's crossover. `xns` leaves about 10 nA in the input at code 0 (0.18 to 0.25 uA at `iout` over corners), so that the loop is defined there; nothing takes it back out.
@@ -503,7 +587,7 @@ The keep-alive (0.8 uA in the diode, twenty matched sinks on `dout`) is replaced
 | `xrg` gate isolation | res_high_po_0p35 | l 9 | 9.1 to 10.6 kOhm over corners, far above 1/gm of `xnf` (0.5 to 0.9 kOhm) |
 | `xcc` loop capacitor, `iin` to `vddio` | cap_mim_m3_1 | 12.25 by 12.25 | 0.3 pF |
 
-The drive draws about 62.5 uA from `vddio`: total power at code 127 rises from 1.675 to 1.837 mW at tt (`power`, schematic), 0.162 mW net of the keep-alive. `xnf` is a 3.3 V device: its drain is on `vddio` (3.6 V at ff_hot), its VDS reaches 1.6 V at ss_cold full scale and its gate about 2.8 V above the substrate at ff_hot, code 0.
+The drive draws about 62.5 uA from `vddio`: total power at code 127 rises from 1.675 to 1.837 mW at tt (`power`, schematic), 0.162 mW net of the keep-alive. `xnf` is a 3.3 V device: its drain is on `vddio` (3.6 V at ff_hot), its VDS reaches 1.6 V at ss_cold full scale and its gate about 2.8 V above the substrate at ff_hot, code 0. So its VDS and VGS stay within 3.3 V; only its drain junction to the substrate sees the full 3.6 V of `vddio` at the fast, high-supply corner. The kit's files on this machine give no voltage limit for the device, and no row judges it.
 
 Attempts, on the mirror alone with the stand-in cascode of the mirror bench, 20.2 uA steps into 2.2 kOhm and 2 pF (peak is the largest current after the step from idle to 404 uA):
 
