@@ -177,7 +177,10 @@ else
     alter vb0 dc = 0
     alter vwr dc = 0
 
-    tran 0.5n 9.1u
+    * The step is capped at 1 ns rather than at tstep; at tt the rise moved from 11.92 to 11.83 ns,
+    * the plateau from 0.080 to 0.072 LSB and the delays by 0.02 ns at most (design notes, CPU time of
+    * the transient benches).
+    tran 0.5n 9.1u 0 1n
     let icell = @r.xcell.rcell[i]
     wrdata reset_pulse.txt icell v(wr_en)
   end

@@ -78,7 +78,10 @@ alter vb2 dc = 0
 alter vb1 dc = 0
 alter vb0 dc = 0
 
-tran 0.5n 12u
+* The step is capped at 2 ns: with the cap at tstep (0.5 ns) the run took 24000 points, and at tt
+* the settling figures moved by 0.9 ns at most (127 to 0: 216.79 to 215.85 ns) and the 63 to 64
+* step by 0.04 ns (design notes, CPU time of the transient benches).
+tran 0.5n 12u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata settling.txt i(vsense) v(b6) v(b4)

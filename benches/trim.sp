@@ -20,7 +20,9 @@ vcode codes 0 {vdd}
 xcode vdd_tb codes codes codes codes codes codes codes c6 c5 c4 c3 c2 c1 c0 tb_code_buffers
 vclk clks 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 vrst rsts 0 pwl(0 0 1u 0 1.002u {vdd})
-vstart starts 0 pwl(0 0 4.7u 0 4.702u {vdd} 5.7u {vdd} 5.702u 0)
+* The run starts from the DC operating point, so the search starts at the third clock edge, once
+* reset is released, and the run ends 1.7 us after trim_done.
+vstart starts 0 pwl(0 0 1.7u 0 1.702u {vdd} 2.7u {vdd} 2.702u 0)
 vzero zeros 0 0
 xbclk clks 0 0 vdd_tb vdd_tb clk sky130_fd_sc_hd__clkbuf_2
 xbrst rsts 0 0 vdd_tb vdd_tb rst_n sky130_fd_sc_hd__buf_2
@@ -78,7 +80,10 @@ foreach n $thin
   save v($n)
 end
 
-tran 5n 19.5u
+* The step is capped at 10 ns rather than at tstep, and the run is 16.2 us rather than 19.5 us; at
+* tt, at ss_cold with the reference 15% high and at ff_hot with it 15% low the codes and trimmed
+* currents are unchanged to 0.01 uA (design notes, CPU time of the transient benches).
+tran 5n 16.2u 0 10n
 set wr_singlescale
 set wr_vecnames
 wrdata trim.txt i(vsense) v(clk) v(trim_start) v(trim_done) v(trim_code4) v(trim_code3) v(trim_code2) v(trim_code1) v(trim_code0)

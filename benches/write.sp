@@ -103,7 +103,9 @@ foreach n $thin
   save v($n)
 end
 
-tran 0.5n 6.3u
+* The step is capped at 2 ns rather than at tstep; at tt the worst level moved from 0.02011 to
+* 0.02006 LSB and the RESET fall from 76.22 to 75.81 ns (design notes, CPU time of the transient benches).
+tran 0.5n 6.3u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata write.txt i(vsense) v(b6) v(b3)

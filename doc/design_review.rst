@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, against the specification and the locked limits, by working concrete cases through it at the worst corner. Each finding is listed below with the fix taken into the architecture and the bench or run that covers it. A second reading of the plan added rows 13 and 14, a review of the first landing and of the plan for the drawn array, the model and the logic added rows 15 to 21, and a review after the specification stood, of the plan for the fast write mode and the drawn output stage, added rows 22 to 29. Where the covering bench is not built yet, the row says so, and the item stands in ``signoff/pending``.
+The plan was reviewed before any circuit was drawn, against the specification and the locked limits, by working concrete cases through it at the worst corner. Each finding is listed below with the fix taken into the architecture and the bench or run that covers it. A second reading of the plan added rows 13 and 14, a review of the first landing and of the plan for the drawn array, the model and the logic added rows 15 to 21, a review after the specification stood, of the plan for the fast write mode and the drawn output stage, added rows 22 to 29, and a reading of the drawn output stage's waveforms at the corners and at the compliance edge added rows 30 and 31. Where the covering bench is not built yet, the row says so, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -135,8 +135,8 @@ The plan was reviewed before any circuit was drawn, against the specification an
    * - 25
      - The drawn array fills 0.151 of its box with small units, while the undrawn area is almost all trim DAC and bias units of L 20, so estimating it with the array's fill factor swings the macro's area by about three times.
      - wrong figure
-     - Each undrawn device is estimated from the kit generator's footprint at its own W, L and finger count, times a routing overhead measured on the drawn cells (2.66 for the array, 1.97 for the output stage, 2.12 for both).
-     - ``make area`` and the area tables of the README and the datasheet: 170800 um2 for the analog core, of which 23160 um2 drawn.
+     - Each undrawn device is estimated from the kit generator's footprint at its own W, L and finger count, times a routing overhead measured on the drawn cells.
+     - ``make area`` and the area tables of the README and the datasheet: 186074 um2 for the analog core, of which 23533 um2 drawn, with the output stage as reworked (overheads 2.66, 2.32 and 2.40).
    * - 26
      - Once ``kolstep_output`` is the listed cell, the mirror bench and the model's mirror fit still instantiate ``kolstep_mirror`` and probe its devices by name, so every mirror row and ``model_fs`` fail.
      - blocks the mirror rows
@@ -157,3 +157,13 @@ The plan was reviewed before any circuit was drawn, against the specification an
      - miss at a crossing
      - The channel is held to 13 Ohm at ss, 105 C and vddio 3.0 V, and the off-current row runs at that crossing.
      - ``make crossings`` with ``clamp`` at ss, 105 C, 1.62 V and 3.0 V (0.654 LSB against 1 LSB), recorded in the design notes.
+   * - 30
+     - At code 127 into a 4.5 kOhm cell (1.8 V, the compliance edge), the output swing kicks the output cascodes' gate ``imir`` by +160 mV through their overlap at tt, ``dout`` rises 125 mV and the output units, at 0.5 V source-drain with a VDSAT near 0.5 V, fall into triode until ``imir`` recovers. At the end of a 50 ns pulse the cell has 386.5 uA against the 398.3 uA of an ideal source, and at 2.2 kOhm the same tail leaves the 40 ns plateau near -1 LSB.
+     - a RESET pulse short at the compliance edge
+     - ``imir`` is fed 40 uA into a cascode bias diode of W 20 and L 8, so that the kick is 69 mV and the units keep 0.64 V source-drain at tt before the pulse, with no bypass capacitor, which slowed the recovery. A project row on the fast write bench judges code 127 into 4.5 kOhm and 2 pF 40 ns into the pulse against an ideal source of the run's own DC current into 4.5 kOhm and 2.3 pF.
+     - ``pulse_compliance_edge`` in ``signoff run signoff/kolstep.toml`` with the array and the output stage extracted: -0.715, -0.865 and -0.674 LSB at tt, ss_cold and ff_hot against 1 LSB, and the plateau at 2.2 kOhm 0.080 to 0.092 LSB. ``reset_pulse`` at ss, 105 C, 1.62 V and 3.0 V (``signoff sim`` of the crossings configuration) meets the plateau (0.149 LSB) and misses the compliance edge at -1.070 LSB, which stands in ``signoff/pending``.
+   * - 31
+     - ``clamp_capacitance`` was met on the schematics (0.228 pF) and read 0.390 to 0.408 pF on the first drawing of the output stage, 0.344 pF without the extraction's double count of the kick dummy's shared terminal. A row once met fails CI when missed.
+     - a met row regressed
+     - The stage is redrawn: the 20 output cascodes as one device with shared drain stripes contacted over their middle fifth, the clamp directly below them with shared drain stripes, ``iout`` on a met3 collector and a met4 riser over the shortest path to the pin, and the kick dummy replaced by a MIM capacitor, so that no device has ``iout`` on both source and drain.
+     - ``clamp_capacitance`` in ``signoff run signoff/kolstep.toml`` with the output stage extracted: 0.250, 0.261 and 0.239 pF at tt, ss_cold and ff_hot against 0.3 pF; ``signoff run signoff/kolstep_output.toml`` passes DRC, LVS and its rows on the same drawing, and the clamp fault and the input-unit fault are caught.

@@ -176,7 +176,8 @@ def sequence_deck(title, bench, dut, codes, stop, name, model=None):
     if model is not None:
         lines.append(f"pre_osdi {OSDI}")
     lines += ["set num_threads=1"] + dc_loop(codes, f"{name}_dc.txt") + [
-        f"tran 0.5n {stop:g}",
+        # the step is capped at 2 ns as in the settling and write benches, on the model card alike
+        f"tran 0.5n {stop:g} 0 2n",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {name}.txt i(vsense)",

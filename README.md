@@ -57,9 +57,9 @@ The tester holds `code` at 127, loads `iout` with a 3.0 kOhm precision resistor,
 
 ## Fast write mode
 
-Through the code alone the output follows the mirror's gate drive, so full scale settles to 1 LSB 248 to 317 ns after a code edge and the current falls from 90% to 10% in 67 to 76 ns (`settling` and `write` with `--schematic`, before the drive is drawn). The fast write mode separates the amplitude from the pulse. The controller sets the code with `wr_en` low, while the clamp, a thick-oxide NMOS of W 264 from `iout` to `vss`, takes the mirror's current near 0 V. It then raises `wr_en` for the pulse width and drops it again. The mirror never moves, so the cell current rises with the bit line's own time constant and falls as fast as the clamp's gate turns on. With `wr_en` held high the macro behaves as without the mode.
+Through the code alone the output follows the mirror's gate drive, so full scale settles to 1 LSB 277 to 335 ns after a code edge from idle and idle 217 to 225 ns after a step down from full scale (`settling` in `signoff run signoff/kolstep.toml`, array and output stage extracted). The fast write mode separates the amplitude from the pulse. The controller sets the code with `wr_en` low, while the clamp, a thick-oxide NMOS of W 264 from `iout` to `vss`, takes the mirror's current near 0 V. It then raises `wr_en` for the pulse width and drops it again. The mirror never moves, so the cell current rises with the bit line's own time constant and falls as fast as the clamp's gate turns on. With `wr_en` held high the macro behaves as without the mode.
 
-The preset time depends on the direction of the code change. A higher code settles in up to 317 ns, and a lower one in up to the settling time from 127 to 0 (195 to 201 ns, schematic). A stepped RESET is a series of such pulses at rising codes, and a SET staircase runs with `wr_en` high and ends with `wr_en` falling. The clamp's gate is driven from `vddio` through a level shifter, and a vdd-sense branch turns the clamp on while `vdd` is still down, so the bit line stays near 0 V through power-up. The figures of the pulses at each corner are in the results below, and their timing table is in the datasheet.
+The preset time depends on the direction of the code change. A higher code settles in up to 335 ns, and a lower one in up to the settling time from 127 to 0, 225 ns (the same run). A stepped RESET is a series of such pulses at rising codes, and a SET staircase runs with `wr_en` high and ends with `wr_en` falling. The clamp's gate is driven from `vddio` through a level shifter, and a vdd-sense branch turns the clamp on while `vdd` is still down, so the bit line stays near 0 V through power-up. The figures of the pulses at each corner are in the results below, and their timing table is in the datasheet.
 
 ## Feedback loops
 
@@ -95,104 +95,107 @@ The figures are from `signoff run signoff/kolstep_array.toml` and from the drawi
 
 ### Output stage
 
-The output mirror and the bit-line clamp are drawn as one cell, `kolstep_output`, by `layout/kolstep_output.py` in the same way, with the helpers that both scripts share in `layout/common.py`. The 21 mirror units (W 26, L 5) form a common centroid of 3 rows by 7 columns with the input unit at the centre and a dummy at both ends of every row, so the first moment of the 20 output units about the input unit is zero in x and in y. The 21 cascodes sit in one row below the units in the same column order, with every other device turned so that no `iout` strip faces a `dout` strip, and the 21 keep-alive sinks have a row of their own. The clamp's four instances of six fingers sit at the bottom edge between the logic band and the `iout` and `vss` pins, on met3 buses with 3 um met4 straps to the pins, and the MIM capacitors sit beside it so that no met3 runs over them. The inverter's nets `wr_en_f` and `wr_en_b` are labelled, so that benches can read the thin-oxide voltages on the extraction.
+The output mirror and the bit-line clamp are drawn as one cell, `kolstep_output`, by `layout/kolstep_output.py` in the same way, with the helpers that both scripts share in `layout/common.py`. From the bottom the cell holds the clamp's four instances of six fingers with the MIM capacitors beside them, the cascode row, the three unit rows and the mirror's gate drive. The 21 mirror units (W 26, L 5) form a common centroid of 3 rows by 7 columns with the input unit at the centre and a dummy at both ends of every row, so the first moment of the 20 output units about the input unit is zero in x and in y. The 20 output cascodes are drawn as one device of 20 fingers whose drain stripes are each shared by two fingers, with the input cascode and the cascode bias diode beside them. `iout` runs from the cascodes' drains on a met3 collector and a met4 riser through the clamp's shared drain stripes to the pin, and a MIM capacitor from the clamp's inverted gate drive to `iout` cancels the clamp's release charge. The gate drive (follower, pull-down, gate resistor, loop capacitor, bias source and standing sink) fills the top band, and the input unit's own gate leaves its pad straight up on met4. The inverter's nets `wr_en_f` and `wr_en_b` are labelled, so that benches can read the thin-oxide voltages on the extraction.
 
 ![Drawn output stage](doc/kolstep_output.png)
 
 | Figure | Value |
 |---|---|
-| Drawn area | 94.98 by 176.64 um (16777 um2) |
-| Devices | 92, and 10 dummies |
-| Wiring capacitance | 1630 fF in all, 141 fF of it on `iout` |
-| Gain at 20.2 uA in, output at 0.9 V, `wr_en` high | 20.009 to 20.015 over the three corners |
+| Drawn area | 101.98 by 168.17 um (17150 um2) |
+| Devices | the schematic's 76, drawn as 57 device cells (the 20 output cascodes as one), and 6 dummies |
+| Wiring capacitance | 1490 fF in all, 72.2 fF of it on `iout` |
+| Gain at 20.2 uA in, output at 0.9 V, `wr_en` high | 20.012 to 20.017 over the three corners |
 | First moment of the output units about the input unit | 0.000 um in x and in y |
-| Series resistance of the clamp path, `iout` pin to `vss` pin | 2.963 Ohm (1.580 Ohm on the `iout` side, 1.384 Ohm on the `vss` side) |
+| Series resistance of the clamp path, `iout` pin to `vss` pin | 3.182 Ohm (1.795 Ohm on the `iout` side, 1.387 Ohm on the `vss` side) |
 
-The figures are from `signoff run signoff/kolstep_output.toml`. The series resistance is counted from the drawing by `scripts/clamp_path.py` (384 licons on the drains and 512 on the sources, mcon and via cuts, and the metal squares along each stripe and strap) at the kit's high-end sheet and contact values, because a capacitance-only extraction does not see it. It is held to 4 Ohm, which with the 13 Ohm of channel keeps the clamp under the 17 Ohm that leaves 1 LSB in a 2.2 kOhm cell. The moment is held within 500 um, which keeps the gain shift under a 10 mV/mm threshold gradient below 0.1%. The planted layout fault moves the input unit to a corner and reads -588 um.
+The figures are from `signoff run signoff/kolstep_output.toml` and its extraction. The series resistance is counted from the drawing by `scripts/clamp_path.py` (the licons on the drains and sources, mcon and via cuts, and the metal squares along each stripe and strap) at the kit's high-end sheet and contact values, because a capacitance-only extraction does not see it. It is held to 4 Ohm, which with the 13 Ohm of channel keeps the clamp under the 17 Ohm that leaves 1 LSB in a 2.2 kOhm cell. The moment is held within 500 um, which keeps the gain shift under a 10 mV/mm threshold gradient below 0.1%. The planted layout fault moves the input unit to a corner and reads 417.7 um in x and -588.4 um in y. The design notes (Drawn output stage) give the attempts of the redraw, the kick capacitor's sizing and where the pin capacitance lies.
 
 ### Area of the macro
 
 | Block | Devices | Area (um2) | Basis |
 |---|---|---|---|
 | Unit array `kolstep_array` | 62 | 6383 | drawn |
-| Output stage `kolstep_output` | 92 | 16777 | drawn |
-| Bias generator `kolstep_bias` | 41 | 35206 | estimated |
-| Trim DAC `kolstep_trim` | 181 | 103887 | estimated |
-| Switch drivers `kolstep_drivers` | 195 | 6754 | estimated |
-| Trim comparator `kolstep_comparator` | 15 | 1793 | estimated |
-| Analog core | 586 | 170800 | 23160 drawn, 147640 estimated |
+| Output stage `kolstep_output` | 57 drawn cells | 17150 | drawn |
+| Bias generator `kolstep_bias` | 41 | 35250 | estimated |
+| Trim DAC `kolstep_trim` | 181 | 117615 | estimated |
+| Switch drivers `kolstep_drivers` | 195 | 7647 | estimated |
+| Trim comparator `kolstep_comparator` | 15 | 2029 | estimated |
+| Analog core | 551 | 186074 | 23533 drawn, 162541 estimated |
 
-`make area` (`scripts/area.py`) draws every device of the blocks still schematic with the kit's Magic generator at its own W, L and finger count, guard ring included, and sums the bounding boxes. That sum is multiplied by the routing overhead of the two drawn cells, their drawn area over the bounding boxes of their placed devices (2.66 for the array, 1.97 for the output stage, 2.12 for both together). With either cell's own overhead the estimate lies between 137129 and 184885 um2. The trim DAC, with its 160 units of W 11 and L 20, takes 70% of the estimated area. The SAR logic and the wiring between blocks are not counted.
+`make area` (`scripts/area.py`) draws every device of the blocks still schematic with the kit's Magic generator at its own W, L and finger count, guard ring included, and sums the bounding boxes. That sum is multiplied by the routing overhead of the two drawn cells, their drawn area over the bounding boxes of their placed devices (2.66 for the array, 2.32 for the output stage, 2.40 for both together). With either cell's own overhead the estimate lies between 156938 and 179788 um2. The trim DAC, with its 160 units of W 11 and L 20, takes 72% of the estimated area. The SAR logic and the wiring between blocks are not counted.
 
 ## Results
 
-The figures below are from `signoff run signoff/kolstep.toml` in `.ci/run` on a clean clone of commit 3f28bfc, with the unit array and the output stage simulated from the Magic extractions of their layouts and every other block from its schematic (signoff's own table labels these rows "on the schematic", since the other blocks have no layout). Corners are tt (1.8 V, 3.3 V, 27 C), ss_cold (1.62 V, 3.0 V, -40 C) and ff_hot (1.98 V, 3.6 V, 105 C), and mismatch runs use fixed seeds at tt.
+The figures below are from `signoff run signoff/kolstep.toml` in `.ci/run` on a clean clone of commit COMMIT, with the unit array and the output stage simulated from the Magic extractions of their layouts and every other block from its schematic (signoff's own table labels these rows "on the schematic", since the other blocks have no layout). Corners are tt (1.8 V, 3.3 V, 27 C), ss_cold (1.62 V, 3.0 V, -40 C) and ff_hot (1.98 V, 3.6 V, 105 C), and mismatch runs use fixed seeds at tt.
 
 | Row | Limit | Worst | Where | Range | Status |
 |---|---|---|---|---|---|
-| DNL, every corner | -0.9 LSB or more | -0.102 LSB | ff_hot | -0.102 to -0.055 | met |
-| DNL, 20 mismatch samples | -0.9 LSB or more | -0.289 LSB | tt | -0.289 to -0.038 | met |
-| INL (endpoint), trim codes 0, 14 and 31 | 1.0 LSB or less | 0.498 LSB | tt, trim 0 | 0.253 to 0.498 | met |
-| INL, 20 mismatch samples (stretch) | 0.5 LSB or less | 0.756 LSB | tt | 0.264 to 0.756 | missed, stretch |
-| Full scale after the trim search, reference 0.85, 1.0 and 1.15 | 392 to 408 uA | 397.6 uA | tt, 1.15 | 397.6 to 401.8 | met |
-| Full scale after the trim search, 10 mismatch samples at each reference | 392 to 408 uA | 397.7 uA | tt | 397.7 to 402.6 | met |
-| Full-scale change, output 0 to 1.8 V, vddio 3.0 V | 1% or less | 0.169% | ss_cold | | met |
-| Settling 63 to 64 into 2.2 kOhm and 2 pF | 300 ns or less (150 ns stretch) | 64.5 ns | ff_hot | 4.1 to 64.5 | met |
-| Total power at code 127 | 3 mW or less | 1.675 mW | tt | | met |
+| DNL, every corner | -0.9 LSB or more | -0.105 LSB | ff_hot | -0.105 to -0.056 | met |
+| DNL, 20 mismatch samples | -0.9 LSB or more | -0.076 LSB | tt | -0.076 to -0.041 | met |
+| INL (endpoint), trim codes 0, 14 and 31 | 1.0 LSB or less | 0.513 LSB | tt, trim 0 | 0.233 to 0.513 | met |
+| INL, 20 mismatch samples (stretch) | 0.5 LSB or less | 0.661 LSB | tt | 0.293 to 0.661 | missed, stretch |
+| Full scale after the trim search, reference 0.85, 1.0 and 1.15 | 392 to 408 uA | 397.7 uA | tt, 1.15 | 397.7 to 401.8 | met |
+| Full scale after the trim search, 10 mismatch samples at each reference | 392 to 408 uA | 396.9 uA | tt, 1.15 | 396.9 to 402.8 | met |
+| Full-scale change, output 0 to 1.8 V, vddio 3.0 V | 1% or less | 0.054% | ss_cold | | met |
+| Settling 63 to 64 into 2.2 kOhm and 2 pF | 300 ns or less (150 ns stretch) | 25.3 ns | ff_hot | 6.8 to 25.3 | met |
+| Total power at code 127 | 3 mW or less | 1.943 mW | tt | | met |
 | Write levels missed, typical | 0 | 0 of 9 | tt | | met |
-| Write levels missed, every corner | 0 | 0 of 9 | every corner | worst level 0.69 LSB off (ff_hot) | met |
-| Model full scale against the transistors | 0.5% or less | 0.055% | ff_hot | 0.032 to 0.055 | met |
+| Write levels missed, every corner | 0 | 0 of 9 | every corner | worst level 0.062 LSB off (ss_cold) | met |
+| Model full scale against the transistors | 0.5% or less | MODELFS | | | met |
 | Trim logic bench around the model, 45 cases | 0 failures | 0 of 309 checks | | | met |
 | Outputs unknown after reset | 0 | 0 of 63 samples | | | met |
 | Trim logic flow: violations, setup and hold slack at slow and fast | 0, 0 ns, 0 ns | 0, 793.7 ns, 0.120 ns | | | met |
 
 | Project row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Untrimmed full scale at trim code 14 | 390.4 to 416.8 uA | 400.9 uA | ff_hot | met (400.9 to 402.3) |
-| Model's own full scale at trim code 14 | 390.4 to 416.8 uA | 400.7 uA | ff_hot | met (400.7 to 402.3) |
-| Largest write-level difference, model against transistors | 0.5 LSB or less | 0.483 LSB | ff_hot | met |
+| Untrimmed full scale at trim code 14 | 390.4 to 416.8 uA | 400.7 uA | ff_hot | met (400.7 to 402.4) |
+| Model's own full scale at trim code 14 | 390.4 to 416.8 uA | MODELOWN |
+| Largest write-level difference, model against transistors | 0.5 LSB or less | MODELWRITE |
 | Comparator offset, 3 sigma of 10 samples | 10 mV or less | 7.6 mV | tt | met |
 | Trim DAC DNL, half leg included | +0.2 to -0.5 step | +0.021, -0.025 step | ss_cold | met |
 | Trim DAC headroom, code 31, reference 15% low | 0 mV or more | 60.4 mV | ss_cold | met |
 | Trim DAC with ir held at 1.291 V, code 31 and half, reference 15% high | 0 mV or more | 63.4 mV | ff_hot | met |
 | Trim DAC with ir held at 1.35 V, code 31 and half, reference 15% high | 0 mV or more | 46.5 mV | ss_cold | met |
-| Settling 0 to 127 | 500 ns or less | 458.1 ns | ff_hot | met |
-| Settling 127 to 0 | 500 ns or less | 1072 ns | ff_hot | missed, pending |
-| Settling 24 to 12 | 500 ns or less | 426.2 ns | ff_hot | met |
+| Settling 0 to 127 | 500 ns or less | 335.4 ns | ss_cold | met (277.0 to 335.4) |
+| Settling 127 to 0 | 500 ns or less | 225.3 ns | ff_hot | met (216.8 to 225.3) |
+| Settling 24 to 12 | 500 ns or less | 133.3 ns | ss_cold | met (116.6 to 133.3) |
 | Array full scale over 127/64 I_R | 0.997 to 1.003 | 0.989 | ff_hot | missed, pending |
 | Array DNL, array alone | -0.5 LSB or more | -0.106 LSB | ff_hot | met |
 | Ladder leg and cascode VDS - VDSAT (schematic ladder and cascodes) | 0 mV or more | 148 mV, 162 mV | ff_hot, ss_cold | met |
 | Ladder unit pair sigma, 20 samples | 0.43% or less | 0.386% | tt | met |
-| Output stage gain at 20.2 uA in, output at 0.9 V, `wr_en` high (extracted stage) | 19.96 to 20.04 | 20.015 | ff_hot | met (20.009 to 20.015) |
-| Output stage resistance at 400 uA (extracted stage) | 0.45 MOhm or more | 4.41 MOhm | ss_cold | met (4.41 to 7.57) |
-| Output stage settling, 24 to 12 and from idle (extracted stage) | 500 ns or less | 423 ns, 466 ns | ff_hot | met |
-| Mirror headroom and VDS - VDSAT at 400 uA, output at 1.8 V (schematic mirror) | 1.1 V or less, 0 mV or more | 0.908 V, 85.9 mV | ff_hot, ss_cold | met |
+| Output stage gain at 20.2 uA in, output at 0.9 V, `wr_en` high (extracted stage) | 19.96 to 20.04 | 20.017 | ff_hot | met (20.012 to 20.017) |
+| Output stage resistance at 400 uA (extracted stage) | 0.45 MOhm or more | 10.25 MOhm | ss_cold | met (10.25 to 12.90) |
+| Output stage settling, 24 to 12 and from idle (extracted stage) | 500 ns or less | 141 ns, 343 ns | ss_cold | met |
+| Mirror headroom and VDS - VDSAT at 400 uA, output at 1.8 V (schematic mirror) | 1.1 V or less, 0 mV or more | 1.022 V, 184.7 mV | ff_hot, ss_cold | met |
+| Phase margin of the mirror's input loop at code 127 and code 0 (schematic mirror) | 60 degrees or more | 69.9, 83.8 degrees | ff_hot, ss_cold | met (69.9 to 72.8, 83.8 to 86.1), one unity crossing each |
+| Output at code 0, every corner and 20 mismatch samples | above 0 uA | 0.182 uA | ss_cold | met (0.182 to 0.242; 0.182 to 0.249 over the samples) |
 | Largest thin-oxide voltage, bias, comparator and core with vddio first | 1.98 V or less | 1.98 V | ff_hot | met |
 | Largest thin-oxide voltage over the write sequence | 1.98 V or less | 1.995 V | ff_hot | missed, pending |
-| Largest thin-oxide voltage over the trim search | 1.98 V or less | 2.018 V | ff_hot, 0.85 | missed, pending |
-| Largest thin-oxide voltage over the fast write pulses, SET and RESET cell | 1.98 V or less | 2.012 V, 2.012 V | ff_hot | missed, pending |
-| Bias start-up from vddio, and trim DAC reference from vdd, to 1% | 5 us, 20 us or less | 2.57 us, 13.3 us | ss_cold | met (2.40 to 2.57, 11.2 to 13.3) |
-| Linearity sweep: drivers against the ideal gates, gmin steppings | 5 mV, 2 or less | 0.545 mV, 69 | ff_hot, ss_cold | steppings missed at ss_cold, pending (1 to 2 at tt and ff_hot) |
+| Largest thin-oxide voltage over the trim search | 1.98 V or less | 2.023 V | ff_hot, 0.85 | missed, pending |
+| Largest thin-oxide voltage over the fast write pulses, SET and RESET cell | 1.98 V or less | 1.996 V, 2.004 V | ff_hot | missed, pending |
+| Bias start-up from vddio, and trim DAC reference from vdd, to 1% | 5 us, 20 us or less | 1.93 us, 13.3 us | ss_cold | met (1.86 to 1.93, 11.2 to 13.3) |
+| Linearity sweep: drivers against the ideal gates, gmin steppings | 5 mV, 2 or less | 0.427 mV, 3 | ff_hot, ss_cold and ff_hot | steppings missed, pending (2 at tt) |
 
 | Fast write row | Limit | Worst | Where | Range | Status |
 |---|---|---|---|---|---|
-| Cell current 10% to 90% after `wr_en` rises | 15 ns or less | 14.41 ns | ss_cold | 13.98 to 14.41 | met |
-| Cell current 90% to 10% after `wr_en` falls | 5 ns or less | 0.30 ns | ff_hot | 0.26 to 0.30 | met |
-| Delay from `wr_en` rising, 50% to 50% | 10 ns or less | 7.80 ns | ss_cold | 6.62 to 7.80 | met |
-| Delay from `wr_en` falling, 50% to 50% | 10 ns or less | 5.14 ns | ss_cold | 3.07 to 5.14 | met |
-| Cell current 40 ns into a 50 ns pulse against DC | 1 LSB or less | 0.86 LSB | ff_hot | 0.72 to 0.86 | met |
-| Current left with `wr_en` low | 1 LSB or less | 0.54 LSB | ff_hot | 0.41 to 0.54 | met |
-| Bit line of a RESET cell back below 0.1 V | 10 ns or less | 5.51 ns | ss_cold | 3.45 to 5.51 | met |
+| Cell current 10% to 90% after `wr_en` rises | 15 ns or less | 12.46 ns | ff_hot | 11.80 to 12.46 | met |
+| Cell current 90% to 10% after `wr_en` falls | 5 ns or less | 0.31 ns | ff_hot | 0.25 to 0.31 | met |
+| Delay from `wr_en` rising, 50% to 50% | 10 ns or less | 7.15 ns | ss_cold | 6.47 to 7.15 | met |
+| Delay from `wr_en` falling, 50% to 50% | 10 ns or less | 5.46 ns | ss_cold | 3.28 to 5.46 | met |
+| Cell current 40 ns into a 50 ns pulse against DC, 2.2 kOhm | 1 LSB or less | 0.092 LSB | ss_cold | 0.080 to 0.092 | met |
+| Cell current 40 ns into a pulse at code 127 into 4.5 kOhm and 2 pF, against an ideal source into 4.5 kOhm and 2.3 pF (project row) | -1 to 1 LSB | -0.865 LSB | ss_cold | -0.865 to -0.674 | met |
+| Current left with `wr_en` low | 1 LSB or less | 0.53 LSB | ff_hot | 0.41 to 0.53 | met |
+| Bit line of a RESET cell back below 0.1 V | 10 ns or less | 5.84 ns | ss_cold | 3.67 to 5.84 | met |
 | SET staircase levels missed with `wr_en` high | 0 | 0 of 8 | every corner | | met |
 | Clamp on, code 127 into 2.2 kOhm | 1 LSB or less | 0.53 LSB | ff_hot | 0.41 to 0.53 | met |
-| Clamp leakage, output at 1.8 V, bounded by the stage's pin current | 0.1 LSB or less | 0.0081 LSB | ff_hot | | met |
-| Capacitance the clamp adds to `iout`, drawn stage less the mirror's schematic | 0.3 pF or less | 0.408 pF | ss_cold | 0.390 to 0.408 | missed, pending |
+| Clamp leakage, output at 1.8 V, bounded by the stage's pin current | 0.1 LSB or less | 0.0068 LSB | ff_hot | | met |
+| Capacitance the clamp adds to `iout`, drawn stage less the mirror's schematic | 0.3 pF or less | 0.261 pF | ss_cold | 0.239 to 0.261 | met |
 | Cell current while vddio and then vdd ramp, `wr_en` low | 1 LSB or less | 0.53 LSB | ff_hot | 0.41 to 0.53 | met |
 | Largest thin-oxide voltage of the clamp during the ramp | 1.98 V or less | 1.98 V | ff_hot | | met |
-| Model pulse edges and delays against the transistors | 2 ns or less | 1.95 ns | ss_cold | 0.74 to 1.95 | met |
-| Model plateau against the transistors | 0.5 LSB or less | 0.44 LSB | ff_hot | 0.25 to 0.44 | met |
+| Model pulse edges and delays against the transistors | 2 ns or less | MODELEDGE |
+| Model plateau against the transistors | 0.5 LSB or less | MODELPLAT |
 
-The thin-oxide misses are switching overshoot at logic edges for under 1 ns, on the switch gates, the comparator's output and the kit's own buffers, and three attempts on them are recorded in the design notes. The 20 mismatch samples of the linearity sweep are other draws than before the fast write mode and the drawn output stage, since new and renumbered devices take their own draws from the same seeded stream. The trim search chose codes 30, 14 and 1 at tt for the reference 15% low, nominal and 15% high. The drawn array's own configuration, `signoff/kolstep_array.toml`, passes DRC, LVS, extraction, its DNL row (-0.057, -0.098 and -0.106 LSB at tt, ss_cold and ff_hot) and its moment rows, and its planted layout fault is caught. The drawn output stage's configuration, `signoff/kolstep_output.toml`, passes DRC, LVS, extraction, its gain row (20.009 to 20.015), its moment, unit-count and clamp-path rows, and its planted layout fault is caught. The six planted faults of the three configurations are all caught. That whole CI run, the three configurations included, took 1352 s (22.5 minutes) on 8 cores and 97.9 CPU minutes, as `.ci/run` prints them, against 30 minutes and 150 CPU minutes. The crossing corners and the threshold gradient run outside CI, and their figures are in `doc/design_notes.md`; the crossings were last run with the output stage from its schematic.
+The thin-oxide misses are switching overshoot at logic edges for under 1 ns, on the switch gates, the comparator's output and the kit's own buffers, and three attempts on them are recorded in the design notes. The linearity sweep's extra steppings are the two points after the first, which fail to restart from the first point's gmin-stepped solution (design notes, Linearity sweep and gmin stepping); they cost CPU time, not accuracy. The 20 mismatch samples of the linearity sweep are other draws than before the output stage's rework, since new and renumbered devices take their own draws from the same seeded stream. The trim search chose codes 30, 14 and 1 at tt for the reference 15% low, nominal and 15% high. The drawn array's own configuration, `signoff/kolstep_array.toml`, passes DRC, LVS, extraction, its DNL row (-0.057, -0.098 and -0.106 LSB at tt, ss_cold and ff_hot) and its moment rows, and its planted layout fault is caught. The drawn output stage's configuration, `signoff/kolstep_output.toml`, passes DRC, LVS, extraction, its gain row (20.012 to 20.017), its moment, unit-count and clamp-path rows, and its planted layout fault is caught. The six planted faults of the three configurations are all caught. CITIME The crossing corners and the threshold gradient run outside CI, and their figures are in `doc/design_notes.md`; the fast write pulses were run at ss, 105 C, 1.62 V and 3.0 V on the reworked stage (design notes, Drawn output stage), the other crossings with the output stage from its schematic.
 
 Rows that are not met are listed with their best figures and causes in `signoff/pending`, which CI prints. The verdict of `signoff/kolstep.toml` is therefore SIGNOFF OPEN, not a sign-off.
 
@@ -232,7 +235,7 @@ Sizes cite points of the gm/ID tables that `scripts/gmid_tables.py` writes from 
 | `settling` | `benches/settling.sp`, steps 0 to 127, 127 to 0, 63 to 64 and 24 to 12 into 2.2 kOhm and 2 pF | `settle_ns` and the large steps |
 | `power` | `benches/power.sp`, code 127 into 2.2 kOhm | `total_mw` |
 | `write` | `benches/write.sp`, RESET then SET staircase into `pcm_cell` through the code alone | `levels_missed`, `levels_checked`, `reset_fall_ns` |
-| `reset_pulse` | `benches/reset_pulse.sp`, the fast write mode into `pcm_cell`: a pulse at code 127, a stepped RESET of 50 ns pulses at 96, 112 and 127, a preset down to 12 and a pulse there, and a SET staircase ending with `wr_en` falling; `reset_cell=1` runs a pulse into a RESET cell | rise, fall and both delays of the current in the cell's resistor, its error 40 ns into each pulse, the current left with `wr_en` low, `bitline_low_ns` |
+| `reset_pulse` | `benches/reset_pulse.sp`, the fast write mode into `pcm_cell`: a pulse at code 127, a stepped RESET of 50 ns pulses at 96, 112 and 127, a preset down to 12 and a pulse there, and a SET staircase ending with `wr_en` falling; `reset_cell=1` runs a pulse into a RESET cell, and `cell_ohm=4500` one pulse at code 127 into 4.5 kOhm and 2 pF, the compliance edge, against an ideal source of the run's own DC current into 4.5 kOhm and 2.3 pF | rise, fall and both delays of the current in the cell's resistor, its error 40 ns into each pulse, the current left with `wr_en` low, `bitline_low_ns`, `edge_error_lsb` |
 | `clamp` | `benches/clamp.sp`, code 127 with `wr_en` low into 2.2 kOhm, and the output stage at its pins with `wr_en` high and no input current, beside the mirror's schematic | `off_lsb`, `leak_lsb`, `cap_pf`, `stage_cap_pf` |
 | `clamp_ramp` | `benches/clamp_ramp.sp`, vddio and then vdd ramped with `wr_en` low | `ramp_max_lsb`, `ramp_thin_vmax_v` |
 | `model` | `kolstep/model.py`, block runs at the corner, the fit of the 21 parameters of `va/kolstep.va` (the clamp's conductance, time constants, release charge and the pin capacitance among them), then the model and the chain at full scale, over the write sequence and over two pulses | `fs_error_pct`, `fs_model_ua`, `write_diff_lsb`, `pulse_edge_diff_ns`, `pulse_plateau_diff_lsb` |
@@ -240,7 +243,7 @@ Sizes cite points of the gm/ID tables that `scripts/gmid_tables.py` writes from 
 | `trim_reset` | `tests/trim_reset_tb.sv` in Icarus, outputs sampled under reset with the other inputs unknown | `unknown_outputs`, `outputs_sampled` |
 | `trim_flow` | `scripts/trim_flow.py`, the kit's OpenROAD flow from `flow/config.mk` and `flow/constraint.sdc` | `drc_violations`, `setup_slack_ns`, `hold_slack_ns` |
 
-Block benches (`trim_dac`, `trim_dac_compliance`, `bias_op`, `array_dc`, `array_margins`, `unit_pair`, `drivers`, `mirror`, `mirror_margins`, `comparator`) and `thin_ramp` carry the project's own rows from the budgets. `array_dc` reads the array only at its pins and at the named nets `op` and `om`, so it runs on the extraction, and `array_margins` includes the ladder and cascode cells directly to read their VDS - VDSAT on the schematic. In the same way `mirror` takes the gain, output resistance, gate capacitance and settling at the pins of `kolstep_output` with `wr_en` high, and `mirror_margins` includes `kolstep_mirror.spice` directly for the VDS - VDSAT and headroom of the mirror's devices on the schematic. The clamp's leakage is the fall of the stage's pin current from 0 V to 1.8 V with no input current, which bounds it from above, and the capacitance that the clamp adds is the stage's pin capacitance less that of the mirror's schematic, which counts the drawn wiring of `iout` to the clamp. The measurements are in `kolstep/measure.py`, with the posts in `kolstep/posts.py`. `settle_ns` runs from the 50% point of the code edge to the last instant at which the current lies more than 1 LSB from the DC current of the new code, and reads 0 when the current never leaves that band. One LSB is the run's own (I(127) - I(0)) / 127. Every post fails on a short, missing or garbled record. The test inputs in `tests/cases` are written by `tests/cases/make_cases.py`.
+Block benches (`trim_dac`, `trim_dac_compliance`, `bias_op`, `array_dc`, `array_margins`, `unit_pair`, `drivers`, `mirror`, `mirror_margins`, `mirror_loop`, `comparator`) and `thin_ramp` carry the project's own rows from the budgets. `mirror_loop` breaks the mirror's input loop at the input unit's gate on the schematic and reads its phase margin and unity crossings at code 0 and at code 127. `array_dc` reads the array only at its pins and at the named nets `op` and `om`, so it runs on the extraction, and `array_margins` includes the ladder and cascode cells directly to read their VDS - VDSAT on the schematic. In the same way `mirror` takes the gain, output resistance, gate capacitance and settling at the pins of `kolstep_output` with `wr_en` high, and `mirror_margins` includes `kolstep_mirror.spice` directly for the VDS - VDSAT and headroom of the mirror's devices on the schematic. The clamp's leakage is the fall of the stage's pin current from 0 V to 1.8 V with no input current, which bounds it from above, and the capacitance that the clamp adds is the stage's pin capacitance less that of the mirror's schematic, which counts the drawn wiring of `iout` to the clamp. The measurements are in `kolstep/measure.py`, with the posts in `kolstep/posts.py`. `settle_ns` runs from the 50% point of the code edge to the last instant at which the current lies more than 1 LSB from the DC current of the new code, and reads 0 when the current never leaves that band. One LSB is the run's own (I(127) - I(0)) / 127. Every post fails on a short, missing or garbled record. The test inputs in `tests/cases` are written by `tests/cases/make_cases.py`.
 
 The bench cell `pcm_cell` (`benches/pcm_cell.spice`) is 2.2 kOhm when SET and 1 MOhm when RESET, with 2 pF of bit line. RESET pulses are applied to a SET cell.
 

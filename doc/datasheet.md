@@ -15,13 +15,13 @@ iref ─► bias ─► trim DAC ─► W-2W ladder ─► NMOS cascodes ─► 
 ## Features
 
 - 7-bit W-2W current-steering DAC, 0 to 400 uA at an LSB of 3.15 uA
-- Fast write mode: pulses gated by `wr_en` rise in 14.0 to 14.4 ns and fall in under 0.31 ns in the cell
+- Fast write mode: pulses gated by `wr_en` rise in 11.8 to 12.5 ns and fall in under 0.31 ns in the cell, and hold their level within 0.87 LSB of an ideal source at the 1.8 V compliance edge at tt, ss_cold and ff_hot
 - DNL above -0.9 LSB at every code, corner and mismatch sample simulated
 - Output compliance from 0 to 1.8 V with a 3.0 V output rail
 - 5-bit trim of the full scale from 0.85 to 1.18 of nominal, with a half-step rounding trial
 - Trim search of 12 clock periods at 1 MHz against an on-chip comparator, with the code stored off the macro and loaded back through `trim_load`
-- 1.7 mW at full scale, typical
-- Unit array (126.15 by 50.60 um) and output stage (94.98 by 176.64 um) drawn, analog core about 0.17 mm2 with the other blocks estimated
+- 1.9 mW at full scale, typical
+- Unit array (126.15 by 50.60 um) and output stage (101.98 by 168.17 um) drawn, analog core about 0.19 mm2 with the other blocks estimated
 
 ## Pins
 
@@ -73,25 +73,26 @@ Every figure below is simulated in ngspice with the SKY130 models. The corners a
 | Parameter | Condition | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
 | Resolution | | | 7 | | bits | |
-| Full-scale current I(127) | | 400.9 | 401.9 | 402.4 | uA | P linearity_tt, linearity_ss_cold, linearity_ff_hot |
-| LSB | | 3.156 | 3.164 | 3.168 | uA | P linearity |
-| Zero-scale current I(0) | | 0.063 | 0.092 | 0.125 | uA | P linearity |
-| DNL, lowest | | -0.102 | -0.055 | | LSB | P linearity |
+| Full-scale current I(127) | | 400.7 | 401.8 | 402.4 | uA | P linearity_tt, linearity_ss_cold, linearity_ff_hot |
+| LSB | | 3.153 | 3.162 | 3.167 | uA | P linearity |
+| Zero-scale current I(0) | | 0.182 | 0.213 | 0.242 | uA | P linearity |
+| DNL, lowest | | -0.105 | -0.056 | | LSB | P linearity |
 | DNL, highest (code 64) | | | 0.654 | 1.254 | LSB | P linearity |
-| INL | | | 0.358 | 0.671 | LSB | P linearity |
-| INL | tt, trim code 0 and 31 | | 0.498, 0.253 | | LSB | P linearity_tt_trim_0, linearity_tt_trim_31 |
-| DNL, lowest | 20 mismatch samples | -0.256 | | | LSB | S linearity |
-| INL | 20 mismatch samples | | | 0.789 | LSB | S linearity |
+| INL | | | 0.363 | 0.735 | LSB | P linearity |
+| INL | tt, trim code 0 and 31 | | 0.513, 0.233 | | LSB | P linearity_tt_trim_0, linearity_tt_trim_31 |
+| DNL, lowest | 20 mismatch samples | -0.076 | | | LSB | S linearity |
+| INL | 20 mismatch samples | | | 0.661 | LSB | S linearity |
+| Output at code 0 | 20 mismatch samples | 0.182 | | 0.249 | uA | S linearity |
 
-The DNL peaks at the major carries, highest at code 64 and at ff_hot, because the kit's nfet_01v8 divides current unevenly along the ladder and the series elements are only partly compensated. The DNL stays above -0.9 LSB everywhere, so the transfer is monotonic.
+The zero-scale current is the gate drive's standing 10 nA in the mirror input, twenty times over. The DNL peaks at the major carries, highest at code 64 and at ff_hot, because the kit's nfet_01v8 divides current unevenly along the ladder and the series elements are only partly compensated. The DNL stays above -0.9 LSB everywhere, so the transfer is monotonic.
 
 ### Output
 
 | Parameter | Condition | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
-| Full-scale change, output 0 to 1.8 V | code 127, trim 14 | 0.104 | 0.121 | 0.169 | % | P compliance_tt, compliance_ss_cold, compliance_ff_hot |
-| Output resistance of the output stage | 400 uA, output at 0.9 V, `wr_en` high | 4.41 | 6.51 | 7.57 | MOhm | S mirror, extracted output stage |
-| Output stage gain | 20.2 uA in, output at 0.9 V, `wr_en` high | 20.009 | 20.011 | 20.015 | | S mirror, extracted output stage |
+| Full-scale change, output 0 to 1.8 V | code 127, trim 14 | 0.039 | 0.039 | 0.054 | % | P compliance_tt, compliance_ss_cold, compliance_ff_hot |
+| Output resistance of the output stage | 400 uA, output at 0.9 V, `wr_en` high | 10.25 | 12.90 | 12.90 | MOhm | S mirror, extracted output stage |
+| Output stage gain | 20.2 uA in, output at 0.9 V, `wr_en` high | 20.012 | 20.015 | 20.017 | | S mirror, extracted output stage |
 
 The full-scale change is largest at ss_cold, whose 3.0 V rail leaves the least headroom.
 
@@ -101,12 +102,12 @@ Code steps are applied through kit buffers into 2.2 kOhm and 2 pF. Settling runs
 
 | Parameter | Condition | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
-| Settling, code 63 to 64 | | 4.1 | 20.7 | 64.5 | ns | S settling |
-| Settling, code 0 to 127 | | 367 | 414 | 458 | ns | S settling |
-| Settling, code 127 to 0 | | 819 | 939 | 1072 | ns | S settling |
-| Settling, code 24 to 12 | | 336 | 379 | 426 | ns | S settling |
-| RESET fall, 90% to 10% | code 127 to 0 into a SET cell | 220 | 247 | 273 | ns | S write |
-| Write level error, worst of nine | end of each 500 ns step | | 0.49 | 0.69 | LSB | S write |
+| Settling, code 63 to 64 | | 6.8 | 12.9 | 25.3 | ns | S settling |
+| Settling, code 0 to 127 | | 277 | 308 | 335 | ns | S settling |
+| Settling, code 127 to 0 | | 217 | 217 | 225 | ns | S settling |
+| Settling, code 24 to 12 | | 117 | 125 | 133 | ns | S settling |
+| RESET fall, 90% to 10% | code 127 to 0 into a SET cell | 71.5 | 76.2 | 80.6 | ns | S write |
+| Write level error, worst of nine | end of each 500 ns step | | 0.020 | 0.062 | LSB | S write |
 
 The write sequence is 1 us at code 0, a RESET pulse at code 127 for 500 ns into a SET cell (2.2 kOhm and 2 pF), 500 ns at code 0, and a SET staircase of codes 96, 84, 72, 60, 48, 36, 24 and 12 at 500 ns a step. Each of the nine levels is judged against the DC current of its code, and no level missed by more than 1 LSB at any corner.
 
@@ -116,21 +117,23 @@ The controller sets the code with `wr_en` low, while the clamp holds `iout` near
 
 | Parameter | Condition | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
-| Preset time, rising code | code 0 to 127, to 1 LSB | 367 | 414 | 458 | ns | S settling |
-| Preset time, falling code | code 127 to 0, to 1 LSB | 819 | 939 | 1072 | ns | S settling |
-| Rise, 10% to 90% | slowest of five pulses | 13.98 | 14.12 | 14.41 | ns | S reset_pulse |
-| Fall, 90% to 10% | slowest of six edges | 0.26 | 0.26 | 0.30 | ns | S reset_pulse |
-| Delay, `wr_en` rising to current | longest of five | 6.62 | 7.02 | 7.80 | ns | S reset_pulse |
-| Delay, `wr_en` falling to current | longest of six | 3.07 | 3.75 | 5.14 | ns | S reset_pulse |
-| Plateau error, 40 ns into the pulse | largest magnitude | 0.72 | 0.75 | 0.86 | LSB | S reset_pulse |
-| Current left with `wr_en` low | largest, from 20 ns after each falling edge | 0.41 | 0.47 | 0.54 | LSB | S reset_pulse |
-| Bit line back below 0.1 V | RESET cell (1 MOhm), code 127 | 3.45 | 4.13 | 5.51 | ns | S reset_pulse |
-| Clamp current with `wr_en` high | ff_hot, fall of the stage's pin current from 0 V to 1.8 V with no input current |  | | 0.0081 | LSB | S clamp |
-| Capacitance added to `iout` | output at 0.9 V, drawn stage less the mirror's schematic (limit 0.3 pF, missed) | 0.390 | 0.400 | 0.408 | pF | S clamp |
-| Pin capacitance of the output stage | output at 0.9 V, `wr_en` high, no input current |  | 0.550 | | pF | S clamp |
+| Preset time, rising code | code 0 to 127, to 1 LSB | 277 | 308 | 335 | ns | S settling |
+| Preset time, falling code | code 127 to 0, to 1 LSB | 217 | 217 | 225 | ns | S settling |
+| Preset time, falling code | code 24 to 12, to 1 LSB | 117 | 125 | 133 | ns | S settling |
+| Rise, 10% to 90% | slowest of five pulses | 11.80 | 11.92 | 12.46 | ns | S reset_pulse |
+| Fall, 90% to 10% | slowest of six edges | 0.25 | 0.25 | 0.31 | ns | S reset_pulse |
+| Delay, `wr_en` rising to current | longest of five | 6.47 | 6.47 | 7.15 | ns | S reset_pulse |
+| Delay, `wr_en` falling to current | longest of six | 3.28 | 4.02 | 5.46 | ns | S reset_pulse |
+| Plateau error, 40 ns into the pulse | largest magnitude, 2.2 kOhm | 0.080 | 0.080 | 0.092 | LSB | S reset_pulse |
+| Compliance edge, 40 ns into the pulse | code 127 into 4.5 kOhm (1.8 V) and 2 pF, against an ideal source of the same DC current into 4.5 kOhm and 2.3 pF | -0.865 | -0.715 | -0.674 | LSB | S reset_pulse, `cell_ohm=4500` |
+| Current left with `wr_en` low | largest, from 20 ns after each falling edge | 0.41 | 0.46 | 0.53 | LSB | S reset_pulse |
+| Bit line back below 0.1 V | RESET cell (1 MOhm), code 127 | 3.67 | 4.40 | 5.84 | ns | S reset_pulse |
+| Clamp current with `wr_en` high | ff_hot, fall of the stage's pin current from 0 V to 1.8 V with no input current |  | | 0.0068 | LSB | S clamp |
+| Capacitance added to `iout` | output at 0.9 V, drawn stage less the mirror's schematic (limit 0.3 pF) | 0.239 | 0.250 | 0.261 | pF | S clamp |
+| Pin capacitance of the output stage | output at 0.9 V, `wr_en` high, no input current | 0.350 | 0.363 | 0.377 | pF | S clamp |
 | Input capacitance of `wr_en` and `code[6:0]` | MIM capacitor at the pin | 65 | 76 | 87 | fF | kit capacitor corners |
 
-The rise follows the bit line's own time constant, 2.2 kOhm and 2 pF with the output stage's 0.55 pF, since the mirror keeps its current throughout. The bit line's swing also kicks the output cascodes' gate bias and, through the mirror's output node, its 4.9 pF gate, which recovers over about 60 ns and sets the plateau error. The fall is the clamp turning on. The preset time depends on the direction of the code change, because a falling code waits for the mirror's gate to charge up, and a lower code should be set up to the 127 to 0 figure ahead of its pulse. The plot shows the pulses at tt into a SET cell and the return of the bit line of a RESET cell.
+The rise follows the bit line's own time constant, 2.2 kOhm and 2 pF with the output stage's 0.36 pF, since the mirror keeps its current throughout. The bit line's swing kicks the output cascodes' gate bias, which a 40 uA bias diode takes back within the pulse, and the mirror's gate is driven by its own follower, so the plateau sits within 0.1 LSB of the DC current. At the 1.8 V compliance edge the cell current lags an ideal source into the same cell by 0.67 to 0.87 LSB 40 ns into the pulse, most of it the drawn wiring on `iout`; at ss, 105 C with the lowest rails it lags by 1.07 LSB (design notes, Drawn gate drive). The fall is the clamp turning on. The preset time depends on the direction of the code change, and a lower code should be set up the 127 to 0 figure ahead of its pulse. The plot shows the pulses at tt into a SET cell and the return of the bit line of a RESET cell.
 
 ![Fast write pulses into a SET cell and a RESET cell](kolstep_reset_pulse.png)
 
@@ -140,15 +143,15 @@ The trim DAC scales the ladder's reference by k = 0.85 + 0.01065 t for the trim 
 
 | Parameter | Condition | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
-| Full scale at trim code 0, over code 14 | tt | | 0.848 | | | P linearity_tt_trim_0, linearity_tt |
-| Full scale at trim code 31, over code 14 | tt | | 1.185 | | | P linearity_tt_trim_31, linearity_tt |
+| Full scale at trim code 0, over code 14 | tt | | 0.849 | | | P linearity_tt_trim_0, linearity_tt |
+| Full scale at trim code 31, over code 14 | tt | | 1.184 | | | P linearity_tt_trim_31, linearity_tt |
 | Trim DAC DNL, half leg included | | -0.025 | | 0.021 | step | S trim_dac, schematic |
-| Untrimmed full scale | | 400.9 | 401.8 | 402.3 | uA | S trim, P trim_tt |
-| Untrimmed full-scale error | | +0.21 | +0.45 | +0.58 | % | S trim, P trim_tt |
-| Untrimmed full-scale error | 10 mismatch samples | -0.41 | | +1.07 | % | S trim |
-| Trimmed full scale | `iref` 8.5, 10 and 11.5 uA | 397.6 | 401.8 | 401.8 | uA | S trim, P trim_tt |
-| Trimmed full-scale error | `iref` 8.5, 10 and 11.5 uA | -0.60 | +0.45 | +0.45 | % | S trim, P trim_tt |
-| Trimmed full-scale error | 10 mismatch samples at each `iref` | -0.74 | | +0.91 | % | S trim |
+| Untrimmed full scale | | 400.7 | 401.8 | 402.4 | uA | S trim, P trim_tt |
+| Untrimmed full-scale error | | +0.17 | +0.44 | +0.59 | % | S trim, P trim_tt |
+| Untrimmed full-scale error | 10 mismatch samples | -0.63 | | +1.65 | % | S trim |
+| Trimmed full scale | `iref` 8.5, 10 and 11.5 uA | 397.7 | 401.8 | 401.8 | uA | S trim, P trim_tt |
+| Trimmed full-scale error | `iref` 8.5, 10 and 11.5 uA | -0.57 | +0.44 | +0.44 | % | S trim, P trim_tt |
+| Trimmed full-scale error | 10 mismatch samples at each `iref` | -0.78 | | +0.71 | % | S trim |
 | Search time | from the edge that takes `trim_start` to `trim_done` | | 12 | | periods | S trim, P trim_tt |
 
 The typical trimmed figure is the search at tt with `iref` at 10 uA, which kept code 14. The codes chosen at tt were 30, 14 and 1 for `iref` 15% low, nominal and 15% high, at ss_cold 30, 13 and 1, and at ff_hot 30, 14 and 2 (S trim).
@@ -167,12 +170,12 @@ The ten mismatch samples have a mean offset of 0.47 mV and a sigma of 2.38 mV.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
-| Total power, `vdd`, `vddio` and `iref` | code 127 into 2.2 kOhm | 1.52 | 1.67 | 1.84 | mW | P power_tt, power_ss_cold, power_ff_hot |
+| Total power, `vdd`, `vddio` and `iref` | code 127 into 2.2 kOhm | 1.77 | 1.94 | 2.13 | mW | P power_tt, power_ss_cold, power_ff_hot |
 | `vdd` current | code 127 | 21.3 | 22.6 | 27.9 | uA | P power |
-| `vddio` current, output current included | code 127 | 492.1 | 492.4 | 492.4 | uA | P power |
-| Voltage at `iref` | 10 uA | 0.86 | 0.96 | 1.04 | V | P power, derived |
+| `vddio` current, output current included | code 127 | 573.7 | 573.7 | 574.0 | uA | P power |
+| Voltage at `iref` | 10 uA | 0.87 | 0.96 | 1.04 | V | P power, derived |
 
-The supply currents are the averaged powers of the last 1 us divided by the rail voltage of the corner, and the `iref` voltage is the power left over divided by 10 uA. The `vddio` current holds about 90 uA besides the 401 uA output.
+The supply currents are the averaged powers of the last 1 us divided by the rail voltage of the corner, and the `iref` voltage is the power left over divided by 10 uA. The `vddio` current holds about 172 uA besides the 401 uA output, of which about 62 uA is the mirror's gate drive and 40 uA the output cascodes' bias.
 
 ### Power-up
 
@@ -180,23 +183,23 @@ The supply currents are the averaged powers of the last 1 us divided by the rail
 
 | Parameter | Condition | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
-| Bias start-up | `vddio` at its level to the mirror's bias within 1% | 2.40 | 2.52 | 2.57 | us | S bias_op, schematic |
+| Bias start-up | `vddio` at its level to the mirror's bias within 1% | 1.86 | 1.89 | 1.93 | us | S bias_op, schematic |
 | Reference start-up | `vdd` at its level to I_R within 1% | 11.2 | 12.2 | 13.3 | us | S bias_op, schematic |
 | Cell current during the rail ramp | `wr_en` low, code 127, `vddio` first | 0.41 | 0.46 | 0.53 | LSB | S clamp_ramp |
 
 ### Area
 
-The unit array and the output stage are drawn. The other blocks are estimated from the kit generator's footprint of each device at its own W, L and finger count, times the routing overhead measured on the two drawn cells (2.12, their drawn area over their devices' footprints).
+The unit array and the output stage are drawn. The other blocks are estimated from the kit generator's footprint of each device at its own W, L and finger count, times the routing overhead measured on the two drawn cells (2.40, their drawn area over their devices' footprints).
 
 | Block | Area (um2) | Basis | Run |
 |---|---|---|---|
 | Unit array | 6383 (126.15 by 50.60 um) | drawn | A |
-| Output stage | 16777 (94.98 by 176.64 um) | drawn | O |
-| Bias generator | 35206 | estimated | area |
-| Trim DAC | 103887 | estimated | area |
-| Switch drivers | 6754 | estimated | area |
-| Trim comparator | 1793 | estimated | area |
-| Analog core | 170800 | 23160 drawn, 147640 estimated (137129 to 184885 with either cell's own overhead) | area |
+| Output stage | 17150 (101.98 by 168.17 um) | drawn | O |
+| Bias generator | 35250 | estimated | area |
+| Trim DAC | 117615 | estimated | area |
+| Switch drivers | 7647 | estimated | area |
+| Trim comparator | 2029 | estimated | area |
+| Analog core | 186074 | 23533 drawn, 162541 estimated (156938 to 179788 with either cell's own overhead) | area |
 
 The SAR logic and the wiring between blocks are not included.
 
@@ -204,7 +207,7 @@ The SAR logic and the wiring between blocks are not included.
 |---|---|---|
 | Area ratio r, equation (2) of "W-2W Current Steering DAC for Programming Phase Change Memory", N = 7 | 44.1, or 28.1 with the compensation stacks counted | A |
 | Output mirror units, input unit at the centre of 3 by 7 | first moment of the output units 0 um in x and y | O |
-| Series resistance of the clamp path, contacts and metal | 2.963 Ohm | O |
+| Series resistance of the clamp path, contacts and metal | 3.182 Ohm | O |
 
 ![Drawn unit array](kolstep_array.png)
 
@@ -246,12 +249,11 @@ The following figures miss the project's own limits and stand in the pending lis
 
 | Parameter | Figure | Limit | Run |
 |---|---|---|---|
-| Settling, code 127 to 0 | 1072 ns at ff_hot | 500 ns | S settling |
 | Largest thin-oxide voltage over the write sequence | 1.995 V at ff_hot | 1.98 V | S write |
-| Largest thin-oxide voltage over the trim search | 2.018 V at ff_hot | 1.98 V | S trim |
-| Largest thin-oxide voltage over the fast write pulses | 2.012 V (SET and RESET cell) at ff_hot | 1.98 V | S reset_pulse |
+| Largest thin-oxide voltage over the trim search | 2.023 V at ff_hot | 1.98 V | S trim |
+| Largest thin-oxide voltage over the fast write pulses | 1.996 V (SET cell), 2.004 V (RESET cell) at ff_hot | 1.98 V | S reset_pulse |
 | Array full scale over 127/64 I_R | 0.989 at ff_hot | 0.997 to 1.003 | S array_dc, extracted array |
-| Capacitance that the clamp adds to `iout`, drawn stage less the mirror's schematic | 0.408 pF at ss_cold | 0.3 pF | S clamp |
-| INL under mismatch (stretch) | 0.756 LSB | 0.5 LSB | S linearity |
+| INL under mismatch (stretch) | 0.661 LSB | 0.5 LSB | S linearity |
+| Cell current 40 ns into a pulse at the compliance edge, ss, 105 C, 1.62 V and 3.0 V | -1.070 LSB | -1 to 1 LSB | `signoff sim` of the crossings configuration, `reset_pulse` at ss_hot |
 
-The step from full scale to idle is slow because the 4.9 pF mirror gate is pulled up only by the decaying diode current and a keep-alive once the input stops. The thin-oxide excursions are switching overshoot at logic edges, under 1 ns, on the switch gates, the comparator's output and the kit's own buffers. The array's full-scale shortfall is trimmed out with the rest of the gain error. The clamp's added capacitance counts all of the drawn `iout` wiring, much of it coupling inside the kit's cascode and clamp devices, and about 0.06 pF that the extraction gives the clamp's kick dummy on top of its drawn diffusion. The rise that it slows is still met at every corner.
+The thin-oxide excursions are switching overshoot at logic edges, under 1 ns, on the switch gates, the comparator's output and the kit's own buffers. The array's full-scale shortfall is trimmed out with the rest of the gain error. The compliance-edge figure at the slow, hot, low-supply crossing is outside the three corners that the sign-off holds; most of the lag is the drawn wiring on `iout`. The linearity sweep's count of gmin steppings (3 at ss_cold and ff_hot against the project's 2) is a simulation cost and bears on no figure here.

@@ -76,6 +76,8 @@ The step from code 127 to 0 misses the 500 ns of the project row. Its tail is th
 
 An earlier version of this note said that the gate had no headroom left for a buffer, because `iin` sits at 1.402 V at ss_cold full scale in the mirror's own bench and the array's cascode was taken to need 1.4 V. That was wrong. In the whole core at ss_cold with the reference 15% high and trim code 16, which gives 473.5 uA into 2.2 kOhm, `iop` sits at 1.366 V and the `op` cascode still has 426 mV of VDS - VDSAT (`make mirror-room`, schematic, DC operating point). So about 0.4 V is free at the mirror input for a gate buffer, and that room is weighed when the RESET edges are taken up. Reaching 500 ns needs either a smaller gate with a gain-sigma budget traded elsewhere in the chain, or such a buffer. The keep-alive also leaves 0 to 0.65 uA at code 0 under mismatch (5 samples at ss_cold and ff_hot), because the twenty NMOS sinks can't track the weak-inversion ratio error of the PMOS copy.
 
+The buffer was built: the section Gate drive of the output mirror replaces the keep-alive with a native follower on the input unit's own gate and a resistor to the output gates, and with the stage drawn `settle_127_0` reads 216.8, 217.5 and 225.3 ns at tt, ss_cold and ff_hot (`signoff run signoff/kolstep.toml`, array and output stage extracted).
+
 ## Integration of the chain's transient benches
 
 With the trapezoidal rule at a 0.5 ns step the output at ff_hot alternated sample by sample by 1.5 uA peak to peak near 400 uA, and each write level was judged from one sample. `write`, `settling` and `power` now integrate with gear at order 2. `trim` showed no such alternation at its 5 ns step (mean step 0.01 uA near 400 uA at ff_hot) and gave the same search result with gear in 40 s against 28 s, so it keeps the trapezoidal rule. The write levels at ff_hot on the schematic array, in LSB from the DC current of each code (`signoff sim signoff/kolstep.toml write --corner ff_hot --samples 0`):
@@ -269,6 +271,20 @@ The extra gmin steppings of the linearity sweep are the first one or two points 
 ### Fast write pulses at the slow and hot crossing
 
 `signoff sim signoff/crossings/kolstep_crossings.toml reset_pulse --corner ss_hot` (ss, 105 C, 1.62 V and 3.0 V, the array and the output stage extracted, 171 s of CPU) meets every pulse row there: the rise 11.95 ns, the fall 0.384 ns, the turn-on and turn-off delays 7.44 and 5.66 ns, the plateau 0.149 LSB (against -0.95 to -1.12 LSB at the corners before the cascode bias was rebuilt), the current left after a pulse 0.655 LSB and the bit line below 0.1 V 6.2 ns after a RESET pulse. `pulse_compliance_edge` misses there: at code 127 into 4.5 kOhm the cell has 383.76 uA 40 ns in against the ideal source's 387.13 uA (time constant 10.35 ns, DC current 399.78 uA), -1.070 LSB. The 72 fF of `iout` wiring costs about 0.45 LSB of it at the three corners, and the slow, hot, low-supply corner leaves the least room on the output cascode (178 mV on the schematic, above). The row is held at the three corners by CI, and the crossing stands in `signoff/pending` as `crossing_pulse_compliance_edge`.
+
+## CPU time of the transient benches
+
+CI on a clean clone of commit d1b71cd, the reworked output stage with every transient bench as before, was green but took 2581 s on 8 cores and 224.5 CPU minutes, against 30 minutes and 150 CPU minutes. Summed from the run folders of an earlier `signoff run signoff/kolstep.toml` of the same netlists (the datasheet plots ran beside it), the trim bench took about 78 minutes over its 39 runs, the linearity sweep 22 over 26, the fast write bench 20 over 9, the settling bench 18 over 3, the model bench 18 over 3 with one corner cut off at its 10-minute time-out, and the write bench 10 over 3; the planted reference short reruns the model bench at three corners for another 15. The long transients were step-limited: ngspice caps its internal step at tstep unless a maximum is given, so the settling run took 24000 points at 0.5 ns for 12 us, 23951 of them at the cap, and the trim run 5494 points at 5 ns. Each long run now gives its own cap, chosen on runs at tt against the figures at the old cap (`signoff sim`, array and output stage extracted):
+
+| Bench | Cap | CPU of one run at tt | Figures at the old cap and the new |
+|---|---|---|---|
+| `settling` | 2 ns (0.5 ns before) | 315 s to 80 s | 0 to 127: 307.67 to 307.65 ns; 127 to 0: 216.79 to 215.85 ns; 24 to 12: 125.23 to 125.10 ns; 63 to 64: 12.94 to 12.90 ns |
+| `write` | 2 ns (0.5 ns) | about 200 s (under the load of a whole run) to 71 s | worst level 0.02011 to 0.02006 LSB, RESET fall 76.22 to 75.81 ns |
+| `reset_pulse`, the five pulses | 1 ns (0.5 ns) | 319 s to 148 s for the three runs of the corner | rise 11.92 to 11.83 ns, fall 0.2549 to 0.2550 ns, delay on 6.475 to 6.488 ns, delay off unchanged, plateau 0.080 to 0.072 LSB |
+| `model`, chain sequences on the transistors and on the card | 2 ns (0.5 ns) | about 500 s (under the load of a whole run) to 185 s | every model row met at tt, edges 0.81 ns, plateau 0.045 LSB |
+| `trim` | 10 ns (5 ns), and 16.2 us in place of 19.5 us | 96 s to 76 s with the cap alone; the shorter run was not timed on its own | codes and trimmed currents unchanged to 0.01 uA at tt, at ss_cold with the reference 15% high and at ff_hot with it 15% low; the thin-oxide spread at ff_hot, 15% low, 2.023 to 2.019 V |
+
+A cap of 5 ns on the settling run took it to 51 s but moved the step from full scale to idle by 3.9 ns, and a cap of 2 ns on the pulses moved the plateau to 0.039 LSB, so neither was kept. The trim run starts its search at the third clock edge instead of the sixth: it starts from the DC operating point, so nothing settles before the search, and the post still averages the untrimmed current over 0.5 us before it and the trimmed current over the last 0.2 us, 1.7 us after `trim_done`. The model bench keeps a 20-minute time-out. The linearity sweep is a DC analysis and was left as it was.
 
 ## Placement moment and gradient
 
