@@ -80,10 +80,11 @@ foreach n $thin
   save v($n)
 end
 
-* The step is capped at 10 ns rather than at tstep, and the run is 16.2 us rather than 19.5 us; at
-* tt, at ss_cold with the reference 15% high and at ff_hot with it 15% low the codes and trimmed
-* currents are unchanged to 0.01 uA (design notes, CPU time of the transient benches).
-tran 5n 16.2u 0 10n
+* The step is capped at 20 ns rather than at tstep, which still puts at least ten points in the
+* post's last 0.2 us, and the run is 16.2 us rather than 19.5 us; at tt, at ss_cold with the
+* reference 15% high and at ff_hot with it 15% low the codes and the currents are unchanged to
+* 0.01 uA (design notes, CPU time of the transient benches).
+tran 5n 16.2u 0 20n
 set wr_singlescale
 set wr_vecnames
 wrdata trim.txt i(vsense) v(clk) v(trim_start) v(trim_done) v(trim_code4) v(trim_code3) v(trim_code2) v(trim_code1) v(trim_code0)

@@ -63,15 +63,15 @@ The preset time depends on the direction of the code change. A higher code settl
 
 ## Feedback loops
 
-Five blocks hold a linear loop, each a diode connection taken through a cascode, where a device's gate is driven from the drain of the cascode above it (in the output mirror through a native follower). Two hold a latch. `make loops` breaks each linear loop at its gate by double injection and prints the crossover and phase margin at tt, ss_cold and ff_hot and at three currents, from the blocks' schematics with their bias nets held by sources. The table gives the least margin of each loop over those nine cases (`make loops`, `build/reports/loops.md`).
+Five blocks hold a linear loop, each a diode connection taken through a cascode, where a device's gate is driven from the drain of the cascode above it (in the output mirror through a native follower). Two hold a latch. `make loops` breaks each linear loop at its gate by double injection and prints the crossover and phase margin at tt, ss_cold and ff_hot and at three currents, from the blocks' schematics with their bias nets held by sources. The table gives the least margin of each loop over those nine cases (`make loops`, `build/reports/loops.md`, run on commit 3a878ab).
 
 | Block | Loop | Crossover | Least phase margin |
 |---|---|---|---|
-| Bias generator | reference input, `iref` through cascode `xmcr` | 406 to 568 kHz | 84.3 degrees, ss_cold, reference 15% high |
-| Bias generator | input of the `icas` source, `pref` through cascode `xmpc0` | 46.2 to 68.3 MHz | 71.5 degrees, ff_hot, reference 15% low |
+| Bias generator | reference input, `iref` through cascode `xmcr` | 478 to 668 kHz | 83.1 degrees, ss_cold, reference 15% high |
+| Bias generator | input of the `icas` source, `pref` through cascode `xmpc0` | 46.3 to 68.4 MHz | 71.3 degrees, ff_hot, reference 15% low |
 | Trim DAC | reference side, `trimref` through cascode `xmcd` | 71 to 151 kHz | 85.8 degrees, ff_hot |
 | Unit array | input diode, `ir` through replica switch and cascode | 1.46 to 2.58 MHz | 100.7 degrees, ff_hot |
-| Output mirror | input, `iin` through cascode `xcin` and follower `xnf` to the input unit's own gate `gin` | 83 kHz to 32.4 MHz | 68.5 degrees, ff_hot, full scale |
+| Output mirror | input, `iin` through cascode `xcin` and follower `xnf` to the input unit's own gate `gin` | 75 kHz to 32.8 MHz | 68.8 degrees, ff_hot, full scale |
 
 Every loop crosses unity once. The latches are the clamp's level shifter and the comparator's down-shifter keeper. Each has one stable state when its input is driven and two when it is left alone, and each edge crosses mid-swing once and settles without ringing. The shifter has no hysteresis at ff_hot, where its pull-downs overpower the cross-coupled pair, and while `vdd` is down the vdd-sense branch chooses its state. The switch drivers and the comparator's amplifier are feed-forward, and so is the mirror's output gate line, which follows the input unit's gate through a resistor outside the loop. The trim search closes a loop through the comparator and the SAR, but it takes one decision per trial and has no phase margin.
 
@@ -137,28 +137,28 @@ The figures below are from `signoff run signoff/kolstep.toml` in `.ci/run` on a 
 | Full scale after the trim search, reference 0.85, 1.0 and 1.15 | 392 to 408 uA | 397.7 uA | tt, 1.15 | 397.7 to 401.8 | met |
 | Full scale after the trim search, 10 mismatch samples at each reference | 392 to 408 uA | 396.9 uA | tt, 1.15 | 396.9 to 402.8 | met |
 | Full-scale change, output 0 to 1.8 V, vddio 3.0 V | 1% or less | 0.054% | ss_cold | | met |
-| Settling 63 to 64 into 2.2 kOhm and 2 pF | 300 ns or less (150 ns stretch) | 25.3 ns | ff_hot | 6.8 to 25.3 | met |
+| Settling 63 to 64 into 2.2 kOhm and 2 pF | 300 ns or less (150 ns stretch) | 25.2 ns | ff_hot | 6.8 to 25.2 | met |
 | Total power at code 127 | 3 mW or less | 1.943 mW | tt | | met |
 | Write levels missed, typical | 0 | 0 of 9 | tt | | met |
 | Write levels missed, every corner | 0 | 0 of 9 | every corner | worst level 0.062 LSB off (ss_cold) | met |
-| Model full scale against the transistors | 0.5% or less | MODELFS | | | met |
+| Model full scale against the transistors | 0.5% or less | 0.007% | ff_hot | 0.000 to 0.007 | met |
 | Trim logic bench around the model, 45 cases | 0 failures | 0 of 309 checks | | | met |
 | Outputs unknown after reset | 0 | 0 of 63 samples | | | met |
 | Trim logic flow: violations, setup and hold slack at slow and fast | 0, 0 ns, 0 ns | 0, 793.7 ns, 0.120 ns | | | met |
 
 | Project row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Untrimmed full scale at trim code 14 | 390.4 to 416.8 uA | 400.7 uA | ff_hot | met (400.7 to 402.4) |
-| Model's own full scale at trim code 14 | 390.4 to 416.8 uA | MODELOWN |
-| Largest write-level difference, model against transistors | 0.5 LSB or less | MODELWRITE |
+| Untrimmed full scale at trim code 14 | 390.4 to 416.8 uA | 400.7 uA | ff_hot | met (400.7 to 402.3) |
+| Model's own full scale at trim code 14 | 390.4 to 416.8 uA | 400.8 uA | ff_hot | met (400.8 to 402.4) |
+| Largest write-level difference, model against transistors | 0.5 LSB or less | 0.094 LSB | ff_hot | met |
 | Comparator offset, 3 sigma of 10 samples | 10 mV or less | 7.6 mV | tt | met |
 | Trim DAC DNL, half leg included | +0.2 to -0.5 step | +0.021, -0.025 step | ss_cold | met |
 | Trim DAC headroom, code 31, reference 15% low | 0 mV or more | 60.4 mV | ss_cold | met |
 | Trim DAC with ir held at 1.291 V, code 31 and half, reference 15% high | 0 mV or more | 63.4 mV | ff_hot | met |
 | Trim DAC with ir held at 1.35 V, code 31 and half, reference 15% high | 0 mV or more | 46.5 mV | ss_cold | met |
-| Settling 0 to 127 | 500 ns or less | 335.4 ns | ss_cold | met (277.0 to 335.4) |
-| Settling 127 to 0 | 500 ns or less | 225.3 ns | ff_hot | met (216.8 to 225.3) |
-| Settling 24 to 12 | 500 ns or less | 133.3 ns | ss_cold | met (116.6 to 133.3) |
+| Settling 0 to 127 | 500 ns or less | 335.4 ns | ss_cold | met (276.9 to 335.4) |
+| Settling 127 to 0 | 500 ns or less | 224.2 ns | ff_hot | met (215.9 to 224.2) |
+| Settling 24 to 12 | 500 ns or less | 133.3 ns | ss_cold | met (116.5 to 133.3) |
 | Array full scale over 127/64 I_R | 0.997 to 1.003 | 0.989 | ff_hot | missed, pending |
 | Array DNL, array alone | -0.5 LSB or more | -0.106 LSB | ff_hot | met |
 | Ladder leg and cascode VDS - VDSAT (schematic ladder and cascodes) | 0 mV or more | 148 mV, 162 mV | ff_hot, ss_cold | met |
@@ -171,18 +171,18 @@ The figures below are from `signoff run signoff/kolstep.toml` in `.ci/run` on a 
 | Output at code 0, every corner and 20 mismatch samples | above 0 uA | 0.182 uA | ss_cold | met (0.182 to 0.242; 0.182 to 0.249 over the samples) |
 | Largest thin-oxide voltage, bias, comparator and core with vddio first | 1.98 V or less | 1.98 V | ff_hot | met |
 | Largest thin-oxide voltage over the write sequence | 1.98 V or less | 1.995 V | ff_hot | missed, pending |
-| Largest thin-oxide voltage over the trim search | 1.98 V or less | 2.023 V | ff_hot, 0.85 | missed, pending |
+| Largest thin-oxide voltage over the trim search | 1.98 V or less | 2.015 V | ff_hot | missed, pending |
 | Largest thin-oxide voltage over the fast write pulses, SET and RESET cell | 1.98 V or less | 1.996 V, 2.004 V | ff_hot | missed, pending |
 | Bias start-up from vddio, and trim DAC reference from vdd, to 1% | 5 us, 20 us or less | 1.93 us, 13.3 us | ss_cold | met (1.86 to 1.93, 11.2 to 13.3) |
 | Linearity sweep: drivers against the ideal gates, gmin steppings | 5 mV, 2 or less | 0.427 mV, 3 | ff_hot, ss_cold and ff_hot | steppings missed, pending (2 at tt) |
 
 | Fast write row | Limit | Worst | Where | Range | Status |
 |---|---|---|---|---|---|
-| Cell current 10% to 90% after `wr_en` rises | 15 ns or less | 12.46 ns | ff_hot | 11.80 to 12.46 | met |
+| Cell current 10% to 90% after `wr_en` rises | 15 ns or less | 12.37 ns | ff_hot | 11.72 to 12.37 | met |
 | Cell current 90% to 10% after `wr_en` falls | 5 ns or less | 0.31 ns | ff_hot | 0.25 to 0.31 | met |
-| Delay from `wr_en` rising, 50% to 50% | 10 ns or less | 7.15 ns | ss_cold | 6.47 to 7.15 | met |
+| Delay from `wr_en` rising, 50% to 50% | 10 ns or less | 7.14 ns | ss_cold | 6.49 to 7.14 | met |
 | Delay from `wr_en` falling, 50% to 50% | 10 ns or less | 5.46 ns | ss_cold | 3.28 to 5.46 | met |
-| Cell current 40 ns into a 50 ns pulse against DC, 2.2 kOhm | 1 LSB or less | 0.092 LSB | ss_cold | 0.080 to 0.092 | met |
+| Cell current 40 ns into a 50 ns pulse against DC, 2.2 kOhm | 1 LSB or less | 0.083 LSB | ss_cold | 0.072 to 0.083 | met |
 | Cell current 40 ns into a pulse at code 127 into 4.5 kOhm and 2 pF, against an ideal source into 4.5 kOhm and 2.3 pF (project row) | -1 to 1 LSB | -0.865 LSB | ss_cold | -0.865 to -0.674 | met |
 | Current left with `wr_en` low | 1 LSB or less | 0.53 LSB | ff_hot | 0.41 to 0.53 | met |
 | Bit line of a RESET cell back below 0.1 V | 10 ns or less | 5.84 ns | ss_cold | 3.67 to 5.84 | met |
@@ -192,8 +192,8 @@ The figures below are from `signoff run signoff/kolstep.toml` in `.ci/run` on a 
 | Capacitance the clamp adds to `iout`, drawn stage less the mirror's schematic | 0.3 pF or less | 0.261 pF | ss_cold | 0.239 to 0.261 | met |
 | Cell current while vddio and then vdd ramp, `wr_en` low | 1 LSB or less | 0.53 LSB | ff_hot | 0.41 to 0.53 | met |
 | Largest thin-oxide voltage of the clamp during the ramp | 1.98 V or less | 1.98 V | ff_hot | | met |
-| Model pulse edges and delays against the transistors | 2 ns or less | MODELEDGE |
-| Model plateau against the transistors | 0.5 LSB or less | MODELPLAT |
+| Model pulse edges and delays against the transistors | 2 ns or less | 1.04 ns | ss_cold | 0.81 to 1.04 | met |
+| Model plateau against the transistors | 0.5 LSB or less | 0.059 LSB | ff_hot | 0.024 to 0.059 | met |
 
 The thin-oxide misses are switching overshoot at logic edges for under 1 ns, on the switch gates, the comparator's output and the kit's own buffers, and three attempts on them are recorded in the design notes. The linearity sweep's extra steppings are the two points after the first, which fail to restart from the first point's gmin-stepped solution (design notes, Linearity sweep and gmin stepping); they cost CPU time, not accuracy. The 20 mismatch samples of the linearity sweep are other draws than before the output stage's rework, since new and renumbered devices take their own draws from the same seeded stream. The trim search chose codes 30, 14 and 1 at tt for the reference 15% low, nominal and 15% high. The drawn array's own configuration, `signoff/kolstep_array.toml`, passes DRC, LVS, extraction, its DNL row (-0.057, -0.098 and -0.106 LSB at tt, ss_cold and ff_hot) and its moment rows, and its planted layout fault is caught. The drawn output stage's configuration, `signoff/kolstep_output.toml`, passes DRC, LVS, extraction, its gain row (20.012 to 20.017), its moment, unit-count and clamp-path rows, and its planted layout fault is caught. The six planted faults of the three configurations are all caught. CITIME The crossing corners and the threshold gradient run outside CI, and their figures are in `doc/design_notes.md`; the fast write pulses were run at ss, 105 C, 1.62 V and 3.0 V on the reworked stage (design notes, Drawn output stage), the other crossings with the output stage from its schematic.
 

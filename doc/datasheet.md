@@ -15,7 +15,7 @@ iref ─► bias ─► trim DAC ─► W-2W ladder ─► NMOS cascodes ─► 
 ## Features
 
 - 7-bit W-2W current-steering DAC, 0 to 400 uA at an LSB of 3.15 uA
-- Fast write mode: pulses gated by `wr_en` rise in 11.8 to 12.5 ns and fall in under 0.31 ns in the cell, and hold their level within 0.87 LSB of an ideal source at the 1.8 V compliance edge at tt, ss_cold and ff_hot
+- Fast write mode: pulses gated by `wr_en` rise in 11.7 to 12.4 ns and fall in under 0.31 ns in the cell, and hold their level within 0.87 LSB of an ideal source at the 1.8 V compliance edge at tt, ss_cold and ff_hot
 - DNL above -0.9 LSB at every code, corner and mismatch sample simulated
 - Output compliance from 0 to 1.8 V with a 3.0 V output rail
 - 5-bit trim of the full scale from 0.85 to 1.18 of nominal, with a half-step rounding trial
@@ -102,11 +102,11 @@ Code steps are applied through kit buffers into 2.2 kOhm and 2 pF. Settling runs
 
 | Parameter | Condition | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
-| Settling, code 63 to 64 | | 6.8 | 12.9 | 25.3 | ns | S settling |
+| Settling, code 63 to 64 | | 6.8 | 12.9 | 25.2 | ns | S settling |
 | Settling, code 0 to 127 | | 277 | 308 | 335 | ns | S settling |
-| Settling, code 127 to 0 | | 217 | 217 | 225 | ns | S settling |
-| Settling, code 24 to 12 | | 117 | 125 | 133 | ns | S settling |
-| RESET fall, 90% to 10% | code 127 to 0 into a SET cell | 71.5 | 76.2 | 80.6 | ns | S write |
+| Settling, code 127 to 0 | | 216 | 216 | 224 | ns | S settling |
+| Settling, code 24 to 12 | | 116 | 125 | 133 | ns | S settling |
+| RESET fall, 90% to 10% | code 127 to 0 into a SET cell | 71.1 | 75.8 | 80.2 | ns | S write |
 | Write level error, worst of nine | end of each 500 ns step | | 0.020 | 0.062 | LSB | S write |
 
 The write sequence is 1 us at code 0, a RESET pulse at code 127 for 500 ns into a SET cell (2.2 kOhm and 2 pF), 500 ns at code 0, and a SET staircase of codes 96, 84, 72, 60, 48, 36, 24 and 12 at 500 ns a step. Each of the nine levels is judged against the DC current of its code, and no level missed by more than 1 LSB at any corner.
@@ -118,13 +118,13 @@ The controller sets the code with `wr_en` low, while the clamp holds `iout` near
 | Parameter | Condition | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
 | Preset time, rising code | code 0 to 127, to 1 LSB | 277 | 308 | 335 | ns | S settling |
-| Preset time, falling code | code 127 to 0, to 1 LSB | 217 | 217 | 225 | ns | S settling |
-| Preset time, falling code | code 24 to 12, to 1 LSB | 117 | 125 | 133 | ns | S settling |
-| Rise, 10% to 90% | slowest of five pulses | 11.80 | 11.92 | 12.46 | ns | S reset_pulse |
+| Preset time, falling code | code 127 to 0, to 1 LSB | 216 | 216 | 224 | ns | S settling |
+| Preset time, falling code | code 24 to 12, to 1 LSB | 116 | 125 | 133 | ns | S settling |
+| Rise, 10% to 90% | slowest of five pulses | 11.72 | 11.83 | 12.37 | ns | S reset_pulse |
 | Fall, 90% to 10% | slowest of six edges | 0.25 | 0.25 | 0.31 | ns | S reset_pulse |
-| Delay, `wr_en` rising to current | longest of five | 6.47 | 6.47 | 7.15 | ns | S reset_pulse |
+| Delay, `wr_en` rising to current | longest of five | 6.49 | 6.49 | 7.14 | ns | S reset_pulse |
 | Delay, `wr_en` falling to current | longest of six | 3.28 | 4.02 | 5.46 | ns | S reset_pulse |
-| Plateau error, 40 ns into the pulse | largest magnitude, 2.2 kOhm | 0.080 | 0.080 | 0.092 | LSB | S reset_pulse |
+| Plateau error, 40 ns into the pulse | largest magnitude, 2.2 kOhm | 0.072 | 0.072 | 0.083 | LSB | S reset_pulse |
 | Compliance edge, 40 ns into the pulse | code 127 into 4.5 kOhm (1.8 V) and 2 pF, against an ideal source of the same DC current into 4.5 kOhm and 2.3 pF | -0.865 | -0.715 | -0.674 | LSB | S reset_pulse, `cell_ohm=4500` |
 | Current left with `wr_en` low | largest, from 20 ns after each falling edge | 0.41 | 0.46 | 0.53 | LSB | S reset_pulse |
 | Bit line back below 0.1 V | RESET cell (1 MOhm), code 127 | 3.67 | 4.40 | 5.84 | ns | S reset_pulse |
@@ -219,11 +219,11 @@ The SAR logic and the wiring between blocks are not included.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
-| Full-scale error, model against transistors | code 127, trim 14, 10 uA, 2.2 kOhm | 0.032 | 0.047 | 0.055 | % | S model |
-| Model's own full scale | same | 400.7 | 401.7 | 402.3 | uA | S model |
-| Largest write-level difference, model against transistors | nine judged levels | 0.208 | 0.330 | 0.483 | LSB | S model |
-| Largest edge or delay difference, model against transistors | 50 ns pulses at codes 127 and 12 | 0.74 | 0.86 | 1.95 | ns | S model |
-| Largest plateau difference, model against transistors | 40 ns into the same pulses | 0.246 | 0.333 | 0.442 | LSB | S model |
+| Full-scale error, model against transistors | code 127, trim 14, 10 uA, 2.2 kOhm | 0.000 | 0.000 | 0.007 | % | S model |
+| Model's own full scale | same | 400.8 | 401.8 | 402.4 | uA | S model |
+| Largest write-level difference, model against transistors | nine judged levels | 0.013 | 0.037 | 0.094 | LSB | S model |
+| Largest edge or delay difference, model against transistors | 50 ns pulses at codes 127 and 12 | 0.81 | 0.81 | 1.04 | ns | S model |
+| Largest plateau difference, model against transistors | 40 ns into the same pulses | 0.024 | 0.045 | 0.059 | LSB | S model |
 
 ![Model playing a RESET pulse and a SET staircase](kolstep_model.png)
 
@@ -250,7 +250,7 @@ The following figures miss the project's own limits and stand in the pending lis
 | Parameter | Figure | Limit | Run |
 |---|---|---|---|
 | Largest thin-oxide voltage over the write sequence | 1.995 V at ff_hot | 1.98 V | S write |
-| Largest thin-oxide voltage over the trim search | 2.023 V at ff_hot | 1.98 V | S trim |
+| Largest thin-oxide voltage over the trim search | 2.015 V at ff_hot | 1.98 V | S trim |
 | Largest thin-oxide voltage over the fast write pulses | 1.996 V (SET cell), 2.004 V (RESET cell) at ff_hot | 1.98 V | S reset_pulse |
 | Array full scale over 127/64 I_R | 0.989 at ff_hot | 0.997 to 1.003 | S array_dc, extracted array |
 | INL under mismatch (stretch) | 0.661 LSB | 0.5 LSB | S linearity |

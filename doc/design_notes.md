@@ -282,9 +282,9 @@ CI on a clean clone of commit d1b71cd, the reworked output stage with every tran
 | `write` | 2 ns (0.5 ns) | about 200 s (under the load of a whole run) to 71 s | worst level 0.02011 to 0.02006 LSB, RESET fall 76.22 to 75.81 ns |
 | `reset_pulse`, the five pulses | 1 ns (0.5 ns) | 319 s to 148 s for the three runs of the corner | rise 11.92 to 11.83 ns, fall 0.2549 to 0.2550 ns, delay on 6.475 to 6.488 ns, delay off unchanged, plateau 0.080 to 0.072 LSB |
 | `model`, chain sequences on the transistors and on the card | 2 ns (0.5 ns) | about 500 s (under the load of a whole run) to 185 s | every model row met at tt, edges 0.81 ns, plateau 0.045 LSB |
-| `trim` | 10 ns (5 ns), and 16.2 us in place of 19.5 us | 96 s to 76 s with the cap alone; the shorter run was not timed on its own | codes and trimmed currents unchanged to 0.01 uA at tt, at ss_cold with the reference 15% high and at ff_hot with it 15% low; the thin-oxide spread at ff_hot, 15% low, 2.023 to 2.019 V |
+| `trim` | 20 ns (5 ns), and 16.2 us in place of 19.5 us | 96 s to 63 s with the cap alone (76 s at 10 ns); the shorter run was not timed on its own | codes, trimmed and untrimmed currents unchanged to 0.01 uA at tt, at ss_cold with the reference 15% high and at ff_hot with it 15% low and high; the thin-oxide spread at ff_hot, 15% low, 2.023 V before, 2.019 V at 5 ns or 10 ns on the shorter run and 2.015 V at 20 ns |
 
-A cap of 5 ns on the settling run took it to 51 s but moved the step from full scale to idle by 3.9 ns, and a cap of 2 ns on the pulses moved the plateau to 0.039 LSB, so neither was kept. The trim run starts its search at the third clock edge instead of the sixth: it starts from the DC operating point, so nothing settles before the search, and the post still averages the untrimmed current over 0.5 us before it and the trimmed current over the last 0.2 us, 1.7 us after `trim_done`. The model bench keeps a 20-minute time-out. The linearity sweep is a DC analysis and was left as it was.
+A cap of 5 ns on the settling run took it to 51 s but moved the step from full scale to idle by 3.9 ns, and a cap of 2 ns on the pulses moved the plateau to 0.039 LSB, so neither was kept. CI on a clean clone of commit 3a878ab, with the trim run at 10 ns, took 1765 s and 155.3 CPU minutes, still over, with the trim bench at 56 of them, so its cap went to 20 ns, which still leaves the post at least ten points in its last 0.2 us. The thin-oxide spread of the trim run is a sub-nanosecond peak that moves by a few mV with any change in the step sequence, the run's length included; that row stands in `signoff/pending` either way. Releasing reset at 0.3 us and starting the search at 1.5 us moved the untrimmed current by 0.05 to 0.38 uA (tt, and the three cases above), since the current is not yet settled there, so the run keeps 2.5 us before its search. The trim run starts its search at the third clock edge instead of the sixth: it starts from the DC operating point, so nothing settles before the search, and the post still averages the untrimmed current over 0.5 us before it and the trimmed current over the last 0.2 us, 1.7 us after `trim_done`. The model bench keeps a 20-minute time-out. The linearity sweep is a DC analysis and was left as it was.
 
 ## Placement moment and gradient
 
