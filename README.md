@@ -221,7 +221,7 @@ The project needs the `signoff` command installed on the machine, with ngspice 4
 | `make flow`, `make trim-logic`, `make trim-reset` | the trim logic's OpenROAD flow under `build/flow`, its bench around the model and its reset test |
 | `make plots` | the datasheet's plots in `doc/` from fresh runs under `build/plots`, whose figures are listed in `build/plots/figures.md` |
 | `signoff run signoff/kolstep.toml` | the whole sign-off of the macro |
-| `bash .ci/run` | what CI runs: packages, build, tests, sign-off, and the pending list |
+| `bash .ci/run` | what CI runs: packages, the tests, the build, every configuration's sign-off, the pending list, and each configuration's wall and CPU time with the whole run's; `make write` is left out, since its two simulations are the sign-off's own runs of `write` and `reset_pulse` at tt |
 
 Sizes cite points of the gm/ID tables that `scripts/gmid_tables.py` writes from the kit's models at the three corners (`scripts/gmid_lookup.py` reads a point). The driver delay tables come from `make tables-drivers`. `make trim-headroom`, `make cascode-op`, `make comparator-op` and `make mirror-room` write the slow-corner operating points to `build/reports`.
 
