@@ -259,14 +259,14 @@ The figures are from `signoff run signoff/kolstep_output.toml` and its extractio
 | `pulse_rise` (ns) | 11.92 | 11.80 | 12.46 |
 | `pulse_plateau` (LSB) | 0.080 | 0.092 | 0.083 |
 | `pulse_compliance_edge` (LSB) | -0.715 | -0.865 | -0.674 |
-| `linearity_gmin` | 2 | 3 | 3 |
+| `linearity_gmin` | 2 | 3 | 3 (2, 2 and 2 with the sweep's order of 1, below) |
 | `zero_current` (uA) | 0.213 | 0.182 | 0.242 |
 
 `mirror_loop` runs on the opened schematic. Run by hand with the extracted totals of `iin`, `gin`, `din`, `gate`, `imir` and `dout` added to ground, its deck gives 70.3 to 73.0 degrees at full scale (25 to 28 MHz) and 82.8 to 86.5 degrees at code 0, against 69.9 to 72.8 and 83.8 to 86.1 degrees without them.
 
 At the compliance edge the drawing loses 0.43 to 0.49 LSB against the schematics, which give -0.253, -0.372 and -0.241 LSB at tt, ss_cold and ff_hot (`signoff sim` with `--schematic`). Hand runs of the edge deck at ss_cold with groups of the extracted capacitors taken out put most of it on the 72 fF of `iout` itself (-0.49 LSB without it) and 0.06 to 0.08 LSB each on `gate`, `imir` and the coupling from `iout` to `imir`. Without the wiring of `iin`, `gin` and `din` it reads -0.87 LSB, as with them, and without any wiring -0.37 LSB, as on the schematics.
 
-The extra gmin steppings of the linearity sweep are the first one or two points of the hand-over away from code 0. Run by hand at ss_cold, the deck steps 3 times as well with the output stage from its schematic and the array extracted, and once with both from their schematics, so the extra steppings come with the extracted array and not with the output stage's drawing. At ff_hot with trim code 0 the output stage's schematic gives the same INL as its drawing (0.979 LSB). Why the two points after the first step is in the section Linearity sweep and gmin stepping, under Extracted cells.
+The extra gmin steppings of the linearity sweep are the first one or two points of the hand-over away from code 0. Run by hand at ss_cold, the deck steps 3 times as well with the output stage from its schematic and the array extracted, and once with both from their schematics, so the extra steppings come with the extracted array and not with the output stage's drawing. At ff_hot with trim code 0 the output stage's schematic gives the same INL as its drawing (0.979 LSB). Why the two points after the first step, and how the sweep was brought to one of them, is in the section Linearity sweep and gmin stepping, under Extracted cells.
 
 ### Fast write pulses at the slow and hot crossing
 
@@ -587,7 +587,22 @@ With the array and the output stage extracted, the sweep steps 3 times at ss_col
 | The array's output cascode `xcasp` with source and drain swapped in the netlist, in the sweep of a source connected to nothing | 1 | |
 | All three array cascodes swapped, the same sweep | 2 | |
 
-So Newton fails to restart from the first point's gmin-stepped solution, whatever the sweep does next, and no change to the sweep's path removes it. Since the count also moved with the order in which the extraction names a cascode's source and drain, the array was drawn once with its three cascodes turned end for end, which puts their drains first in the extraction as in the schematic: the whole run at ss_cold still stepped 3, 3, 3 and 2 times, and the drawing was put back. A Newton limit of 2000 would hide slow points from the row rather than remove them, so it was not taken. The row `linearity_gmin` stays in `signoff/pending` at 3. At the codes the sweep's currents are unaffected: a point that steps ends at the same solution within the kit's tolerances, as the comparison with the stepped sweep above shows.
+So Newton fails to restart from the first point's gmin-stepped solution, whatever the sweep does next, and no change to the sweep's path removes it. Since the count also moved with the order in which the extraction names a cascode's source and drain, the array was drawn once with its three cascodes turned end for end, which puts their drains first in the extraction as in the schematic: the whole run at ss_cold still stepped 3, 3, 3 and 2 times, and the drawing was put back. A Newton limit of 2000 would hide slow points from the row rather than remove them, so it was not taken. The row `linearity_gmin` stood in `signoff/pending` at 3 until the cause below was found. At the codes the sweep's currents are unaffected: a point that steps ends at the same solution within the kit's tolerances, as the comparison with the stepped sweep above shows.
+
+### ngspice's state slots
+
+The traces above pointed at the restart, not at the circuit, so the DC sweep's own code was read (ngspice's `dctrcurv.c`, in its public repository). At every point the sweep rotates the state vectors, in which each device keeps its terminal voltages and charges, one slot along; after the first point it copies that point's states into one other slot only, and each later point takes its first Newton iteration from a prediction on those slots. ngspice keeps the integration order plus two slots, four at the default order of 2, so the second and the third points rotate in a slot that no point has written and start their devices from zeros there. From the fourth point on, the rotated slot holds an earlier solution. That is the count seen above: the first point, which has no earlier solution, and the two after it, whatever the sweep does, and 1 where a point's Newton still converges from zeros (the schematic cells, tt with trim codes 0 and 31).
+
+The integration order has no part in a DC solution, so the linearity deck sets `.options maxord=1`, which leaves three slots and the second point alone on a slot never written. Hand runs of the generated ss_cold deck under signoff's start-up file:
+
+| Hand run at ss_cold, steppings | Steppings | Which points |
+|---|---|---|
+| As generated, order 2 | 3 | the first, 0.125 and 0.25 |
+| The adc_bridge replaced by a d_pullup, which has no analog input | 3 | the same |
+| No event-driven instance | 302 by code 37, then stopped | every point |
+| Order 1 | 2 | the first and 0.125 |
+
+With the order of 1, `signoff sim signoff/kolstep.toml linearity` (the array and the output stage extracted, all 26 runs) steps twice at tt, ss_cold and ff_hot and at trim code 14, once at trim codes 0 and 31, and once or twice in each of the 20 mismatch samples, so `linearity_gmin` is met at every corner. Against the CI run of commit 9a5a676 the printed DNL and INL figures move by 4.4e-5 LSB at most (the lowest DNL of mismatch sample 16, -0.0627307 to -0.0627747 LSB) and mostly in their sixth or seventh digit, which is how far a point's Newton iteration stops short under the kit's tolerances, as above; lsb_ua, codes_checked, zero_ua and drive_error_mv are unchanged. The one stepping left after the first point is the same effect on the one slot left. An operating point run before the sweep to fill that slot would, by the same reading, start from no solution and step itself; it was not tried.
 
 ## Gate drive of the output mirror
 
