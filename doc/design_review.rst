@@ -150,8 +150,8 @@ The plan was reviewed before any circuit was drawn, against the specification an
    * - 28
      - CI took 171 CPU minutes, half of it in linearity runs whose every point fell into gmin stepping. A later machine with 2 cores would take about 90 minutes against CI's limit, and each new bench adds to it.
      - CI may not land
-     - The linearity sweep drives the array's switch gates with ideal copies of the code and carries an event-driven instance, so that each point starts from the last solution. The compliance, array and mirror sweeps carry the same instance. ``.ci/run`` prints its CPU time.
-     - The project rows ``linearity_gmin`` and ``linearity_drive_error``, and the CPU time that ``.ci/run`` prints, quoted in the README. CI took 97.9 CPU minutes and 22.5 minutes on 8 cores on commit 3f28bfc, with both drawn cells extracted. At ss_cold 69 of the 128 points still step, and that row stands in ``signoff/pending``.
+     - The linearity sweep drives the array's switch gates with ideal copies of the code and carries an event-driven instance, so that each point starts from the last solution, and runs at an integration order of 1, so that only its second point starts from a state slot of ngspice that no point has written. The compliance, array and mirror sweeps carry the same instance. The long transient benches cap their internal step. ``.ci/run`` prints its CPU time and each configuration's.
+     - The project rows ``linearity_gmin`` (2 steppings at every corner) and ``linearity_drive_error`` (0.427 mV at ff_hot) in ``signoff run signoff/kolstep.toml`` with the array and the output stage extracted, and the CPU time that ``.ci/run`` prints, quoted in the README: 510 s on 8 cores and 49.0 CPU minutes on a clean clone of commit 4ad4688.
    * - 29
      - Sized at ff_hot (about 2100 Ohm um, W near 170 um), the clamp has about 20 Ohm of channel at ss, 105 C with a 3.0 V gate, a corner that the ranges allow, and leaves 1.35 LSB in a 2.2 kOhm cell.
      - miss at a crossing

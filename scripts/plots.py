@@ -285,8 +285,10 @@ def plot_trim(run, path):
         bottom.text(1e6 * time[-1] + 0.1, offset + 0.4, label, fontsize=7, va="center")
     bottom.set_yticks([])
     bottom.set_xlabel("time (us)")
-    bottom.set_xlim(3.5, 1e6 * time[-1])
-    shown = current[time > 3.5e-6]
+    # from just before trim_start, so that the start pulse and the first trial are in view
+    view = starts[0] - 0.5e-6
+    bottom.set_xlim(1e6 * view, 1e6 * time[-1])
+    shown = current[time > view]
     top.set_ylim(1e6 * shown.min() - 3, 1e6 * shown.max() + 3)
     top.set_title(f"Trim search at tt, reference nominal: code {final:.0f}, {fs_ua:.1f} uA", fontsize=10)
     for axis in (top, middle, bottom):

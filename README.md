@@ -57,9 +57,9 @@ The tester holds `code` at 127, loads `iout` with a 3.0 kOhm precision resistor,
 
 ## Fast write mode
 
-Through the code alone the output follows the mirror's gate drive, so full scale settles to 1 LSB 277 to 335 ns after a code edge from idle and idle 217 to 225 ns after a step down from full scale (`settling` in `signoff run signoff/kolstep.toml`, array and output stage extracted). The fast write mode separates the amplitude from the pulse. The controller sets the code with `wr_en` low, while the clamp, a thick-oxide NMOS of W 264 from `iout` to `vss`, takes the mirror's current near 0 V. It then raises `wr_en` for the pulse width and drops it again. The mirror never moves, so the cell current rises with the bit line's own time constant and falls as fast as the clamp's gate turns on. With `wr_en` held high the macro behaves as without the mode.
+Through the code alone the output follows the mirror's gate drive, so full scale settles to 1 LSB 277 to 335 ns after a code edge from idle and idle 216 to 224 ns after a step down from full scale (`settling` in `signoff run signoff/kolstep.toml`, array and output stage extracted). The fast write mode separates the amplitude from the pulse. The controller sets the code with `wr_en` low, while the clamp, a thick-oxide NMOS of W 264 from `iout` to `vss`, takes the mirror's current near 0 V. It then raises `wr_en` for the pulse width and drops it again. The mirror never moves, so the cell current rises with the bit line's own time constant and falls as fast as the clamp's gate turns on. With `wr_en` held high the macro behaves as without the mode.
 
-The preset time depends on the direction of the code change. A higher code settles in up to 335 ns, and a lower one in up to the settling time from 127 to 0, 225 ns (the same run). A stepped RESET is a series of such pulses at rising codes, and a SET staircase runs with `wr_en` high and ends with `wr_en` falling. The clamp's gate is driven from `vddio` through a level shifter, and a vdd-sense branch turns the clamp on while `vdd` is still down, so the bit line stays near 0 V through power-up. The figures of the pulses at each corner are in the results below, and their timing table is in the datasheet.
+The preset time depends on the direction of the code change. A higher code settles in up to 335 ns, and a lower one in up to the settling time from 127 to 0, 224 ns (the same run). A stepped RESET is a series of such pulses at rising codes, and a SET staircase runs with `wr_en` high and ends with `wr_en` falling. The clamp's gate is driven from `vddio` through a level shifter, and a vdd-sense branch turns the clamp on while `vdd` is still down, so the bit line stays near 0 V through power-up. The figures of the pulses at each corner are in the results below, and their timing table is in the datasheet.
 
 ## Feedback loops
 
@@ -126,7 +126,7 @@ The figures are from `signoff run signoff/kolstep_output.toml` and its extractio
 
 ## Results
 
-The figures below are from `signoff run signoff/kolstep.toml` in `.ci/run` on a clean clone of commit COMMIT, with the unit array and the output stage simulated from the Magic extractions of their layouts and every other block from its schematic (signoff's own table labels these rows "on the schematic", since the other blocks have no layout). Corners are tt (1.8 V, 3.3 V, 27 C), ss_cold (1.62 V, 3.0 V, -40 C) and ff_hot (1.98 V, 3.6 V, 105 C), and mismatch runs use fixed seeds at tt.
+The figures below are from `signoff run signoff/kolstep.toml` in `.ci/run` on a clean clone of commit 4ad4688, with the unit array and the output stage simulated from the Magic extractions of their layouts and every other block from its schematic (signoff's own table labels these rows "on the schematic", since the other blocks have no layout). Corners are tt (1.8 V, 3.3 V, 27 C), ss_cold (1.62 V, 3.0 V, -40 C) and ff_hot (1.98 V, 3.6 V, 105 C), and mismatch runs use fixed seeds at tt.
 
 | Row | Limit | Worst | Where | Range | Status |
 |---|---|---|---|---|---|
@@ -174,7 +174,7 @@ The figures below are from `signoff run signoff/kolstep.toml` in `.ci/run` on a 
 | Largest thin-oxide voltage over the trim search | 1.98 V or less | 2.015 V | ff_hot | missed, pending |
 | Largest thin-oxide voltage over the fast write pulses, SET and RESET cell | 1.98 V or less | 1.996 V, 2.004 V | ff_hot | missed, pending |
 | Bias start-up from vddio, and trim DAC reference from vdd, to 1% | 5 us, 20 us or less | 1.93 us, 13.3 us | ss_cold | met (1.86 to 1.93, 11.2 to 13.3) |
-| Linearity sweep: drivers against the ideal gates, gmin steppings | 5 mV, 2 or less | 0.427 mV, 3 | ff_hot, ss_cold and ff_hot | steppings missed, pending (2 at tt) |
+| Linearity sweep: drivers against the ideal gates, gmin steppings | 5 mV, 2 or less | 0.427 mV, 2 | ff_hot, every corner | met (1 or 2 over the trim codes and the 20 samples) |
 
 | Fast write row | Limit | Worst | Where | Range | Status |
 |---|---|---|---|---|---|
@@ -195,7 +195,7 @@ The figures below are from `signoff run signoff/kolstep.toml` in `.ci/run` on a 
 | Model pulse edges and delays against the transistors | 2 ns or less | 1.04 ns | ss_cold | 0.81 to 1.04 | met |
 | Model plateau against the transistors | 0.5 LSB or less | 0.059 LSB | ff_hot | 0.024 to 0.059 | met |
 
-The thin-oxide misses are switching overshoot at logic edges for under 1 ns, on the switch gates, the comparator's output and the kit's own buffers, and three attempts on them are recorded in the design notes. The linearity sweep's extra steppings are the two points after the first, which fail to restart from the first point's gmin-stepped solution (design notes, Linearity sweep and gmin stepping); they cost CPU time, not accuracy. The 20 mismatch samples of the linearity sweep are other draws than before the output stage's rework, since new and renumbered devices take their own draws from the same seeded stream. The trim search chose codes 30, 14 and 1 at tt for the reference 15% low, nominal and 15% high. The drawn array's own configuration, `signoff/kolstep_array.toml`, passes DRC, LVS, extraction, its DNL row (-0.057, -0.098 and -0.106 LSB at tt, ss_cold and ff_hot) and its moment rows, and its planted layout fault is caught. The drawn output stage's configuration, `signoff/kolstep_output.toml`, passes DRC, LVS, extraction, its gain row (20.012 to 20.017), its moment, unit-count and clamp-path rows, and its planted layout fault is caught. The six planted faults of the three configurations are all caught. CITIME The crossing corners and the threshold gradient run outside CI, and their figures are in `doc/design_notes.md`; the fast write pulses were run at ss, 105 C, 1.62 V and 3.0 V on the reworked stage (design notes, Drawn output stage), the other crossings with the output stage from its schematic.
+The thin-oxide misses are switching overshoot at logic edges for under 1 ns, on the switch gates, the comparator's output and the kit's own buffers, and three attempts on them are recorded in the design notes. The linearity sweep steps at its first point, which starts from no solution, and at its second, which starts its devices from a state slot of ngspice that no point has written yet; the deck's integration order of 1, which a DC solution does not use, leaves that one slot where the default order left two (design notes, Linearity sweep and gmin stepping). The 20 mismatch samples of the linearity sweep are other draws than before the output stage's rework, since new and renumbered devices take their own draws from the same seeded stream. The trim search chose codes 30, 14 and 1 at tt for the reference 15% low, nominal and 15% high. The drawn array's own configuration, `signoff/kolstep_array.toml`, passes DRC, LVS, extraction, its DNL row (-0.057, -0.098 and -0.106 LSB at tt, ss_cold and ff_hot) and its moment rows, and its planted layout fault is caught. The drawn output stage's configuration, `signoff/kolstep_output.toml`, passes DRC, LVS, extraction, its gain row (20.012 to 20.017), its moment, unit-count and clamp-path rows, and its planted layout fault is caught. The six planted faults of the three configurations are all caught. CI on that clone took 510 s on 8 cores and 49.0 CPU minutes against its bounds of 30 minutes and 150 CPU minutes; `.ci/run` prints each configuration's share: 469 s and 47.9 CPU minutes for `signoff/kolstep.toml`, 6 s and 0.3 for the array's configuration, 10 s and 0.4 for the output stage's. The crossing corners and the threshold gradient run outside CI, and their figures are in `doc/design_notes.md`; the fast write pulses were run at ss, 105 C, 1.62 V and 3.0 V on the reworked stage (design notes, Drawn output stage), the other crossings with the output stage from its schematic.
 
 Rows that are not met are listed with their best figures and causes in `signoff/pending`, which CI prints. The verdict of `signoff/kolstep.toml` is therefore SIGNOFF OPEN, not a sign-off.
 

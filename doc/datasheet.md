@@ -256,4 +256,4 @@ The following figures miss the project's own limits and stand in the pending lis
 | INL under mismatch (stretch) | 0.661 LSB | 0.5 LSB | S linearity |
 | Cell current 40 ns into a pulse at the compliance edge, ss, 105 C, 1.62 V and 3.0 V | -1.070 LSB | -1 to 1 LSB | `signoff sim` of the crossings configuration, `reset_pulse` at ss_hot |
 
-The thin-oxide excursions are switching overshoot at logic edges, under 1 ns, on the switch gates, the comparator's output and the kit's own buffers. The array's full-scale shortfall is trimmed out with the rest of the gain error. The compliance-edge figure at the slow, hot, low-supply crossing is outside the three corners that the sign-off holds; most of the lag is the drawn wiring on `iout`. The linearity sweep's count of gmin steppings (3 at ss_cold and ff_hot against the project's 2) is a simulation cost and bears on no figure here.
+The thin-oxide excursions are switching overshoot at logic edges, under 1 ns, on the switch gates, the comparator's output and the kit's own buffers. The array's full-scale shortfall is trimmed out with the rest of the gain error. The compliance-edge figure at the slow, hot, low-supply crossing is outside the three corners that the sign-off holds; most of the lag is the drawn wiring on `iout`.
