@@ -195,7 +195,7 @@ The figures below are from `signoff run signoff/kolstep.toml` in `.ci/run` on a 
 | Model pulse edges and delays against the transistors | 2 ns or less | 1.04 ns | ss_cold | 0.81 to 1.04 | met |
 | Model plateau against the transistors | 0.5 LSB or less | 0.059 LSB | ff_hot | 0.024 to 0.059 | met |
 
-The thin-oxide misses are switching overshoot at logic edges for under 1 ns, on the switch gates, the comparator's output and the kit's own buffers, and three attempts on them are recorded in the design notes. The linearity sweep steps at its first point, which starts from no solution, and at its second, which starts its devices from a state slot of ngspice that no point has written yet; the deck's integration order of 1, which a DC solution does not use, leaves that one slot where the default order left two (design notes, Linearity sweep and gmin stepping). The 20 mismatch samples of the linearity sweep are other draws than before the output stage's rework, since new and renumbered devices take their own draws from the same seeded stream. The trim search chose codes 30, 14 and 1 at tt for the reference 15% low, nominal and 15% high. The drawn array's own configuration, `signoff/kolstep_array.toml`, passes DRC, LVS, extraction, its DNL row (-0.057, -0.098 and -0.106 LSB at tt, ss_cold and ff_hot) and its moment rows, and its planted layout fault is caught. The drawn output stage's configuration, `signoff/kolstep_output.toml`, passes DRC, LVS, extraction, its gain row (20.012 to 20.017), its moment, unit-count and clamp-path rows, and its planted layout fault is caught. The six planted faults of the three configurations are all caught. CI on that clone took 510 s on 8 cores and 49.0 CPU minutes against its bounds of 30 minutes and 150 CPU minutes; `.ci/run` prints each configuration's share: 469 s and 47.9 CPU minutes for `signoff/kolstep.toml`, 6 s and 0.3 for the array's configuration, 10 s and 0.4 for the output stage's. The crossing corners and the threshold gradient run outside CI, and their figures are in `doc/design_notes.md`; the fast write pulses were run at ss, 105 C, 1.62 V and 3.0 V on the reworked stage (design notes, Drawn output stage), the other crossings with the output stage from its schematic.
+The thin-oxide misses are switching overshoot at logic edges for under 1 ns, on the switch gates, the comparator's output and the kit's own buffers, and three attempts on them are recorded in the design notes. The linearity sweep steps at its first point, which starts from no solution, and at its second, which starts its devices from a state slot of ngspice that no point has written yet; the deck's integration order of 1, which a DC solution does not use, leaves that one slot where the default order left two (design notes, Linearity sweep and gmin stepping). The 20 mismatch samples of the linearity sweep are other draws than before the output stage's rework, since new and renumbered devices take their own draws from the same seeded stream. The trim search chose codes 30, 14 and 1 at tt for the reference 15% low, nominal and 15% high. The drawn array's own configuration, `signoff/kolstep_array.toml`, passes DRC, LVS, extraction, its DNL row (-0.057, -0.098 and -0.106 LSB at tt, ss_cold and ff_hot) and its moment rows, and its planted layout fault is caught. The drawn output stage's configuration, `signoff/kolstep_output.toml`, passes DRC, LVS, extraction, its gain row (20.012 to 20.017), its moment, unit-count and clamp-path rows, and its planted layout fault is caught. The six planted faults of the three configurations are all caught. CI on that clone took 510 s on 8 cores and 49.0 CPU minutes against its bounds of 30 minutes and 150 CPU minutes; `.ci/run` prints each configuration's share: 469 s and 47.9 CPU minutes for `signoff/kolstep.toml`, 6 s and 0.3 for the array's configuration, 10 s and 0.4 for the output stage's. A repeat on a later commit that changed only documents and plots gave the same figures in 591 s and 58.1 CPU minutes. The crossing corners and the threshold gradient run outside CI, and their figures are in `doc/design_notes.md`; the fast write pulses were run at ss, 105 C, 1.62 V and 3.0 V on the reworked stage (design notes, Drawn output stage), the other crossings with the output stage from its schematic.
 
 Rows that are not met are listed with their best figures and causes in `signoff/pending`, which CI prints. The verdict of `signoff/kolstep.toml` is therefore SIGNOFF OPEN, not a sign-off.
 

@@ -286,7 +286,7 @@ CI on a clean clone of commit d1b71cd, the reworked output stage with every tran
 
 A cap of 5 ns on the settling run took it to 51 s but moved the step from full scale to idle by 3.9 ns, and a cap of 2 ns on the pulses moved the plateau to 0.039 LSB, so neither was kept. CI on a clean clone of commit 3a878ab, with the trim run at 10 ns, took 1765 s and 155.3 CPU minutes, still over, with the trim bench at 56 of them, so its cap went to 20 ns, which still leaves the post at least ten points in its last 0.2 us. The thin-oxide spread of the trim run is a sub-nanosecond peak that moves by a few mV with any change in the step sequence, the run's length included; that row stands in `signoff/pending` either way. Releasing reset at 0.3 us and starting the search at 1.5 us moved the untrimmed current by 0.05 to 0.38 uA (tt, and the three cases above), since the current is not yet settled there, so the run keeps 2.5 us before its search. The trim run starts its search at the third clock edge instead of the sixth: it starts from the DC operating point, so nothing settles before the search, and the post still averages the untrimmed current over 0.5 us before it and the trimmed current over the last 0.2 us, 1.7 us after `trim_done`. The model bench keeps a 20-minute time-out. The linearity sweep is a DC analysis and was left as it was.
 
-CI on a clean clone of commit c1499ac, with the trim run at 20 ns, was green in 1671 s and 151.3 CPU minutes, still 1.3 over, on the machine of that session. The next session ran on another machine of the same kind (8 cores). There, commit 9a5a676, which differs from c1499ac only in leaving `make write` out of CI (its two simulations are the sign-off's own runs of `write` and `reset_pulse` at tt; `make write` took 77 s of CPU there by hand) and in printing each configuration's time, took 650 s and 61.3 CPU minutes. One trim run at tt took 23 s of CPU on that machine against 63 s on the earlier one, so the CPU minutes follow the machine as much as the benches. They also follow the load: nine trim runs at tt (nominal and eight samples) took 215 s of CPU at 4 jobs and 272 s at 8 jobs (`signoff sim ... trim --samples 8 -j N`), against about 20 s a run alone. Commit 4ad4688, with the linearity sweep at an integration order of 1 (section Linearity sweep and gmin stepping), took 510 s and 49.0 CPU minutes on that machine, 47.9 of them in `signoff/kolstep.toml`.
+CI on a clean clone of commit c1499ac, with the trim run at 20 ns, was green in 1671 s and 151.3 CPU minutes, still 1.3 over, on the machine of that session. The next session ran on another machine of the same kind (8 cores). There, commit 9a5a676, which differs from c1499ac only in leaving `make write` out of CI (its two simulations are the sign-off's own runs of `write` and `reset_pulse` at tt; `make write` took 77 s of CPU there by hand) and in printing each configuration's time, took 650 s and 61.3 CPU minutes. One trim run at tt took 23 s of CPU on that machine against 63 s on the earlier one, so the CPU minutes follow the machine as much as the benches. They also follow the load: nine trim runs at tt (nominal and eight samples) took 215 s of CPU at 4 jobs and 272 s at 8 jobs (`signoff sim ... trim --samples 8 -j N`), against about 20 s a run alone. Commit 4ad4688, with the linearity sweep at an integration order of 1 (section Linearity sweep and gmin stepping), took 510 s and 49.0 CPU minutes on that machine, 47.9 of them in `signoff/kolstep.toml`. Commit ea06102, which changed only documents, the plot script and the plots, repeated it in 591 s and 58.1 CPU minutes with every figure of `values.csv` the same, so on one machine the CPU minutes of CI vary by about a fifth from run to run.
 
 ## Placement moment and gradient
 
