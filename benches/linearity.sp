@@ -109,8 +109,8 @@ aprobe [wr_en] [wr_en_d] linearity_probe
 .model linearity_probe adc_bridge in_low={vdd/2} in_high={vdd/2}
 
 * A DC sweep rotates ngspice's state vectors at every point and copies the first point's states
-* into one other slot only, so each later point that rotates in a slot never written starts its
-* devices from zeros and fails to restart: with the default order of 2 (four slots) that is the
+* into one other slot only, so a later point that rotates in a slot never written works on a
+* slot of zeros, and its Newton restart fails: with the default order of 2 (four slots) that is the
 * second and third points, each then solved by gmin stepping. An order of 1 leaves three slots,
 * and the second point alone. The order of integration has no part in a DC solution.
 .options maxord=1

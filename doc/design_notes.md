@@ -593,7 +593,7 @@ So Newton fails to restart from the first point's gmin-stepped solution, whateve
 
 ### ngspice's state slots
 
-The traces above pointed at the restart, not at the circuit, so the DC sweep's own code was read (ngspice's `dctrcurv.c`, in its public repository). At every point the sweep rotates the state vectors, in which each device keeps its terminal voltages and charges, one slot along; after the first point it copies that point's states into one other slot only, and each later point takes its first Newton iteration from a prediction on those slots. ngspice keeps the integration order plus two slots, four at the default order of 2, so the second and the third points rotate in a slot that no point has written and start their devices from zeros there. From the fourth point on, the rotated slot holds an earlier solution. That is the count seen above: the first point, which has no earlier solution, and the two after it, whatever the sweep does, and 1 where a point's Newton still converges from zeros (the schematic cells, tt with trim codes 0 and 31).
+The traces above pointed at the restart, not at the circuit, so the DC sweep's own code was read (ngspice's `dctrcurv.c`, in its public repository). At every point the sweep rotates the state vectors, in which each device keeps its terminal voltages and charges, one slot along; after the first point it copies that point's states into one other slot only, and each later point takes its first Newton iteration from a prediction on those slots. ngspice keeps the integration order plus two slots, four at the default order of 2, so the second and the third points rotate in, as their working slot, one that no point has written and that holds zeros. From the fourth point on, the rotated slot holds an earlier solution. That is the count seen above: the first point, which has no earlier solution, and the two after it, whatever the sweep does, and 1 where a point's Newton still converges from zeros (the schematic cells, tt with trim codes 0 and 31).
 
 The integration order has no part in a DC solution, so the linearity deck sets `.options maxord=1`, which leaves three slots and the second point alone on a slot never written. Hand runs of the generated ss_cold deck under signoff's start-up file:
 
