@@ -161,9 +161,9 @@ The plan was reviewed before any circuit was drawn, against the specification an
      - At code 127 into a 4.5 kOhm cell (1.8 V, the compliance edge), the output swing kicks the output cascodes' gate ``imir`` by +160 mV through their overlap at tt, ``dout`` rises 125 mV and the output units, at 0.5 V source-drain with a VDSAT near 0.5 V, fall into triode until ``imir`` recovers. At the end of a 50 ns pulse the cell has 386.5 uA against the 398.3 uA of an ideal source, and at 2.2 kOhm the same tail leaves the 40 ns plateau near -1 LSB.
      - a RESET pulse short at the compliance edge
      - ``imir`` is fed 40 uA into a cascode bias diode of W 20 and L 8, so that the kick is 69 mV and the units keep 0.64 V source-drain at tt before the pulse, with no bypass capacitor, which slowed the recovery. A project row on the fast write bench judges code 127 into 4.5 kOhm and 2 pF 40 ns into the pulse against an ideal source of the run's own DC current into 4.5 kOhm and 2.3 pF.
-     - ``pulse_compliance_edge`` in ``signoff run signoff/kolstep.toml`` with the array and the output stage extracted: -0.715, -0.865 and -0.674 LSB at tt, ss_cold and ff_hot against 1 LSB, and the plateau at 2.2 kOhm 0.080 to 0.092 LSB. ``reset_pulse`` at ss, 105 C, 1.62 V and 3.0 V (``signoff sim`` of the crossings configuration) meets the plateau (0.149 LSB) and misses the compliance edge at -1.070 LSB, which stands in ``signoff/pending``.
+     - ``pulse_compliance_edge`` in ``signoff run signoff/kolstep.toml`` (CI on a clean clone of commit 4ad4688) with the array and the output stage extracted: -0.715, -0.865 and -0.674 LSB at tt, ss_cold and ff_hot against 1 LSB, and the plateau at 2.2 kOhm 0.072 to 0.083 LSB. ``reset_pulse`` at ss, 105 C, 1.62 V and 3.0 V (``signoff sim`` of the crossings configuration) meets the plateau (0.149 LSB) and misses the compliance edge at -1.070 LSB, which stands in ``signoff/pending``.
    * - 31
      - ``clamp_capacitance`` was met on the schematics (0.228 pF) and read 0.390 to 0.408 pF on the first drawing of the output stage, 0.344 pF without the extraction's double count of the kick dummy's shared terminal. A row once met fails CI when missed.
      - a met row regressed
      - The stage is redrawn: the 20 output cascodes as one device with shared drain stripes contacted over their middle fifth, the clamp directly below them with shared drain stripes, ``iout`` on a met3 collector and a met4 riser over the shortest path to the pin, and the kick dummy replaced by a MIM capacitor, so that no device has ``iout`` on both source and drain.
-     - ``clamp_capacitance`` in ``signoff run signoff/kolstep.toml`` with the output stage extracted: 0.250, 0.261 and 0.239 pF at tt, ss_cold and ff_hot against 0.3 pF; ``signoff run signoff/kolstep_output.toml`` passes DRC, LVS and its rows on the same drawing, and the clamp fault and the input-unit fault are caught.
+     - ``clamp_capacitance`` in ``signoff run signoff/kolstep.toml`` (CI on a clean clone of commit 4ad4688) with the output stage extracted: 0.250, 0.261 and 0.239 pF at tt, ss_cold and ff_hot against 0.3 pF; ``signoff run signoff/kolstep_output.toml`` passes DRC, LVS and its rows on the same drawing, and the clamp fault and the input-unit fault are caught.

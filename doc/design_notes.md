@@ -246,7 +246,7 @@ The gate drive takes the top band that the keep-alive sinks held, above the unit
 | `imir` | 67.1 fF, against 79.4 fF with the keep-alive's mirror on it |
 | `iout` | 72.2 fF, unchanged |
 
-The figures are from `signoff run signoff/kolstep_output.toml` and its extraction, which passed with the gain at 20.012 to 20.017 and the clamp path at 3.182 Ohm. The rows below are from `signoff sim signoff/kolstep.toml` at each corner with the array and the output stage extracted.
+The figures are from `signoff run signoff/kolstep_output.toml` and its extraction, which passed with the gain at 20.012 to 20.017 and the clamp path at 3.182 Ohm. The rows below are from `signoff sim signoff/kolstep.toml` at each corner with the array and the output stage extracted, run before the transient benches capped their step (section CPU time of the transient benches); the README gives the rows from the CI run of the capped benches.
 
 | Row | tt | ss_cold | ff_hot |
 |---|---|---|---|
