@@ -179,12 +179,12 @@ The supply currents are the averaged powers of the last 1 us divided by the rail
 
 ### Power-up
 
-`vddio` may come up before or after `vdd`. While `vdd` is down the clamp is on, so the bit line stays near 0 V whatever `wr_en` does, and the cell current stays within 1 LSB through the rail ramp. The bias generator needs `vddio` at its level for 5 us, and the trim DAC's reference needs `vdd` at its level for 20 us, before a write or a trim search. The controller then loads the stored trim code through `trim_load`.
+`vddio` may come up before or after `vdd`. While `vdd` is down the clamp is on, so the bit line stays near 0 V whatever `wr_en` does, and the cell current stays within 1 LSB through the rail ramp. The bias generator needs `vddio` at its level for 5 us. The trim DAC's reference takes its current from the bias generator, so it needs 20 us after the later of `vdd` and `vddio` before a write or a trim search. The controller then loads the stored trim code through `trim_load`.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
 | Bias start-up | `vddio` at its level to the mirror's bias within 1% | 1.86 | 1.89 | 1.93 | us | S bias_op, schematic |
-| Reference start-up | `vdd` at its level to I_R within 1% | 11.2 | 12.2 | 13.3 | us | S bias_op, schematic |
+| Reference start-up | `vdd` at its level to I_R within 1%, `vddio` first | 11.2 | 12.2 | 13.3 | us | S bias_op, schematic |
 | Cell current during the rail ramp | `wr_en` low, code 127, `vddio` first | 0.41 | 0.46 | 0.53 | LSB | S clamp_ramp |
 
 ### Area
@@ -215,7 +215,7 @@ The SAR logic and the wiring between blocks are not included.
 
 ### Behavioural model
 
-`va/kolstep.va` models the output current from the seven code voltages, the trim code and half, `wr_en`, the output voltage and the output rail. The clamp is a fitted conductance that sets in at half its drive, with fitted turn-on and turn-off time constants, a release charge and a pin capacitance. Its parameters are fitted at each corner by the `model` bench from block runs of the transistor netlists.
+`va/kolstep.va` models the output current from the seven code voltages, the trim code and half, `wr_en`, the output voltage and the output rail. The clamp is a fitted conductance that sets in at half its drive, with fitted turn-on and turn-off time constants, a release charge and a pin capacitance. Its parameters are fitted at each corner by the `model` bench from block runs of the transistor netlists. The defaults in the source are not a fitted set. The model is used with the card of its corner, which the `model` bench writes as `kolstep_fit.spice` in its run folder, `build/signoff/kolstep/spec/model/<corner>` after `signoff run signoff/kolstep.toml`.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|

@@ -24,7 +24,7 @@ The cascode gate sits higher than the 1.5 V of the plan because `op` was placed 
 - The first cascode-gate diode (W 1, L 4) left 0.22 V across the reference mirror against a VDSAT of 0.18 V. L 8 raised the gate to 1.36 V and the VDS to 0.35 V.
 - The trim cascode bias was first too large (0.51 V across the units) and then too small (the reference cascode at 54 mV of margin at ff_hot, where an lvt unit needs only 0.32 V of VSG). A diode of W 16 gave the units 0.19 to 0.27 V. It was widened to W 20 at the crossing corners (below).
 - A 1 MOhm source impedance on the iref source took 0.7 to 1 uA at the pin, varying with the corner. The benches use 100 MOhm or more.
-- I_R settles 12 to 13 us after vdd is up, because the 5 uA reference slews about 280 pF of trim mirror gate. Benches that power up just before a search must allow for it. The trim bench starts from the DC operating point.
+- I_R settles 12 to 13 us after vdd is up with vddio already there, because the 5 uA reference slews about 280 pF of trim mirror gate. Benches that power up just before a search must allow for it. The trim bench starts from the DC operating point.
 
 ## W-2W ladder, cascodes and drivers
 
