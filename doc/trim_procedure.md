@@ -54,7 +54,7 @@ The inputs `trim_start`, `trim_load` and `trim_in[4:0]` are sampled on the risin
 | 8 | Measure the voltage across the resistor | at least 2 us after `trim_done` |
 | 9 | Judge the part, then write the code to the non-volatile store | |
 
-The trim DAC's reference settles 12 to 13 us after `vdd` comes up with `vddio` already there, and counts from `vddio` when `vddio` comes up last, because the 5 uA reference slews about 280 pF of trim mirror gate and takes its current from the bias generator on `vddio`. A search started earlier decides on a current that is still moving, which is why step 3 waits 20 us. In each trial the code is held for one period while the chain settles, and the comparator output is sampled at the end of the second period. `trim_start` must be low again before `trim_done` rises, because the SAR starts a new search at the next rising edge on which it finds `trim_start` high, and that clears `trim_done`.
+The trim DAC's reference settles 12 to 13 us after `vdd` comes up with `vddio` already there, and counts from `vddio` when `vddio` comes up last, because the 5 uA reference slews about 280 pF of trim mirror gate. A search started earlier decides on a current that is still moving, which is why step 3 waits 20 us. In each trial the code is held for one period while the chain settles, and the comparator output is sampled at the end of the second period. `trim_start` must be low again before `trim_done` rises, because the SAR starts a new search at the next rising edge on which it finds `trim_start` high, and that clears `trim_done`.
 
 ## Pass and fail limits
 
